@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit existed, by reviewers who
+had no part in it and who worked concrete cases through it. A second reading of the
+plan added three cases. Each finding below has the failing case, its severity, the
+fix taken and the bench or run that covers it. Figures quoted under "covered by"
+name the run that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - ``pfet_01v8`` has a threshold near 1.0 V, so a standard-threshold input
+       device puts ``in`` at 0.6 to 0.9 V and leaves no room at ``pre`` for 4 fC at
+       ss_cold, and a PMOS comparator pair at 0.6 V leaves its tail 0 to 80 mV.
+     - high
+     - Input device and feedback devices are ``pfet_01v8_lvt`` with a
+       standard-threshold device in series that is off in sleep. The comparator
+       pair is ``nfet_01v8``.
+     - ``linearity`` at every corner (4 fC inside the swing); preamp and
+       comparator operating points at ss_cold and ff_hot in the design notes
+   * - DR2
+     - A reset PFET in weak inversion saturates at Ut/Rf, below the 1 nA leakage,
+       so ``pre`` runs to the cascode floor.
+     - high
+     - Rf of 15 to 30 MOhm in moderate or strong inversion, Cf about 20 fF,
+       gate from a replica at the level of ``in``.
+     - ``linearity`` and ``noise`` with 1 nA at every corner; ``in - pre``
+       against leakage in the design notes
+   * - DR3
+     - The shaper's feedback PFET with both ends near 0.5 V and its gate at 0 V is
+       off, so the shaper input has no DC path.
+     - high
+     - Degenerated shaper input at about 0.9 V, feedback ``pfet_01v8_lvt`` with
+       its gate from a replica at the ``shp`` level.
+     - ``pulse`` baseline at every corner, ``shaper_loop``
+   * - DR4
+     - A fast ``pre`` step of 49 mV/fC on an undegenerated gate slews the stage and
+       compresses the peak above about 60 mV.
+     - high
+     - Source degeneration widens the input's linear range beyond the full-scale
+       step.
+     - ``linearity`` at every corner, 0.4 to 4 fC
+   * - DR5
+     - After a long sleep with 1 nA, ``in`` floats up and ``pre`` rails, and
+       recovery through Rf alone takes 6 to 20 us.
+     - high
+     - In sleep ``pre`` is parked at VDD and a switch across Cf joins ``in`` to
+       ``pre``. The switch opens about 0.5 us after the bias settles.
+     - ``wakeup`` at every corner with 0 and 1 nA
+   * - DR6
+     - With the planned capacitors the gain at ``shp`` is 60 to 75 mV/fC, not
+       120 to 200 mV/fC, so the trim step in electrons was sized wrongly.
+     - medium
+     - Cf about 20 fF, C1/C2 about 4, trim step sized from the real gain.
+     - ``pulse`` (gain) at every corner, ``trim`` (step and untrimmed spread)
+   * - DR7
+     - Both shaper time constants follow R x C of the passives, whose spread of 1.9
+       exceeds the 1.86 of the 70 to 130 ns window.
+     - medium
+     - Typical peaking near 95 ns and one time constant taken off the poly
+       resistor.
+     - ``pulse`` at every corner; the passive crossings are listed as pending
+   * - DR8
+     - The bias budget held only the reference core, while the output branches add
+       4 to 5 uA.
+     - low
+     - Reference of 0.25 to 0.5 uA, every output branch counted.
+     - ``power`` reports the bias, core and comparator currents apart
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ENC and peaking time bind on the extracted core, but the configuration of
+       kind models simulates the schematic. A schematic that peaks at 126 ns can
+       pass while the extracted core peaks at 134 ns.
+     - high
+     - The core's configuration of kind analog runs both ``noise`` and ``pulse``
+       on the extracted core at all three corners.
+     - not built yet, listed in ``signoff/pending`` (core-layout)
+   * - R2
+     - A comparator that chatters near threshold toggles a hit flip-flop twice
+       within a clock period, so the strobe counts 0, or twice if the crossings
+       are far apart.
+     - medium
+     - The hit flag is set by ``hit`` and held clear while ``strobe`` is low, so
+       each strobe counts at most once whatever the comparator does.
+     - ``channel`` (function); the double-edge case of the sequencer's own bench
+       is not built yet (pending)
+   * - R3
+     - A 1.2 mV step over 32 codes covers only 2.4 sigma each side of a 500 e
+       spread, and 30 fixed samples can pass ``trim_range`` while 1.6% of pixels
+       cannot be trimmed.
+     - medium
+     - Trim step raised to about 2 mV, and the range held to 4 sigma of the ideal
+       code on each side of its mean.
+     - ``trim`` prints each sample's ideal code and step; the 4 sigma row is not
+       built yet (pending)

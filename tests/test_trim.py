@@ -1,0 +1,71 @@
+import math
+
+import pytest
+
+from pixelfront.trim import (ELECTRON, Pixel, chosen_code, ideal_code, range_margin,
+                             threshold_electrons)
+
+GAIN = 0.075  # V/fC
+STEP = 2e-3   # V per code
+
+
+def pixel(offset=0.0, step=STEP, gain=GAIN):
+    middle = 0.9 + offset
+    return Pixel(gain, middle - 16 * step, middle, middle + 15 * step)
+
+
+def test_threshold_in_electrons():
+    # 37.5 mV over a 75 mV/fC channel is 0.5 fC, 3121 electrons
+    assert threshold_electrons(0.9375, 0.9, GAIN) == pytest.approx(0.5e-15 / ELECTRON)
+    assert threshold_electrons(0.9, 0.9375, GAIN) == pytest.approx(-0.5e-15 / ELECTRON)
+
+
+def test_step_from_the_ends():
+    assert pixel().step == pytest.approx(STEP)
+    assert pixel(step=-STEP).step == pytest.approx(-STEP)
+
+
+def test_ideal_code_moves_against_the_offset():
+    threshold = 0.9 + 0.5 * GAIN
+    assert ideal_code(pixel(), threshold, 0.5) == pytest.approx(16)
+    # switching level 6 mV high needs three codes down with a positive step
+    assert ideal_code(pixel(offset=6e-3), threshold, 0.5) == pytest.approx(13)
+    assert ideal_code(pixel(offset=-6e-3), threshold, 0.5) == pytest.approx(19)
+    # a negative step turns the direction round
+    assert ideal_code(pixel(offset=6e-3, step=-STEP), threshold, 0.5) == pytest.approx(19)
+
+
+def test_trimmed_threshold_lands_within_half_a_step():
+    threshold = 0.9 + 0.5 * GAIN
+    for offset in (-0.023, -0.0071, 0.0, 0.0049, 0.0197):
+        sample = pixel(offset=offset)
+        code = chosen_code(ideal_code(sample, threshold, 0.5))
+        error = threshold_electrons(threshold, sample.switch_level(code), GAIN) - 0.5e-15 / ELECTRON
+        assert abs(error) <= threshold_electrons(STEP / 2, 0, GAIN) + 1e-9
+
+
+def test_code_is_rounded_and_clamped():
+    assert chosen_code(12.49) == 12
+    assert chosen_code(12.5) == 13
+    assert chosen_code(-3.2) == 0
+    assert chosen_code(40.0) == 31
+
+
+def test_range_margin_takes_the_nearer_end():
+    assert range_margin(15.5) == pytest.approx(16)
+    assert range_margin(2.0) == pytest.approx(2.5)
+    assert range_margin(30.0) == pytest.approx(1.5)
+    assert range_margin(-1.0) == pytest.approx(-0.5)
+    assert range_margin(33.0) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("values", [
+    (math.nan, 0.868, 0.9, 0.93),
+    (GAIN, math.inf, 0.9, 0.93),
+    (0.0, 0.868, 0.9, 0.93),
+    (-GAIN, 0.868, 0.9, 0.93),
+    (GAIN, 0.9, 0.9, 0.9),
+])
+def test_garbled_measurements_fail(values):
+    with pytest.raises(ValueError):
+        Pixel(*values)
