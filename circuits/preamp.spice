@@ -1,0 +1,93 @@
+.subckt preamp vdd vss en in pre ib_pre ib_cas ib_fb
+
+* enable inverter
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input device
+* 13.5 uA at gm/Id 10, about 17 fF of gate
+xin1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin2 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* folding sink
+* 17 times the ib_pre diode, long and at 0.25 V saturation voltage for a low noise current
+xpred ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xsink fold sinkgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=17 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpreoff ib_pre enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sink gate filter
+* without it the ib_pre diode noise is mirrored 17 times into the sink and dominates the enc
+* the bypass shorts the filter until the release ramp starts, so it does not slow the wake-up
+xsinkr1 sinkmid vss ib_pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkr2 sinkgate vss sinkmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkby sinkgate release ib_pre ib_pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkcap sinkgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* nmos cascode
+xcas pre vcas fold vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascoded pmos load and its reference
+xcasd1 casdmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasd2 ib_cas ib_cas casdmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 loadmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 pre ib_cas loadmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasoff ib_cas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode gate bias
+xvcas1 vcasmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcas2 vcas ib_cas vcasmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcasd1 vcas vcas vcasdiode1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvcasd2 vcasdiode1 vcas vcasdiode2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvcasd3 vcasdiode2 vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* feedback capacitor
+xcf in pre sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+
+* compensation
+* 35 fF on pre holds the margin with no detector, where the feedback factor is largest
+xcomp pre vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* reset gate replica
+* runs at 1 uA, four times the ib_fb share, so the reset gate settles before the release
+xfbd ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfboff ib_fb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepsw reptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepin1 repmid inlevel reptop reptop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepin2 inlevel inlevel repmid reptop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepfb fbgate fbgate inlevel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepsink fbgate ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbcap fbgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xfbpark fbgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset device
+* the n-well is tied to vdd, not to in, since with the well on in the channel charge near pre pinches off on a large step and the gain rises 41 % from 0.4 to 4 fC
+* ten segments, so the simulation sees a distributed channel instead of half its charge lumped on each end
+xrf1 in fbgate rf1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf2 rf1 fbgate rf2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf3 rf2 fbgate rf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf4 rf3 fbgate rf4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf5 rf4 fbgate rf5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf6 rf5 fbgate rf6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf7 rf6 fbgate rf7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf8 rf7 fbgate rf8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf9 rf8 fbgate rf9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf10 rf9 fbgate pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sleep parking
+* the park opens on its own ramp, faster than the release ramp, rather than on en, to keep pre and in at vdd while the bias and the reset gate come up
+xpark pre parkramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xparktimer parkramp ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkcap parkramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xparkoff parkramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* fast reset switch across cf
+* minimum size, because most of its channel charge (about 1 fC) lands on in when it opens
+xreset in release pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* release timer
+* releases about 0.8 us after en
+xtimer release ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimercap release vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xtimeroff release enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends preamp
