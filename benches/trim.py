@@ -12,8 +12,7 @@ from pixelfront.trim import (MIDDLE_CODE, Pixel, chosen_code, ideal_code, range_
                              threshold_electrons)
 
 TARGET_FC = 0.5
-SWEEP_HALF_SPAN = 0.15
-SWEEP_STEP = 0.25e-3
+SERVO_TOLERANCE = 0.2
 
 DECK = """trim search {label}
 .include {header}
@@ -21,20 +20,23 @@ DECK = """trim search {label}
 .include {root}/circuits/channel.spice
 .include {root}/benches/detector.spice
 .include {root}/benches/pixel.spice
-.param vddd={vdd} cdet=80f ileak=0 qin=1f tq=1u code={middle} vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param vddd={vdd} cdet=80f ileak=0 qin=1f tq=1u code={middle} vinj_lo=0.4 vinj_hi=0.4 vth=1.6 servo=0
 .csparam supply_volts={{vddd}}
 
 vdd vdd 0 {{vddd}}
 ven ens 0 {{vddd}}
 ren ens en 1k
-vvth vth 0 {{vth}}
-vstrobe strobe 0 0
+vvth vth_set 0 {{vth}}
 xp vdd 0 en vth strobe hit pixel
+vstrobe strobe 0 0
+
+* threshold servo
+* With servo on, the operating point moves vth until hit sits at mid-supply, which is
+* the comparator's switching level with the shaper at its baseline.
+bvth vth 0 v = v(vth_set) + servo * (v(hit) - {{vddd / 2}})
 
 .control
 set num_threads=1
-let half_supply = supply_volts / 2
-set half_supply = $&half_supply
 
 * baseline and gain from a 1 fC pulse
 save v(xp.xch.shp)
@@ -43,20 +45,20 @@ meas tran base find v(xp.xch.shp) at=0.99u
 meas tran top max v(xp.xch.shp) from=1u to=2.5u
 let gain = top - base
 echo "gain_v_fc = $&gain"
-let low = base - {span}
-let high = base + {span}
-set low = $&low
-set high = $&high
+set base = $&base
 destroy all
 
-* switching level of the threshold at each code, shaper at its baseline
+* switching level at each code
 foreach code {codes}
   alterparam code = $code
+  alterparam servo = 1
+  alterparam vth = $base
   reset
-  save v(hit)
-  dc vvth $low $high {step}
-  meas dc switch when v(hit)=$half_supply fall=1
+  op
+  let switch = v(vth)
+  let servo_error = abs(v(hit) - supply_volts / 2)
   echo "switch_$code = $&switch"
+  echo "servo_error_$code = $&servo_error"
   destroy all
 end
 .endc
@@ -68,7 +70,6 @@ def simulate(label, header, codes):
     deck = Path(os.environ["SIGNOFF_DIR"]) / f"{label}.sp"
     deck.write_text(DECK.format(label=label, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, vdd=os.environ["SIGNOFF_VDD"], middle=MIDDLE_CODE,
-                                span=SWEEP_HALF_SPAN, step=SWEEP_STEP,
                                 codes=" ".join(str(code) for code in codes)))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=1500)
     log = result.stdout + result.stderr
@@ -76,7 +77,12 @@ def simulate(label, header, codes):
     errors = [line for line in log.splitlines() if re.search(r"^\s*error\b|failed!\s*$", line, re.I)]
     if result.returncode != 0 or errors:
         sys.exit(f"{label}: ngspice failed: {errors[:3] or result.returncode}")
-    return read_figures(log, ["gain_v_fc"] + [f"switch_{code}" for code in codes])
+    figures = read_figures(log, ["gain_v_fc"] + [f"{name}_{code}" for code in codes
+                                                 for name in ("switch", "servo_error")])
+    for code in codes:
+        if figures[f"servo_error_{code}"] > SERVO_TOLERANCE:
+            sys.exit(f"{label}: the threshold servo did not settle at code {code}")
+    return figures
 
 
 def main():

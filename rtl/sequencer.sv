@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module sequencer #(
     parameter int SETTLE_CYCLES = 80,
     parameter int HIGH_CYCLES = 40,
