@@ -45,6 +45,7 @@ meas tran base find v(xp.xch.shp) at=0.99u
 meas tran top max v(xp.xch.shp) from=1u to=2.5u
 let gain = top - base
 echo "gain_v_fc = $&gain"
+echo "baseline_v = $&base"
 set base = $&base
 destroy all
 
@@ -77,7 +78,7 @@ def simulate(label, header, codes):
     errors = [line for line in log.splitlines() if re.search(r"^\s*error\b|failed!\s*$", line, re.I)]
     if result.returncode != 0 or errors:
         sys.exit(f"{label}: ngspice failed: {errors[:3] or result.returncode}")
-    figures = read_figures(log, ["gain_v_fc"] + [f"{name}_{code}" for code in codes
+    figures = read_figures(log, ["gain_v_fc", "baseline_v"] + [f"{name}_{code}" for code in codes
                                                  for name in ("switch", "servo_error")])
     for code in codes:
         if figures[f"servo_error_{code}"] > SERVO_TOLERANCE:
@@ -109,6 +110,7 @@ def main():
     print(f"step_mv = {pixel.step * 1e3:.4f}")
     print(f"step_e = {threshold_electrons(abs(pixel.step), 0, pixel.gain):.2f}")
     print(f"gain_mv_fc = {pixel.gain * 1e3:.3f}")
+    print(f"baseline_mv = {first['baseline_v'] * 1e3:.2f}")
 
 
 if __name__ == "__main__":

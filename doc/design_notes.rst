@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and
+the fix. Figures are from schematic simulations at the corner named, through the
+benches of ``signoff/channel.toml`` or a scratch deck where stated.
+
+Bias
+----
+
+Start-up branch never started the core
+   Two NMOS diodes between the gate lines stopped conducting once the gate
+   difference fell below about 1 V, while the ``pfet_01v8`` core needs its gate
+   about 1.1 V below VDD. The start-up is now a kick inverter that senses the NMOS
+   cascode gate and drives an ``en``-gated NMOS injector on the PMOS gate line.
+
+Kick too weak at 1.7 V and 0 C
+   A standard-threshold pull-up could not lift the injector gate. The pull-up
+   diode is a ``pfet_01v8_lvt``.
+
+False excursions of 3 to 10% in the start-up current
+   Trapezoidal integration rang in the sense current of the large gate loads. The
+   start-up bench integrates with Gear's method.
+
+Singular operating point at ss_cold with the supply at zero
+   The drain node of an ``nfet_01v8`` diode of w=0.42 l=20 caused it. The diode is
+   two devices of l=10 in series.
+
+Start-up leakage
+   The start-up pull-up leaked 25 nA at ff_hot with l=1. At l=8, or with a second
+   device stacked under it, the supply ramp did not start the core at ss_cold, so
+   l=2 was kept (16 nA at ff_hot while the core runs).
+
+Comparator and trim DAC
+-----------------------
+
+DNL of about 1 LSB at bits 3 and 4
+   One device a bit with W of 2^k suffered the narrow-width effect. Each bit is now
+   made of repeated w=1 unit cells.
+
+MSB DNL sigma of 0.43 LSB
+   The l=2 units were too small. Units of l=4 brought it to 0.3 LSB, and the
+   reference diode was resized for a step of 2 mV at tt.
+
+Delay of 81 ns at tt
+   The second-stage gate (w=1 l=6) loaded the first-stage output. It is w=0.42
+   l=2.5, which gives 55 ns after a 1 fC crossing.
+
+Comparator sleep current of 18 nA at ff_hot
+   The l=0.15 output inverter PFET leaked. At l=0.5 it draws 0.14 nA.
+
+Preamplifier
+------------
+
+Input level at 1.46 V
+   The low-threshold input device at L=0.35 had too little Vsg, which left no room
+   for the load at ``pre``. The input device is L=0.5.
+
+Replica 65 mV off the level of ``in``
+   A length mismatch between replica and input device gave Rf of 10 MOhm. The
+   replica is a series pair at L=0.5.
+
+Gain of 30 mV/fC instead of 50
+   Two lumped reset segments added about 20 fF to Cf. The reset device is ten
+   segments, so the simulation sees a distributed channel.
+
+Gain expansion of 41% from 0.4 to 4 fC with the reset well on ``in``
+   The channel charge near ``pre`` pinches off on a large step. The reset device
+   and its replica have their n-well on VDD.
+
+ENC of 194 e in a scratch estimate
+   The ``ib_pre`` diode noise was mirrored 17 times into the folding sink. The sink
+   gate has an RC filter, bypassed during wake-up.
+
+Phase margin of 46 to 52 degrees with no detector
+   The feedback factor is largest with no detector. 35 fF on ``pre`` gives 77 to
+   82 degrees with no detector and 90 to 94 degrees with 80 fF.
+
+``in`` and ``pre`` pushed to VDD + 0.36 V at wake-up
+   The reset gate rose while ``pre`` was still parked. The park opens on its own
+   ramp, faster than the release ramp.
+
+NaN operating point at ss_cold
+   A stack of ``nfet_01v8`` w=0.42 l=20 gave it. The stack uses l=8 segments.
+
+Loop lost at ss_cold
+   A 100 fF capacitor on the cascode gate slowed its start. It was removed.
+
+Dip of 190 mV at ``pre`` on release
+   With the real bias the fast reset released at 0.3 us, before the reset gate had
+   settled. The release timer capacitor was raised from 76 to 169 fF.
+
+Shaper
+------
+
+Peak compression and expansion with a fixed-gate feedback device
+   The static channel opening compresses the peak, while the gate capacitance of a
+   long device expands it. The error ran from -11% to +17% and changed sign
+   between corners. The feedback device is l=4, and a 23 fF capacitor from ``shp``
+   to its gate lets the gate follow about half of the output swing.
+
+Replica not tracking the feedback device
+   The low-threshold PFET's threshold moves with width, by up to 56 mV against a
+   wide replica at ff_hot, and the replica ran at another current density. R2
+   spread from 8 to 46 MOhm. The replica is made of units identical to the
+   feedback device at matched density, and R2 is 8.1 to 11.5 MOhm over corners.
+
+Phase margin of 58 degrees at ff_hot
+   With equal time constants the R2 C2 zero sat at the unity-gain frequency. The
+   differentiator is about twice the integrator, which gives about 87 degrees.
+
+Slow wake-up from a low park
+   ``shp`` went to the rail and the coupling capacitor pushed the feedback gate up
+   and nearly shut the feedback device (2.8 us at ss_cold). ``shp`` and the gate
+   are parked high, with the degeneration gate on ``en``.
+
+Benches
+-------
+
+Sequencer counting at twice the clock rate in the whole-channel bench
+   An ``adc_bridge`` with separate low and high thresholds passes an unknown state
+   on every edge, and Verilog counts both 0 to x and x to 1 as rising edges. The
+   bridges use one threshold at mid-supply.
+
+Comparison operators in ngspice ``let`` lines
+   A ``>`` in a ``let`` line is taken as output redirection. The benches use the
+   ``gt`` and ``lt`` operators.
+
+Whole-channel bench cannot run a second transient
+   A ``reset`` or a second ``tran`` after a run with ``d_cosim`` ends the
+   simulation. The channel bench sets its threshold within its one transient from
+   a 1 fC calibration pulse, with a sample-and-hold of the baseline and a peak
+   detector made of bench elements.
+
+Trim search by DC sweep took 7 minutes a sample
+   Every point of a DC sweep of the whole channel needed gmin stepping. The trim
+   search finds each switching level in one operating point with a servo that
+   moves ``vth`` until ``hit`` sits at mid-supply.

@@ -1,0 +1,89 @@
+# mitwake-pixelfront
+
+mitwake-pixelfront is the analog readout channel of one pixel of a hybrid
+photon-counting X-ray imaging chip for medical use, built on the 1.8 V devices of
+SKY130. Holes from the detector bump are integrated by a P-cascode charge-sensitive
+preamplifier, shaped by a CR-RC shaper that peaks near 95 ns, and compared against
+a global threshold by a trimmed continuous-time comparator. The channel is power
+pulsed: with `en` low it sleeps and draws leakage only, and it counts again within
+4 us of `en`. A production tester checks each channel through its charge-injection
+test mode, which a SystemVerilog sequencer runs.
+
+```
+            vinj_lo vinj_hi  strobe
+                 |     |       |
+               [injector]      |                                 trim[4:0]  vth
+                   | Cinj      |                                     |       |
+ in (bump) --------+--[preamp]--pre--C1--[shaper]--shp--------[comparator]------ hit --> [sequencer] --> sdo
+ (Cdet, leakage)       Cf | Rf          C2 | R2                     |
+                          |                |                        |
+ en ----------------------+----------------+--[bias: beta multiplier, start-up, cascoded mirrors]
+```
+
+| block | file | function |
+|---|---|---|
+| bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs |
+| preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf, continuous PFET reset, sleep park and fast reset |
+| shaper | `circuits/shaper.spice` | C1 into a degenerated NMOS stage, C2 and a PFET feedback |
+| injector | `circuits/injector.spice` | Cinj switched between two levels by equal-area transmission gates |
+| core | `circuits/core.spice` | preamp, shaper and injector |
+| comparator | `circuits/comparator.spice` | two-stage comparator with output inverter |
+| trim_dac | `circuits/trim_dac.spice` | 5-bit binary current DAC on one side of the first-stage load |
+| channel | `circuits/channel.spice` | bias, core and comparator |
+| sequencer | `rtl/sequencer.sv` | test-mode logic: settle, N strobes, hit count, shift-out |
+
+## Results
+
+RESULTS
+
+## Use
+
+The project needs the tools of the machine image: ngspice 45 with its XSPICE code
+models and the Icarus co-simulation library, Icarus Verilog, Yosys with `read_slang`,
+the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this
+workplace. `signoff run` judges every row of the specification and ends with one
+verdict line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failing item is listed in `signoff/pending`.
+
+On a fresh machine, the whole channel with its sequencer at the typical corner:
+
+    make channel
+
+The tests that CI runs (sequencer build, unit tests, `signoff run` on every
+configuration in `signoff/`):
+
+    make test
+
+`make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner while
+designing.
+
+## Verification
+
+`signoff/channel.toml` is a configuration of kind models. It includes the locked
+rows in `signoff/channel.limits.toml` and lists the leaf cells `core`, `bias` and
+`comparator` with their schematic files. Every bench is a plain ngspice deck in
+`benches/`, except the trim search, which is a Python command bench that simulates
+the channel through the headers that signoff gives it. The detector in every bench
+is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries its
+2qI shot noise in `.noise`.
+
+| bench | row | what it measures |
+|---|---|---|
+| `noise` | enc | `.noise` at `shp` from 1 kHz to 10 GHz over the gain of a 1 fC transient in the same deck, with and without the shot noise of the leakage |
+| `pulse` | peaking | time from the start of the 1 fC current pulse to the peak of `shp`, with amplitude and baseline |
+| `linearity` | linearity | peaks at 0.4, 1, 1.5, 2, 3 and 4 fC against their least-squares line |
+| `wakeup` | wake_up | from the enable edge, with the channel asleep at the operating point, to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value, threshold at 0.5 fC |
+| `power` | awake_power | supply power of the settled awake channel, each block on its own supply sense |
+| `sleep` | sleep_current | average supply current with `en` low, from a transient |
+| `trim` | threshold_dispersion, trim_range | per mismatch sample: gain, switching level at codes 0, 16 and 31, code chosen from them, threshold at that code |
+| `channel` | function_typical, function_corners | whole channel and sequencer in test mode from sleep, three strobes at 2 fC and three at 0.1 fC |
+| `preamp_loop` | preamp_stability | return ratio of the preamplifier loop from two AC current injections |
+| `shaper_loop` | shaper_stability | return ratio of the shaper loop from two AC current injections |
+| `startup` | bias_startup | reference current within 2% of its final value after an enable edge and after a supply ramp |
+
+The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
+Icarus Verilog. The noise of the channel is an estimate from `.noise`, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The design review of the plan is kept in `doc/design_review.rst`, and the design
+failures met on the way in `doc/design_notes.rst`.
