@@ -1,5 +1,5 @@
 whole channel with the test-mode sequencer, bursts above and below threshold from sleep
-.param vddd=1.8 cdet=80f ileak=0 qin=1f tq=4u code=16 vth=1.6
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=4u code=16 vth=1.6
 .csparam supply_volts={vddd}
 .param cinj_nominal=5f q_above=2f q_below=0.1f vinj_lo=0.4
 .param vinj_hi={vinj_lo + q_above / cinj_nominal}
@@ -7,7 +7,7 @@ whole channel with the test-mode sequencer, bursts above and below threshold fro
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
 
-vdd vdd 0 {vddd}
+vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 0.2u 0 0.205u {vddd})
 ren ens en 1k
 xch vdd 0 en in vth trim0 trim1 trim2 trim3 trim4 strobe vinj_lo vinj_hi hit channel

@@ -1,9 +1,9 @@
 supply power of the awake channel, each block on its own supply sense
-.param vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
-.csparam supply_volts={vddd}
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.csparam supply_volts={vdd}
 .include $ROOT/benches/detector.spice
 
-vdd vdd 0 {vddd}
+vdd vdd 0 {vdd}
 vbias vdd vdd_bias 0
 vcore vdd vdd_core 0
 vcmp vdd vdd_cmp 0

@@ -1,7 +1,7 @@
 preamp loop gain by two current injections
-.param vddd=1.8 cdet=80f ileak=0
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0
 
-vdd vdd 0 {vddd}
+vdd vdd 0 {vdd}
 ven en 0 {vddd}
 vstrobe strobe 0 0
 vlo vinj_lo 0 0.4

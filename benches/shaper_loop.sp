@@ -1,7 +1,7 @@
 shaper loop gain by two current injections at the gate and the output
-.param vddd=1.8 cdet=80f ileak=0
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0
 
-vdd vdd 0 {vddd}
+vdd vdd 0 {vdd}
 ven ens 0 {vddd}
 ren ens en 1k
 xb vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb bias

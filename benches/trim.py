@@ -20,10 +20,10 @@ DECK = """trim search {label}
 .include {root}/circuits/channel.spice
 .include {root}/benches/detector.spice
 .include {root}/benches/pixel.spice
-.param vddd={vdd} cdet=80f ileak=0 qin=1f tq=1u code={middle} vinj_lo=0.4 vinj_hi=0.4 vth=1.6 servo=0
+.param vddd={vddd} cdet=80f ileak=0 qin=1f tq=1u code={middle} vinj_lo=0.4 vinj_hi=0.4 vth=1.6 servo=0
 .csparam supply_volts={{vddd}}
 
-vdd vdd 0 {{vddd}}
+vdd vdd 0 {{vdd}}
 ven ens 0 {{vddd}}
 ren ens en 1k
 vvth vth_set 0 {{vth}}
@@ -70,7 +70,7 @@ end
 def simulate(label, header, codes):
     deck = Path(os.environ["SIGNOFF_DIR"]) / f"{label}.sp"
     deck.write_text(DECK.format(label=label, header=header, netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, vdd=os.environ["SIGNOFF_VDD"], middle=MIDDLE_CODE,
+                                root=ROOT, vddd=os.environ["SIGNOFF_VDDD"], middle=MIDDLE_CODE,
                                 codes=" ".join(str(code) for code in codes)))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=1500)
     log = result.stdout + result.stderr

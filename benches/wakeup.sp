@@ -1,11 +1,11 @@
 wake-up from sleep until a 1 fC pulse fires the comparator at the 0.5 fC level
-.param vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6 awake=1 enable_at=0.5u
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6 awake=1 enable_at=0.5u
 .csparam charge={qin} enable_at={enable_at}
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
 .include $ROOT/benches/pixel.spice
 
-vdd vdd 0 {vddd}
+vdd vdd 0 {vdd}
 ven ens 0 pwl(0 {awake * vddd} {enable_at} {awake * vddd} {enable_at + 5n} {vddd})
 ren ens en 1k
 vvth vth 0 {vth}
