@@ -39,7 +39,7 @@ rthreshold vths vth 1k
 
 * sequencer clock and commands
 vclk clk 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
-vrst rst_n 0 pwl(0 0 0.1u 0 0.101u {vddd})
+vrst rst_n 0 pwl(0 {vddd} 20n {vddd} 21n 0 0.1u 0 0.101u {vddd})
 vstart start 0 pwl(0 0 5u 0 5.001u {vddd} 5.1u {vddd} 5.101u 0 23u 0 23.001u {vddd} 23.1u {vddd} 23.101u 0)
 vshift shift 0 pwl(0 0 21.5u 0 21.501u {vddd} 22u {vddd} 22.001u 0 39.5u 0 39.501u {vddd} 40u {vddd} 40.001u 0)
 vone one 0 {vddd}

@@ -122,6 +122,12 @@ Sequencer counting at twice the clock rate in the whole-channel bench
    on every edge, and Verilog counts both 0 to x and x to 1 as rising edges. The
    bridges use one threshold at mid-supply.
 
+Hit flag unknown after reset in Icarus
+   The flag is cleared asynchronously while ``strobe`` is low and clocked only by
+   ``hit``, so with reset already low at time zero it never saw a clearing edge and
+   the first strobe's hit was lost in simulation. The benches give the sequencer a
+   reset edge, as a tester does.
+
 Comparison operators in ngspice ``let`` lines
    A ``>`` in a ``let`` line is taken as output redirection. The benches use the
    ``gt`` and ``lt`` operators.

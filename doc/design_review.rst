@@ -105,8 +105,9 @@ Second reading
      - medium
      - The hit flag is set by ``hit`` and held clear while ``strobe`` is low, so
        each strobe counts at most once whatever the comparator does.
-     - ``channel`` (function); the double-edge case of the sequencer's own bench
-       is not built yet (pending)
+     - ``tests/cases/sequencer_chatter_tb.sv`` under pytest (chatter within a
+       clock period, two crossings in one strobe, a 3 ns pulse, activity between
+       strobes); ``channel`` (function)
    * - R3
      - A 1.2 mV step over 32 codes covers only 2.4 sigma each side of a 500 e
        spread, and 30 fixed samples can pass ``trim_range`` while 1.6% of pixels
