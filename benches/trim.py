@@ -8,7 +8,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from pixelfront.figures import read_figures
-from pixelfront.trim import (MIDDLE_CODE, Pixel, chosen_code, ideal_code, range_margin,
+from pixelfront.trim import (MIDDLE_CODE, Pixel, chosen_code, code_reach, ideal_code, range_margin,
                              threshold_electrons)
 
 TARGET_FC = 0.5
@@ -106,6 +106,7 @@ def main():
     print(f"threshold_e = {threshold_electrons(threshold, trimmed[f'switch_{code}'], trimmed['gain_v_fc']):.2f}")
     print(f"range_margin_codes = {range_margin(ideal):.3f}")
     print(f"ideal_code = {ideal:.3f}")
+    print(f"code_reach = {code_reach(ideal):.3f}")
     print(f"code = {code}")
     print(f"step_mv = {pixel.step * 1e3:.4f}")
     print(f"step_e = {threshold_electrons(abs(pixel.step), 0, pixel.gain):.2f}")

@@ -115,5 +115,6 @@ Second reading
      - medium
      - Trim step raised to about 2 mV, and the range held to 4 sigma of the ideal
        code on each side of its mean.
-     - ``trim`` prints each sample's ideal code and step; the 4 sigma row is not
-       built yet (pending)
+     - ``trim`` prints each sample's ideal code and step, and the project's row
+       ``trim_code_reach`` holds the mean ideal code plus and minus 4 sigma
+       inside the DAC (missed by the first cut, listed in ``signoff/pending``)

@@ -50,3 +50,10 @@ def chosen_code(ideal):
 def range_margin(ideal):
     """Codes to spare between the ideal code and the nearer end of the DAC."""
     return min(ideal - (FIRST_CODE - 0.5), (LAST_CODE + 0.5) - ideal)
+
+
+def code_reach(ideal, sigmas=4, judged_sigmas=3):
+    """Ideal code with its distance from the DAC centre stretched, so that a judge of the mean
+    plus and minus judged_sigmas standard deviations holds sigmas of them inside the DAC."""
+    centre = (FIRST_CODE + LAST_CODE) / 2
+    return centre + (ideal - centre) * sigmas / judged_sigmas

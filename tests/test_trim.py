@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from pixelfront.trim import (ELECTRON, Pixel, chosen_code, ideal_code, range_margin,
+from pixelfront.trim import (ELECTRON, Pixel, chosen_code, code_reach, ideal_code, range_margin,
                              threshold_electrons)
 
 GAIN = 0.075  # V/fC
@@ -69,3 +69,13 @@ def test_range_margin_takes_the_nearer_end():
 def test_garbled_measurements_fail(values):
     with pytest.raises(ValueError):
         Pixel(*values)
+
+
+def test_code_reach_makes_three_sigma_of_it_four_sigma_of_the_code():
+    assert code_reach(15.5) == pytest.approx(15.5)
+    assert code_reach(18.5) == pytest.approx(19.5)
+    assert code_reach(12.5) == pytest.approx(11.5)
+    # a spread of codes: mean 15.5, sigma 3; three sigma of the reach is 12 codes, four of the code
+    codes = [15.5 - 3, 15.5 + 3]
+    reach = [code_reach(code) for code in codes]
+    assert (reach[1] - reach[0]) / 2 == pytest.approx(4)
