@@ -1,8 +1,8 @@
 bias start-up from zero current, enable edge and supply ramp
-.param vddd=1.8 cdet=0 ileak=0 qin=0
+.param vdd=1.8 vddd=1.8 cdet=0 ileak=0 qin=0
 
 * enable edge, supply steady
-vdde vdde 0 {vddd}
+vdde vdde 0 {vdd}
 venable enable_source 0 pulse(0 {vddd} 0.2u 3n 3n 10u 20u)
 renable enable_source en_edge 1k
 xedge vdde 0 en_edge pre_e cas_e shp_e cmp_e dac_e fb_e bias
@@ -10,7 +10,7 @@ vsensee pre_e sense_e 0
 xloade vdde sense_e cas_e shp_e cmp_e dac_e fb_e bias_loads
 
 * supply ramp, enable tied high
-vddr vddr 0 pwl(0 0 0.2u 0 1.2u {vddd})
+vddr vddr 0 pwl(0 0 0.2u 0 1.2u {vdd})
 rtie vddr en_ramp 1k
 xramp vddr 0 en_ramp pre_r cas_r shp_r cmp_r dac_r fb_r bias
 vsenser pre_r sense_r 0
@@ -32,6 +32,8 @@ xdcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xgcmp 0 ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=11.5 l=4 ad=3.335 as=3.335 pd=23.58 ps=23.58
 xgdac 0 ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=47 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcshp ib_shp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcfb ib_fb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwpre ib_pre 0 3f
 cwcas ib_cas 0 3f
 cwshp ib_shp 0 3f

@@ -29,16 +29,25 @@ xcas pre vcas fold vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * cascoded pmos load and its reference
 xcasd1 casdmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasd2 ib_cas ib_cas casdmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload1 loadmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 pre ib_cas loadmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 loadmid loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 pre loadgate loadmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasoff ib_cas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* load gate filter
+* the load and the cascode gate bias mirror ib_cas noise straight into pre, so their gates are held
+* behind a subthreshold device of about 1 GOhm
+* every filter device sits in the well of its own line, so the held node sees no junction leakage
+xloadr loadgate vss ib_cas ib_cas sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xloadby loadgate bypassramp ib_cas ib_cas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * cascode gate bias
-xvcas1 vcasmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvcas2 vcas ib_cas vcasmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcas1 vcasmid loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcas2 vcas loadgate vcasmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcasd1 vcas vcas vcasdiode1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvcasd2 vcasdiode1 vcas vcasdiode2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvcasd3 vcasdiode2 vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* noise on the cascode gate moves the folding node and with it the input pair's current
+xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * feedback capacitor
 xcf in pre sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
@@ -55,9 +64,16 @@ xrepsw reptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xrepin1 repmid inlevel reptop reptop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrepin2 inlevel inlevel repmid reptop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrepfb fbgate fbgate inlevel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrepsink fbgate ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepsink fbgate repgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbcap fbgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xfbpark fbgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* replica sink gate filter
+* the reset gate couples to in through its channel, and ib_fb noise on it acts as parallel noise
+* the reset gate itself stays on its replica diode, because behind a filter it follows pre and costs linearity at ff_hot
+xrepr repgate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepby repgate bypassramp ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepcap repgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reset device
 * the n-well is tied to vdd, not to in, since with the well on in the channel charge near pre pinches off on a large step and the gain rises 41 % from 0.4 to 4 fC
@@ -79,6 +95,13 @@ xpark pre parkramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xparktimer parkramp ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xparkcap parkramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xparkoff parkramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* filter timer
+* a slower copy of the release ramp opens the bypasses about 0.8 us after en at typical,
+* once the bias lines have settled
+xbypasstimer bypassramp ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypasscap bypassramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbypassoff bypassramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fast reset switch across cf
 * minimum size, because most of its channel charge (about 1 fC) lands on in when it opens
