@@ -114,6 +114,46 @@ Slow wake-up from a low park
    and nearly shut the feedback device (2.8 us at ss_cold). ``shp`` and the gate
    are parked high, with the degeneration gate on ``en``.
 
+Noise
+-----
+
+ENC of 259 e at tt through the real shaper
+   The first cut met its scratch estimates (139 e through an ideal CR-RC), but the
+   ``noise`` bench gave 259 e at tt, 277 e at ss_cold and 274 e at ff_hot. A
+   breakdown of the ``.noise`` run put 2.67 mV of the 3.22 mV output noise in the
+   bias block: the beta multiplier's own devices, and the ``ib_shp`` output mirror
+   that the shaper multiplies by five into its load. The mirror gate lines in the
+   preamplifier and shaper are now held on their own capacitance through a
+   subthreshold PFET of about 1 GOhm, with a bypass that a bias-current timer
+   opens once the bias has settled. ENC is 137 e at tt, 122 e at ss_cold and 157 e
+   at ff_hot (``noise``, schematic).
+
+Hold devices with their well on VDD
+   Their resistance is 15 GOhm at ss_cold, and reverse-biased drain junctions with
+   gmin put the held gates 30 mV off in the operating point, which sent ``pre`` to
+   0.15 V. Each hold device has its well on its own line, so its junctions sit at
+   zero bias.
+
+Wake-up of 5.5 us with three-device filter chains
+   The middle nodes lagged behind the line, and the load drains, still in triode,
+   coupled 11 to 15 mV onto the held gate, which decayed over several
+   microseconds. A single hold device, later timers and a MIM on the shaper's load
+   gate bring the held error under 0.3 mV at tt and ff_hot.
+
+Filtering the reset gate itself
+   The floating gate followed ``pre`` and linearity at ff_hot went to 3.1%. The
+   replica sink's gate is held instead.
+
+Cascode gate generator on the raw ``ib_cas`` line
+   With only the load held, ENC stayed at 206 e. The generator's gates move to the
+   held line and ``vcas`` has its own MIM.
+
+NMOS bypass switches
+   An NMOS bypass on a falling ramp left the awake operating point at ss_cold
+   unsolvable, so the bypasses are low-threshold PMOS. They conduct weakly on
+   lines near 0.55 V at ss_cold, where the preamplifier's held load gate starts
+   29 mV below its line.
+
 Benches
 -------
 
