@@ -24,7 +24,7 @@ xdcas1 casmid ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xdcas2 ib_cas ib_cas casmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgcas vdd ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdshp ib_shp ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgshp vdd ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgshp vdd ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdfb1 ib_fb ib_fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdfb2 ib_fb ib_fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgfb 0 ib_fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,7 +32,6 @@ xdcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xgcmp 0 ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=11.5 l=4 ad=3.335 as=3.335 pd=23.58 ps=23.58
 xgdac 0 ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=47 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcshp ib_shp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcfb ib_fb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwpre ib_pre 0 3f
 cwcas ib_cas 0 3f

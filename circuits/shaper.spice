@@ -11,6 +11,7 @@ xparks shp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xparkf fg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias diodes
+* ib_shp only runs the filter timer
 xdshp1 ib_shp ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdshp2 ib_shp ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,13 +22,69 @@ xbc bc bc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.
 xbcn bc fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbc bc vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* baseline reference
+* the load current is set by a scaled copy of the input stage held at this divider level,
+* so the baseline follows a poly ratio and not the bias current or its mirrors
+* the divider is cut at its top, so ref wakes from zero and the copy cannot pull the line
+* far below its level while the bypass still follows it
+xrefon divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdt1 divtop rt1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt17 rt16 ref vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb1 ref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb11 rb10 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* input stage copy at two fifths of the load current
+* one long device with the w/l of four input units, because its area sets the baseline spread
+xm1c loadline ref sc vss sky130_fd_pr__nfet_01v8 w=8 l=2.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdega1 sc en dega1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdega2 dega1 en dega2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdega3 dega2 en dega3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdega4 dega3 en dega4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdega5 dega4 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb1 sc en degb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb2 degb1 en degb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb3 degb2 en degb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb4 degb3 en degb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb5 degb4 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlinec loadline bc linemid vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=4.18 ps=4.18
+xlined1 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlined2 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlined3 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlined4 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlinepark loadline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * load gate filter
-* the load multiplies ib_shp noise by five into shp, so its gate is held on its own capacitance
+* the load multiplies the line noise by 2.5 into shp, so its gate is held on its own capacitance
 * behind a subthreshold device of about 1 GOhm, tens of MOhm at ff_hot
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 * and the operating point keeps it exactly on the line
-xlgr loadgate vss ib_shp ib_shp sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlgby loadgate timer ib_shp ib_shp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlgr loadgate vss loadline loadline sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide, because at ss_cold the line sits near 0.55 V and a narrow bypass leaves the gate behind
+xlgby loadgate timer loadline loadline sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * halves what the load drains couple onto the held gate
 xlgcap loadgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
@@ -36,10 +93,10 @@ xfgr fngate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 
 xfgby fngate timer ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * filter timer
-* the bypasses open near 1.4 us after en, once the load has left triode, because its drains
-* couple strongly onto the held gate while they settle
+* the bypasses open near 3 us after en, once the load has left triode and the line has settled
+* at ss_cold, because the drains couple strongly onto the held gate while they settle
 xtimer timer ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded load
@@ -57,8 +114,17 @@ xlc shp bc ld vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 
 * input stage
 xc1 pre g sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-* narrow units, so the replica below can copy the shp level with one of them
-xm1 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=10
+* narrow units, so the feedback replica can copy the shp level with two of them
+xm1u1 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u2 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u3 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u4 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u5 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u6 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u7 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u8 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u9 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1u10 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the degeneration is a triode nfet rather than poly, so the integrator does not follow the poly
 * corner that sets R2, and its gate on en cuts the parked stage in sleep
 xdeg s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -71,11 +137,16 @@ xf g fg shp shp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 xcc shp fg sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * feedback gate replica
-* the replica source copies the shp level through one input unit on the shared source node
-xrp rep loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1r rep rep s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the replica source copies the shp level through two input units on the shared source node
+xrp1 rep loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp2 rep loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1r1 rep rep s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm1r2 rep rep s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * same unit as the feedback device, because the lvt threshold moves with width
-xfr fg fg rep rep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
+xfr1 fg fg rep rep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfr2 fg fg rep rep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfr3 fg fg rep rep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfr4 fg fg rep rep sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 20 nA, one sixteenth of the ib_fb diode
 xfrn1 fg fngate fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfrn2 fn fngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
