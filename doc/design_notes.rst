@@ -154,6 +154,52 @@ NMOS bypass switches
    lines near 0.55 V at ss_cold, where the preamplifier's held load gate starts
    29 mV below its line.
 
+Mismatch
+--------
+
+Untrimmed threshold spread of 3100 e sigma
+   With 30 samples at tt the trim search found 3100 e sigma before trim and 1680 e
+   after it, and 7 samples needed a code outside the DAC. The shaper's baseline
+   spread by 48 mV sigma: the bias's small devices in weak inversion gave its
+   output currents about 20% sigma, the shaper multiplied ``ib_shp`` by five into
+   its load, and its baseline is Vgs plus the load current times the
+   degeneration. The shaper's load current is now set by a copy of its input stage
+   that holds a resistor-ratio reference, so the baseline follows the divider and
+   not the bias current. ``ib_shp`` only times the hold bypass. The baseline sigma
+   is 6.6 mV and the untrimmed spread about 400 e (``trim``, 4 and 8 samples,
+   schematic).
+
+One mismatch draw for ten input units
+   The shaper's input device was one instance with ``m=10``, which takes a single
+   mismatch draw. It is ten instances, and the feedback replica's units are
+   repeated instances too.
+
+Copy gate parked at VDD through the divider
+   On waking it pulled the load line to 0.16 V, the bypass lost the gate and
+   ``shp`` settled at 1.18 V. The divider is cut at its top, so the reference wakes
+   from zero.
+
+Load line settling too late at ss_cold
+   With a copy of one fifth of the load current the held gate stayed 110 mV above
+   its line and the wake-up never fired. The copy carries two fifths, the bypass is
+   w=2, and the timer opens the bypasses near 3 us.
+
+Divider switch leakage
+   A w=1 l=0.15 top switch raised the sleep current from 28.6 to 49 nA at ff_hot.
+   It is w=4 l=0.35.
+
+Departures from the plan
+------------------------
+
+The reset device and its replica have their n-well on VDD rather than on ``in``
+(see the preamplifier's gain expansion above). The reset gate replica runs at
+1 uA, four times its share of ``ib_fb``, so the reset gate settles before the fast
+reset is released. The shaper's baseline sits at 0.77 to 0.83 V rather than 0.9 V,
+because the degeneration needed for 0.9 V cost about 90 e of noise. C1/C2 is about
+2.5 rather than 4, and the gain at ``shp`` is still 65 to 87 mV/fC, because the
+differentiator is slower than the integrator. The shaper's load current comes from
+its own reference rather than from ``ib_shp``.
+
 Benches
 -------
 

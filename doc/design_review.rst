@@ -117,4 +117,5 @@ Second reading
        code on each side of its mean.
      - ``trim`` prints each sample's ideal code and step, and the project's row
        ``trim_code_reach`` holds the mean ideal code plus and minus 4 sigma
-       inside the DAC (missed by the first cut, listed in ``signoff/pending``)
+       inside the DAC (4.4 to 24.6 codes over 30 samples at tt, schematic, in
+       the run that the README's results name)
