@@ -119,14 +119,15 @@ Noise
 
 ENC of 259 e at tt through the real shaper
    The first cut met its scratch estimates (139 e through an ideal CR-RC), but the
-   ``noise`` bench gave 259 e at tt, 277 e at ss_cold and 274 e at ff_hot. A
+   ``noise`` bench gave 259 e at tt, 277 e at ss_cold and 274 e at ff_hot
+   (``signoff sim`` of the circuits at commit 102b2b2, schematic). A
    breakdown of the ``.noise`` run put 2.67 mV of the 3.22 mV output noise in the
    bias block: the beta multiplier's own devices, and the ``ib_shp`` output mirror
    that the shaper multiplies by five into its load. The mirror gate lines in the
    preamplifier and shaper are now held on their own capacitance through a
    subthreshold PFET of about 1 GOhm, with a bypass that a bias-current timer
-   opens once the bias has settled. ENC is 137 e at tt, 122 e at ss_cold and 157 e
-   at ff_hot (``noise``, schematic).
+   opens once the bias has settled. In the run that the README's results name
+   (schematic), ENC is 136.5 e at tt, 120.9 e at ss_cold and 154.0 e at ff_hot.
 
 Hold devices with their well on VDD
    Their resistance is 15 GOhm at ss_cold, and reverse-biased drain junctions with
@@ -159,15 +160,16 @@ Mismatch
 
 Untrimmed threshold spread of 3100 e sigma
    With 30 samples at tt the trim search found 3100 e sigma before trim and 1680 e
-   after it, and 7 samples needed a code outside the DAC. The shaper's baseline
-   spread by 48 mV sigma: the bias's small devices in weak inversion gave its
+   after it, and 7 samples needed a code outside the DAC (``signoff run`` at commit
+   58b618d, schematic). The shaper's baseline spread by 48 mV sigma in an
+   operating-point probe of 8 samples (scratch deck, same circuits): the bias's small devices in weak inversion gave its
    output currents about 20% sigma, the shaper multiplied ``ib_shp`` by five into
    its load, and its baseline is Vgs plus the load current times the
    degeneration. The shaper's load current is now set by a copy of its input stage
    that holds a resistor-ratio reference, so the baseline follows the divider and
-   not the bias current. ``ib_shp`` only times the hold bypass. The baseline sigma
-   is 6.6 mV and the untrimmed spread about 400 e (``trim``, 4 and 8 samples,
-   schematic).
+   not the bias current. ``ib_shp`` only times the hold bypass. In the run that
+   the README's results name (schematic, 30 samples at tt), the spread is 425 e
+   before trim and 55.8 e after it.
 
 One mismatch draw for ten input units
    The shaper's input device was one instance with ``m=10``, which takes a single
@@ -223,6 +225,18 @@ Whole-channel bench cannot run a second transient
    simulation. The channel bench sets its threshold within its one transient from
    a 1 fC calibration pulse, with a sample-and-hold of the baseline and a peak
    detector made of bench elements.
+
+Decks refused for never using ``{vdd}``
+   signoff sets the analog supply as ``vdd`` and the digital levels as the corner
+   parameter ``vddd``. The decks fed the channel from ``vddd``. Every deck now feeds
+   the channel from ``{vdd}`` and drives enable, trim, clock and sequencer levels
+   from ``{vddd}``.
+
+Start-up counted from the start of a supply ramp
+   The beta multiplier cannot run below about 1.4 V, so counted from the start of
+   the 1 us supply ramp the reference settles in 1.03 to 1.36 us. The ``startup``
+   bench counts the ramp case from the end of the ramp, when the supply is inside
+   its range, and prints the time from the ramp's start as ``from_ramp_start_us``.
 
 Trim search by DC sweep took 7 minutes a sample
    Every point of a DC sweep of the whole channel needed gmin stepping. The trim

@@ -111,7 +111,7 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `channel` | function_typical, function_corners | whole channel and sequencer in test mode from sleep, three strobes at 2 fC and three at 0.1 fC |
 | `preamp_loop` | preamp_stability | return ratio of the preamplifier loop from two AC current injections |
 | `shaper_loop` | shaper_stability | return ratio of the shaper loop from two AC current injections |
-| `startup` | bias_startup | reference current within 2% of its final value after an enable edge and after a supply ramp |
+| `startup` | bias_startup | reference current within 2% of its final value after an enable edge, and after a 1 us supply ramp counted from the ramp's end (from its start the same run gives 1.03 to 1.36 us, printed as `from_ramp_start_us`) |
 
 The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
 Icarus Verilog. The noise of the channel is an estimate from `.noise`, because
