@@ -6,10 +6,8 @@ peak amplitude against charge, least-squares line from 0.4 to 4 fC
 
 vdd vdd 0 {vdd}
 ven ens 0 {vddd}
-ren ens en 1k
 vvth vth 0 {vth}
-vstrobe strobe 0 0
-xp vdd 0 en vth strobe hit pixel
+xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1

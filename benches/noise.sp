@@ -7,10 +7,8 @@ noise at the shaper output referred to the input in electrons
 
 vdd vdd 0 {vdd}
 ven ens 0 {vddd}
-ren ens en 1k
 vvth vth 0 dc {vth} ac 1
-vstrobe strobe 0 0
-xp vdd 0 en vth strobe hit pixel
+xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1

@@ -1,6 +1,10 @@
-.subckt pixel vdd vss en vth strobe hit
+.subckt pixel vdd vss enable vth hit
 xch vdd vss en in vth trim0 trim1 trim2 trim3 trim4 strobe vinj_lo vinj_hi hit channel
 xdet in vss detector
+
+* enable through the tester's source resistance, strobe held low
+ren enable en 1k
+rstrobe strobe vss 1k
 
 * trim code, tester levels
 vtrim0 trim0s vss {vddd * (floor(code) - 2 * floor(code / 2))}

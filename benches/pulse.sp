@@ -7,10 +7,8 @@ pulse shape of a detector charge at the shaper output
 
 vdd vdd 0 {vdd}
 ven ens 0 {vddd}
-ren ens en 1k
 vvth vth 0 {vth}
-vstrobe strobe 0 0
-xp vdd 0 en vth strobe hit pixel
+xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1

@@ -25,10 +25,8 @@ DECK = """trim search {label}
 
 vdd vdd 0 {{vdd}}
 ven ens 0 {{vddd}}
-ren ens en 1k
 vvth vth_set 0 {{vth}}
-xp vdd 0 en vth strobe hit pixel
-vstrobe strobe 0 0
+xp vdd 0 ens vth hit pixel
 
 * threshold servo
 * With servo on, the operating point moves vth until hit sits at mid-supply, which is

@@ -7,10 +7,8 @@ wake-up from sleep until a 1 fC pulse fires the comparator at the 0.5 fC level
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 {awake * vddd} {enable_at} {awake * vddd} {enable_at + 5n} {vddd})
-ren ens en 1k
 vvth vth 0 {vth}
-vstrobe strobe 0 0
-xp vdd 0 en vth strobe hit pixel
+xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1
