@@ -127,7 +127,7 @@ ENC of 259 e at tt through the real shaper
    preamplifier and shaper are now held on their own capacitance through a
    subthreshold PFET of about 1 GOhm, with a bypass that a bias-current timer
    opens once the bias has settled. In the run that the README's results name
-   (schematic), ENC is 136.5 e at tt, 120.9 e at ss_cold and 154.0 e at ff_hot.
+   (schematic), ENC is 136.5 e at tt, 121.1 e at ss_cold and 154.0 e at ff_hot.
 
 Hold devices with their well on VDD
    Their resistance is 15 GOhm at ss_cold, and reverse-biased drain junctions with

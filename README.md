@@ -35,14 +35,14 @@ test mode, which a SystemVerilog sequencer runs.
 ## Results
 
 Every figure below comes from one `signoff run signoff/channel.toml` of the
-circuits at commit bf0e9d8, on schematic netlists with estimated wire loads. No
+circuits and benches at commit afc8bf3 (the last CI run in a clean clone), on schematic netlists with estimated wire loads. No
 block is drawn yet, so the rows that bind on the extracted core (ENC and peaking
 time) are judged on the schematic for now. The worst value over the corners and
 the `at` conditions of each row is given, with where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 154.0 e (120.9 to 154.0) | ff_hot | schematic |
+| ENC at 80 fF, 1 nA | 250 e or less | 154.0 e (121.1 to 154.0) | ff_hot | schematic |
 | ENC, stretch | 150 e or less | 154.0 e, missed | ff_hot | schematic |
 | peaking time, 1 fC | 70 to 130 ns | 126.4 ns (80.6 to 126.4) | ss_cold | schematic |
 | linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.68% | ff_hot, 0 nA | schematic |
