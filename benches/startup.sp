@@ -5,14 +5,14 @@ bias start-up from zero current, enable edge and supply ramp
 vdde vdde 0 {vdd}
 venable enable_source 0 pulse(0 {vddd} 0.2u 3n 3n 10u 20u)
 renable enable_source en_edge 1k
-xedge vdde 0 en_edge pre_e cas_e shp_e cmp_e dac_e fb_e bias
+xedge vdde 0 en_edge pre_e cas_e shp_e cmp_e dac_e fb_e ref_e bias
 vsensee pre_e sense_e 0
 xloade vdde sense_e cas_e shp_e cmp_e dac_e fb_e bias_loads
 
 * supply ramp, enable tied high
 vddr vddr 0 pwl(0 0 0.2u 0 1.2u {vdd})
 rtie vddr en_ramp 1k
-xramp vddr 0 en_ramp pre_r cas_r shp_r cmp_r dac_r fb_r bias
+xramp vddr 0 en_ramp pre_r cas_r shp_r cmp_r dac_r fb_r ref_r bias
 vsenser pre_r sense_r 0
 xloadr vddr sense_r cas_r shp_r cmp_r dac_r fb_r bias_loads
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb
+.subckt bias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp
 
 * enable
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,4 +68,39 @@ xmcasc ib_cas vcasn cas_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xmshp1 shp_m vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshp2 shp_m vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshpc ib_shp vcasn shp_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shaper baseline reference
+* the load current is set by a scaled copy of the input stage held at this divider level,
+* so the baseline follows a poly ratio and not the bias current or its mirrors
+* the divider is cut at its top, so ref_shp wakes from zero and the copy cannot pull the line
+* far below its level while the bypass still follows it
+xrefon divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdt1 divtop rt1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt17 rt16 ref_shp vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb1 ref_shp rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb11 rb10 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
 .ends bias

@@ -1,6 +1,6 @@
 .subckt channel vdd vss en in vth trim0 trim1 trim2 trim3 trim4 strobe vinj_lo vinj_hi hit
-xbias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb bias
-xcore vdd vss en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb core
+xbias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp bias
+xcore vdd vss en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb ref_shp core
 xcmp vdd vss en shp vth trim0 trim1 trim2 trim3 trim4 ib_cmp ib_dac hit comparator
 
 * estimated wire load, bias lines and shaper output across the pixel
@@ -8,6 +8,7 @@ cw_pre ib_pre vss 3f
 cw_cas ib_cas vss 3f
 cw_shpb ib_shp vss 3f
 cw_fb ib_fb vss 3f
+cw_ref ref_shp vss 3f
 cw_cmp ib_cmp vss 3f
 cw_dac ib_dac vss 3f
 cw_shp shp vss 5f

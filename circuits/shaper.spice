@@ -1,4 +1,4 @@
-.subckt shaper vdd vss en pre shp ib_shp ib_fb
+.subckt shaper vdd vss en pre shp ib_shp ib_fb ref_shp
 
 * enable and sleep parking
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,44 +22,9 @@ xbc bc bc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.
 xbcn bc fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbc bc vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* baseline reference
-* the load current is set by a scaled copy of the input stage held at this divider level,
-* so the baseline follows a poly ratio and not the bias current or its mirrors
-* the divider is cut at its top, so ref wakes from zero and the copy cannot pull the line
-* far below its level while the bypass still follows it
-xrefon divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdt1 divtop rt1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt9 rt8 rt9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt10 rt9 rt10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt11 rt10 rt11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt12 rt11 rt12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt17 rt16 ref vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb1 ref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb11 rb10 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-
 * input stage copy at two fifths of the load current
 * one long device with the w/l of four input units, because its area sets the baseline spread
-xm1c loadline ref sc vss sky130_fd_pr__nfet_01v8 w=8 l=2.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1c loadline ref_shp sc vss sky130_fd_pr__nfet_01v8 w=8 l=2.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdega1 sc en dega1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdega2 dega1 en dega2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdega3 dega2 en dega3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
