@@ -8,8 +8,8 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from pixelfront.figures import read_figures
-from pixelfront.trim import (MIDDLE_CODE, Pixel, chosen_code, code_reach, ideal_code, range_margin,
-                             threshold_electrons)
+from pixelfront.trim import (MIDDLE_CODE, Pixel, chosen_code, code_reach, ideal_code, mismatch_free,
+                             range_margin, threshold_electrons)
 
 TARGET_FC = 0.5
 SERVO_TOLERANCE = 0.2
@@ -87,8 +87,7 @@ def simulate(label, header, codes):
 def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     nominal_header = Path(os.environ["SIGNOFF_DIR"]) / "nominal_header.spice"
-    nominal_header.write_text(re.sub(r"^\.param MC_MM_SWITCH=1\b", ".param MC_MM_SWITCH=0",
-                                     header.read_text(), flags=re.M))
+    nominal_header.write_text(mismatch_free(header.read_text()))
 
     # threshold that puts the mismatch-free pixel at the target charge at code 16
     nominal = simulate("nominal", nominal_header, [MIDDLE_CODE])

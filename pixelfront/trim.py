@@ -1,10 +1,12 @@
 import math
+import re
 from dataclasses import dataclass
 
 ELECTRON = 1.602176634e-19
 FIRST_CODE = 0
 MIDDLE_CODE = 16
 LAST_CODE = 31
+MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", re.M)
 
 
 @dataclass
@@ -57,3 +59,14 @@ def code_reach(ideal, sigmas=4, judged_sigmas=3):
     plus and minus judged_sigmas standard deviations holds sigmas of them inside the DAC."""
     centre = (FIRST_CODE + LAST_CODE) / 2
     return centre + (ideal - centre) * sigmas / judged_sigmas
+
+
+def mismatch_free(header):
+    """The simulation header with device mismatch switched off.
+
+    The header must hold exactly one line that switches mismatch on, because a header
+    that says it another way would keep its mismatch in the nominal run."""
+    text, count = MISMATCH_ON.subn(".param MC_MM_SWITCH=0", header)
+    if count != 1:
+        raise ValueError(f"expected one '.param MC_MM_SWITCH=1' line in the header, found {count}")
+    return text

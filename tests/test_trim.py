@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from pixelfront.trim import (ELECTRON, Pixel, chosen_code, code_reach, ideal_code, range_margin,
-                             threshold_electrons)
+from pixelfront.trim import (ELECTRON, Pixel, chosen_code, code_reach, ideal_code, mismatch_free,
+                             range_margin, threshold_electrons)
 
 GAIN = 0.075  # V/fC
 STEP = 2e-3   # V per code
@@ -79,3 +79,30 @@ def test_code_reach_makes_three_sigma_of_it_four_sigma_of_the_code():
     codes = [15.5 - 3, 15.5 + 3]
     reach = [code_reach(code) for code in codes]
     assert (reach[1] - reach[0]) / 2 == pytest.approx(4)
+
+
+HEADER = """* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.option seed=7 reltol=1e-4
+"""
+
+
+def test_mismatch_switched_off_in_the_nominal_header():
+    nominal = mismatch_free(HEADER)
+    assert ".param MC_MM_SWITCH=0" in nominal.splitlines()
+    assert "MC_MM_SWITCH=1" not in nominal
+    assert ".param MC_PR_SWITCH=0" in nominal.splitlines()
+    assert ".option seed=7 reltol=1e-4" in nominal.splitlines()
+
+
+@pytest.mark.parametrize("header", [
+    HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0"),
+    HEADER.replace(".param MC_MM_SWITCH=1", ".param mc_mm_switch = {1}"),
+    HEADER.replace(".param MC_MM_SWITCH=1\n", ""),
+    HEADER + ".param MC_MM_SWITCH=1\n",
+    "",
+])
+def test_header_without_one_mismatch_line_fails(header):
+    with pytest.raises(ValueError):
+        mismatch_free(header)
