@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl synth venv unit signoff test channel bench clean
+.PHONY: all rtl synth venv unit signoff test channel bench crossings clean
 
 all: rtl synth
 
@@ -41,6 +41,19 @@ BENCH ?= pulse
 CORNER ?= tt
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# shortest benches at the crossings of process, supply, temperature and passives, outside CI
+CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES ?= startup pulse shape preamp_loop shaper_loop wakeup sleep
+crossings: rtl
+	rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim crossings/channel.toml $$bench --corner $$corner -j 2 > build/crossings/$$bench.$$corner.txt 2>&1; \
+			echo "$$bench $$corner exit $$?" >> build/crossings/exit.txt; \
+		done; \
+	done
+	grep -h "^row " build/crossings/*.txt | sort | tee build/crossings/rows.txt
 
 clean:
 	rm -rf build
