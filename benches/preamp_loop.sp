@@ -7,7 +7,7 @@ vstrobe strobe 0 0
 vlo vinj_lo 0 0.4
 vhi vinj_hi 0 0.6
 
-xb vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp bias
+xb vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
 xc vdd 0 en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb ref_shp core
 
 * comparator bias inputs

@@ -1,10 +1,13 @@
-.subckt bias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp
+.subckt bias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready
 
 * enable
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the kick senses vcasn, so it is emptied in sleep, or a short sleep leaves it high and the
+* core wakes with no kick
+xmoffc vcasn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * beta multiplier core
 * 0.26 uA at tt with a 4:1 pair in weak inversion and about 200 kOhm of poly
@@ -68,11 +71,20 @@ xmcasc ib_cas vcasn cas_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 xmshp1 shp_m vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshp2 shp_m vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshpc ib_shp vcasn shp_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wake timer
+* ready rises once the channel's baseline has settled after en, about 2.8 us at tt
+xrdysrc wake vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdycap wake vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+xrdyoff wake enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyinvp wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyinvn wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyp ready wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyn ready wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * shaper baseline reference
 * the load current is set by a scaled copy of the input stage held at this divider level,
 * so the baseline follows a poly ratio and not the bias current or its mirrors
-* the divider is cut at its top, so ref_shp wakes from zero and the copy cannot pull the line
-* far below its level while the bypass still follows it
+* the divider is cut at its top in sleep, where it would draw 380 nA
 xrefon divtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdt1 divtop rt1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -90,8 +102,8 @@ xrdt13 rt12 rt13 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdt14 rt13 rt14 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdt15 rt14 rt15 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdt16 rt15 rt16 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdt17 rt16 ref_shp vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrdb1 ref_shp rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdt17 rt16 divider vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdb1 divider rb1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -102,5 +114,26 @@ xrdb8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdb11 rb10 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* baseline reference buffer
+* the column's gates load ref_shp with 1.6 pF or more, which the divider alone settles in 11 us,
+* so a follower drives the line, with its tail boosted nine times until about ready
+* the boost switch sits on the slow wake ramp and turns off after the core has held its mirror
+* gates, because the step of the tail couples through the pair into the divider tap
+xbuftail buftail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost1 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost2 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost3 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost4 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost5 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost6 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost7 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboost8 bufboost vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufboostsw buftail wake bufboost vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufinp bufmirror divider buftail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufinn ref_shp ref_shp buftail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufloadd bufmirror bufmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufloado ref_shp bufmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufpark ref_shp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

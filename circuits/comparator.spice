@@ -1,4 +1,4 @@
-.subckt comparator vdd vss en shp vth trim0 trim1 trim2 trim3 trim4 ib_cmp ib_dac hit
+.subckt comparator vdd vss en ready shp vth trim0 trim1 trim2 trim3 trim4 ib_cmp ib_dac hit
 
 * enable
 xenablep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -6,6 +6,8 @@ xenablen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xparkcmp ib_cmp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkdac ib_dac enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkout second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hit held low until ready, because the parked shaper output crosses the threshold on its way down
+xholdout second ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias diode and tail, 1.5 uA
 xdiode ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
