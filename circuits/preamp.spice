@@ -17,10 +17,10 @@ xpreoff ib_pre enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * sink gate filter
 * without it the ib_pre diode noise is mirrored 17 times into the sink and dominates the enc
-* the bypass shorts the filter until the release ramp starts, so it does not slow the wake-up
+* the bypass shorts the filter until the filter timer cuts it, so it does not slow the wake-up
 xsinkr1 sinkmid vss ib_pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkr2 sinkgate vss sinkmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsinkby sinkgate release ib_pre ib_pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkby sinkgate bypasscut ib_pre ib_pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkcap sinkgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * nmos cascode
@@ -38,7 +38,7 @@ xcasoff ib_cas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * behind a subthreshold device of about 1 GOhm
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 xloadr loadgate vss ib_cas ib_cas sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xloadby loadgate bypassramp ib_cas ib_cas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xloadby loadgate bypasscut ib_cas ib_cas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascode gate bias
 xvcas1 vcasmid loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,7 +72,7 @@ xfbpark fbgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * the reset gate couples to in through its channel, and ib_fb noise on it acts as parallel noise
 * the reset gate itself stays on its replica diode, because behind a filter it follows pre and costs linearity at ff_hot
 xrepr repgate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrepby repgate bypassramp ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepby repgate bypasscut ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrepcap repgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reset device
@@ -97,11 +97,16 @@ xparkcap parkramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xparkoff parkramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * filter timer
-* a slower copy of the release ramp opens the bypasses about 0.8 us after en at typical,
-* once the bias lines have settled
+* a slower copy of the release ramp cuts the bypasses once the release has settled
+* the bypass gates switch hard through two inverters, because a bypass gate on the ramp itself
+* goes weak long before the cut and leaves its held gate behind at ss_cold
 xbypasstimer bypassramp ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbypasscap bypassramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbypasscap bypassramp vss sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 xbypassoff bypassramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypassinvp bypassb bypassramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypassinvn bypassb bypassramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypasscutp bypasscut bypassb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbypasscutn bypasscut bypassb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fast reset switch across cf
 * minimum size, because most of its channel charge (about 1 fC) lands on in when it opens

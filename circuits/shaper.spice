@@ -48,21 +48,27 @@ xlinepark loadline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 * and the operating point keeps it exactly on the line
 xlgr loadgate vss loadline loadline sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wide, because at ss_cold the line sits near 0.55 V and a narrow bypass leaves the gate behind
-xlgby loadgate timer loadline loadline sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlgby loadgate cut loadline loadline sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * halves what the load drains couple onto the held gate
 xlgcap loadgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * feedback replica sink filter
 xfgr fngate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfgby fngate timer ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfgby fngate cut ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the sink gates alone are about 100 fF, too little against the charge of the cut
+xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * filter timer
-* the bypasses open near 3 us after en, once the load has left triode and the line has settled
-* at ss_cold, because the drains couple strongly onto the held gate while they settle
+* the bypasses are cut once the load has left triode and the line has settled, because the drains
+* couple strongly onto the held gate while they settle
+* the bypass gates switch hard through two inverters, so the bypass stays strong until the cut
 xtimer timer ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimerinvp timerb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtimerinvn timerb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcutp cut timerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcutn cut timerb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascoded load
 xl1 ld loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
