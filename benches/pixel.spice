@@ -1,6 +1,6 @@
-.subckt pixel vdd vss enable vth hit
+.subckt pixel vdd vss enable vth hit charge_period=1
 xch vdd vss en in vth trim0 trim1 trim2 trim3 trim4 strobe vinj_lo vinj_hi hit channel
-xdet in vss detector
+xdet in vss detector period={charge_period}
 
 * enable through the tester's source resistance, strobe held low
 ren enable en 1k

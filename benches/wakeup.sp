@@ -1,6 +1,6 @@
 wake-up from sleep until a 1 fC pulse fires the comparator at the 0.5 fC level
 .param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
-.param awake=1 enable_at=0.5u sleep_at=1 sleep_for=2u
+.param awake=1 enable_at=0.5u sleep_at=1 sleep_for=2u charge_period=1
 .csparam charge={qin} enable_at={enable_at} supply_volts={vddd} short_sleep_at=2.3u short_sleep_for=2u
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 ven ens 0 pwl(0 {awake * vddd} {enable_at} {awake * vddd} {enable_at + 5n} {vddd}
 + {sleep_at} {vddd} {sleep_at + 5n} 0 {sleep_at + sleep_for} 0 {sleep_at + sleep_for + 5n} {vddd})
 vvth vth 0 {vth}
-xp vdd 0 ens vth hit pixel
+xp vdd 0 ens vth hit pixel charge_period={charge_period}
 
 .control
 set num_threads=1
@@ -116,18 +116,22 @@ if fired le $long_tq
   echo "no hit after the charge of the long-sleep case"
   let failed = 1
 end
-let long_gain_error = 100 * ((wake_top - wake_base) / $settled_gain - 1)
+let long_wake_gain = wake_top - wake_base
 set long_wake_us = $&long_wake_us
 set long_hits = $&long_hits
-set long_gain_error = $&long_gain_error
+set long_wake_gain = $&long_wake_gain
 set failed = $&failed
 destroy all
 
 * short sleep from the awake state: charge sent once the baseline has settled and ready is high
+* the settled gain to compare against comes from an awake pulse at 0.3 us in the same run, with
+* the comparator firing as it does after the wake-up, because its kickback moves the peak
 alterparam awake = 1
 alterparam sleep_at = $&short_sleep_at
 alterparam sleep_for = $&short_sleep_for
-alterparam tq = $short_tq
+alterparam tq = 0.3u
+let charge_period = $short_tq - 0.3u
+alterparam charge_period = $&charge_period
 reset
 let stop = $short_tq + 1.5e-6
 tran 1n $&stop
@@ -137,6 +141,9 @@ let fired = 0
 meas tran fired when v(hit)=half rise=1 td=$short_tq
 meas tran wake_base find v(xp.xch.shp) at=$short_tq
 meas tran wake_top max v(xp.xch.shp) from=$short_tq to=$&stop
+meas tran awake_base find v(xp.xch.shp) at=0.29u
+meas tran awake_top max v(xp.xch.shp) from=0.3u to=1.3u
+let hit_gain = awake_top - awake_base
 let in_window = (time gt $short_enable) * (time lt $short_tq)
 let high = (v(hit) gt half) * in_window
 let points = length(high)
@@ -147,11 +154,11 @@ if fired le $short_tq
   echo "no hit after the charge of the short-sleep case"
   let failed = 1
 end
-let short_gain_error = 100 * ((wake_top - wake_base) / $settled_gain - 1)
+let short_gain_error = 100 * ((wake_top - wake_base) / hit_gain - 1)
+let long_gain_error = 100 * ($long_wake_gain / hit_gain - 1)
 
 let long_wake_us = $long_wake_us
 let long_hits = $long_hits
-let long_gain_error = $long_gain_error
 let long_baseline_us = $long_baseline_us
 let long_ready_us = $long_ready_us
 let wake_us = max(long_wake_us, short_wake_us)
