@@ -49,7 +49,7 @@ crossings: rtl
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim crossings/channel.toml $$bench --corner $$corner -j 2 > build/crossings/$$bench.$$corner.txt 2>&1; \
+			signoff sim crossings/channel.toml $$bench --corner $$corner -j 2 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
 			echo "$$bench $$corner exit $$?" >> build/crossings/exit.txt; \
 		done; \
 	done

@@ -242,3 +242,102 @@ Trim search by DC sweep took 7 minutes a sample
    Every point of a DC sweep of the whole channel needed gmin stepping. The trim
    search finds each switching level in one operating point with a servo that
    moves ``vth`` until ``hit`` sits at mid-supply.
+
+Repairs of the first cut
+------------------------
+
+Figures in this section are from ``signoff sim`` runs of single benches on the
+schematic, at the corner named, unless a scratch deck is named.
+
+No restart after a short sleep
+   The start-up kick sensed ``vcasn``, which nothing discharged in sleep, so after
+   a short sleep the core woke with the kick already off. ``vcasn`` is now pulled
+   to ground by an ``enb`` switch, and every re-enable after 0.2 to 30 us of sleep
+   settles in 0.26 to 0.38 us over tt, ss_cold and ff_hot (``startup``).
+
+Held gates left 28 mV behind at ss_cold
+   The bypasses sat on slow ramps and went weak once the ramp reached about
+   0.15 V, before the park and release disturbances were over. Each filter timer
+   now switches its bypasses hard through two inverters and cuts them after the
+   release has settled. The held errors are 1.1 mV or less at the three corners
+   (scratch deck of the wake-up).
+
+Cut kick of 10 mV on ``shp``
+   The w=2 bypass of the shaper's load gate injected too much charge when cut. It
+   is w=0.42, ``fngate`` has its own MIM, and the cut inverter is l=2.
+
+``ref_shp`` slow into the column load
+   With 1.6 pF on the line, the shaper's wake-up waited for the reference. The
+   follower's tail is boosted nine times until about ``ready``.
+
+Boost switch-off disturbances
+   A digital cut of the boost kicked ``vbp`` and the bias lines by 10 to 20 mV
+   and dipped the divider tap through the pair. The boost switch turns off slowly
+   on the wake ramp, after the core's cuts, and the wake timer and the boost run
+   from a gate line of their own, because their devices entering triode shifted
+   ``vbp`` by 1.5 mV.
+
+False post-wake gain error
+   The settled gain was taken with the comparator idle, while the post-wake pulse
+   fired it, and the kickback raised the peak by 2 to 3%. The reference pulse now
+   fires the comparator too.
+
+Remaining ``ref_shp`` dip after the boost
+   When the boost ends, ``ref_shp`` dips 7 to 10 mV (worst at ff_hot) and is back
+   by about 8 us. ``shp`` moves 2 mV or less because the shaper's load gate is
+   held by then. A fixed tail cost the wake-up and a digital boost cut was worse,
+   so the slow boost cut stays. The buffer was run with 1.6 pF on ``ref_shp``,
+   while the present copy gate is about 90 fF, so a column of 64 channels would
+   load it with about 5.7 pF, which has not been simulated.
+
+Bipolar pulse, cause
+   The reset device is a distributed RC line, and its delayed current makes
+   ``pre`` come back past its baseline (a 1 fC pulse at tt: -50 mV, zero at
+   1.7 us, +7.2 mV at 2.0 us, -0.9 mV at 2.6 us, in a scratch deck with the
+   shaper's input ideally cancelled). The shaper differentiates that and the
+   0.27 us decay, which gives the 45% undershoot and the 6% ring-back. A copy made
+   of the same segments carries the same delayed current, so it can cancel both.
+
+Pole-zero network, attempt 1
+   Two strings of ten reset segments (w=0.42 l=4, gate on ``fbgate``) from
+   ``pre`` to a node ``pz``, three 20 x 20 um MIM from ``pz`` to ``g``, C1 as two
+   2.9 x 2.75 um units, C2 of 2.1 x 2.1 um, the integrating load as an nfet and
+   an lvt pfet capacitor (w=0.6 l=4), and ``pz`` precharged to ``pre`` by an lvt
+   switch on ``bypassramp``. With the estimated wire loads the pulse peaked at
+   82.4 to 116.6 ns, the undershoot was 2.0 to 3.7% at tt and ss_cold and 5.8% at
+   ff_hot and 4 fC, and the ENC rose to 153 e at tt and 179 e at ff_hot. The
+   wake-up failed at tt and ss_cold: ``shp`` was still 55 mV off its baseline at
+   8 us. While the switch was closed, ``pre`` fell about 0.5 V from its park
+   level and the 2.4 pF capacitor threw that step onto ``g``, whose charge then
+   leaves only through the copy and the feedback device, with a time constant of
+   about 20 us.
+
+Pole-zero network, attempt 2
+   The precharge moved into the shaper on its filter cut, and a transmission gate
+   tied ``g`` to ``shp`` until the same cut. At tt the wake-up passed (2.81 us,
+   no hit before the charge, 2.7% gain error), but at ss_cold ``g`` was still
+   0.3 V low at the cut, because the input stage woke before its load line and
+   pulled ``g`` to 0.2 V, and the load then slewed the 2.4 pF back up at about
+   0.4 V/us. The baseline was 160 mV off at 7 us, and at ff_hot one case woke in
+   5.7 us. Delaying the cut by a larger timer capacitor moved the ss_cold cut to
+   3.3 us with ``g`` still rising.
+
+Pole-zero network, attempt 3
+   The shaper's park was held on past ``en`` until an early threshold of the
+   filter timer, so ``g`` falls from VDD with the load already up, and the
+   precharge switch became a wide transmission gate. ``g`` then fell 0.8 V in a
+   few hundred nanoseconds and drew about 1.9 pC through ``pre``, which dipped to
+   0.69 V at ss_cold and had not recovered at the cut, so the capacitor was left
+   with the wrong charge and the baseline was 180 to 210 mV low at 11 us at every
+   corner (scratch deck of the wake-up). The network is not in the landed
+   circuits. Every scheme so far moves the large capacitor's charge during the
+   wake-up, and a capacitor of that size is what keeps the slow lobe under 5%, so
+   the next attempt should precharge it from a low-impedance level of its own
+   rather than from ``pre`` and ``g``. The ``shape`` rows stay open with the first
+   cut's figures.
+
+Estimated wire loads on the core not added
+   The first cut peaks at 126.4 ns at ss_cold, and the loads move it to about
+   134 ns, past the specification's 130 ns. Centring the peaking belongs with the
+   pole-zero network, which changes C1, C2 and the integrating load, so the loads
+   wait for it and the item stays open.

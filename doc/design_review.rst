@@ -119,3 +119,131 @@ Second reading
        ``trim_code_reach`` holds the mean ideal code plus and minus 4 sigma
        inside the DAC (4.4 to 24.6 codes over 30 samples at tt, schematic, in
        the run that the README's results name)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again, netlists, benches and waveforms, with short
+runs of its own blocks at one corner each. Every locked row was met on the
+schematic at tt, ss_cold and ff_hot, yet the cases below fail where no row
+looked. The plan was revised for them and the revision reviewed in turn (AR1 to
+AR5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC1
+     - At ss_cold the reference does not restart after a sleep of 0.2 to 10 us
+       from the awake state, because the start-up kick senses ``vcasn``, which
+       nothing discharges in sleep. A 1 fC pulse 3.5 us after ``en`` gives no
+       hit. At tt, sleeps of 0.2 to 1.3 us restart 2.4 to 3.5 us late.
+     - high
+     - ``vcasn`` is pulled to ground while ``en`` is low, so every wake-up starts
+       the kick from the same state.
+     - ``startup`` (worst of enable edge, supply ramp and re-enables after 0.2,
+       1, 3, 10 and 30 us of sleep); ``wakeup`` (worst of a long sleep and a
+       2 us sleep)
+   * - FC2
+     - The comparator fires twice on every wake-up, as the parked ``shp`` falls
+       through the threshold and again while the baseline settles.
+     - high
+     - The bias makes ``ready`` from a wake timer, and the comparator holds
+       ``hit`` low until it.
+     - ``wakeup`` counts the rising edges of ``hit`` before the charge; project
+       row ``wake_hits``
+   * - FC3
+     - A bipolar, ringing pulse: 45% undershoot at 0.67 us for 1 fC, and a
+       second pulse 500 ns later at 55% of the first. The preamplifier's decay
+       reaches ``shp`` uncancelled.
+     - high
+     - Open. A pole-zero copy made of the reset device's own segments, in
+       series with a 2.4 pF MIM, cut the undershoot to 2.0 to 5.8%, but three
+       ways of precharging the capacitor broke the wake-up, so it is not in the
+       landed circuits (design notes, pole-zero network).
+     - ``shape``; project rows ``undershoot`` and ``overshoot`` at 1 and 4 fC,
+       0 and 1 nA, open in ``signoff/pending``
+   * - FC4
+     - No estimated wire loads on the core's nets. With 5 to 8 fF on each, the
+       ss_cold peaking moves from 126.4 to 134.4 ns.
+     - high
+     - Open. The loads wait for the pole-zero network, which changes C1, C2
+       and the integrating load and with them the peaking.
+     - ``pulse`` at every corner; open in ``signoff/pending``
+   * - FC5
+     - The shaper's 5.2 MOhm baseline divider alone needs 5,700 to 9,200 um2,
+       so the core is about 7,000 um2 before routing.
+     - high
+     - The divider moves to the bias block, cut in sleep and buffered onto
+       ``ref_shp``. The core's estimated area is kept in ``doc/core_area.rst``.
+     - ``doc/core_area.rst``; the drawn core's area later; ``trim`` in the
+       run that the README's results name
+   * - FC6
+     - At ss_cold the preamplifier's held load gate sits 28 mV below its line
+       8 us after ``en``, while the noise, pulse and linearity benches start
+       from the operating point.
+     - medium
+     - The mirror gate bypasses are switched hard by the filter timers and
+       opened only after the release has settled.
+     - ``wakeup`` compares its post-wake gain with the settled gain; project
+       row ``wake_gain_error``
+   * - FC7
+     - The trim search made its mismatch-free header by a regular-expression
+       swap that changed nothing, without a word, if the header's line changed.
+     - low
+     - ``pixelfront.trim.mismatch_free`` fails unless it finds exactly one
+       mismatch switch.
+     - ``tests/test_trim.py``
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AR1
+     - A pole-zero copy straight across C1 sits across 0.3 to 0.65 V of DC,
+       saturates, and drives its current into R2, so ``shp`` loses its
+       baseline.
+     - high
+     - The copy is in series with a large MIM and carries no DC current. Its
+       precharge during the wake-up is still open (FC3).
+     - ``shape`` and ``pulse`` at 0 and 1 nA; ``wakeup``
+   * - AR2
+     - The reset device is a distributed RC line at the shaping frequencies, so
+       a lumped or length-scaled copy stops matching it near 100 ns.
+     - medium
+     - The copy is parallel strings of the reset device's own segments, with the
+       same gate line.
+     - ``shape`` once the network lands; ``noise`` on the extracted core later
+   * - AR3
+     - The CI budget was nearly spent before the new benches.
+     - medium
+     - Benches kept as short as their figures allow; the README keeps the CPU
+       time of each bench from the last CI run.
+     - CI wall time printed by ``.ci/run``
+   * - AR4
+     - A 5 MOhm divider on ``ref_shp`` draws 380 nA in sleep, or settles a
+       column's 1.6 pF in 11 us when gated.
+     - medium
+     - Divider cut in sleep, follower enabled by ``en`` with a boosted tail
+       until ``ready``.
+     - ``sleep``, ``wakeup``
+   * - AR5
+     - Four sigma of a 500 e spread at 100 mV/fC is 32 mV, beyond the 31 mV half
+       range of a 2 mV step.
+     - low
+     - Step checked against the spread and gain of the mismatch run of the
+       revised circuits.
+     - ``trim_range`` and ``trim_code_reach``

@@ -1,0 +1,50 @@
+Core area estimate
+==================
+
+The core (preamplifier, shaper and injector) must fit in 5000 um2, so that a
+100 um pixel keeps room for the comparator, the trim DAC and the counter. The
+shaper's baseline divider behind ``ref_shp`` sits in the bias block, which a
+column of channels shares, so the core holds no resistor bars.
+
+The figures below are printed by ``python3 scripts/core_area.py`` from the
+schematic netlists of the landed circuits. They are device footprints only.
+Routing is not included, and every MIM capacitor is counted beside the devices,
+although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - footprint
+     - reason
+   * - MOSFET
+     - (W + 0.8 um) x (L + 1.2 um), once for each unit of ``m``
+     - a contacted diffusion of about 0.6 um at each end of the channel and
+       0.4 um of poly end cap and spacing on each side of the width
+   * - ``cap_mim_m3_1``
+     - (w + 1.0 um) x (l + 1.0 um)
+     - 0.5 um of enclosure and spacing around the top plate
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - MOS (um2)
+     - MIM (um2)
+   * - preamp
+     - 719
+     - 668
+   * - shaper
+     - 546
+     - 432
+   * - injector
+     - 14
+     - 6
+   * - total
+     - 1280
+     - 1106
+
+The core comes to about 2390 um2 of devices and capacitors. The pole-zero
+network tried for the shaper's undershoot (design notes) added about 130 um2 of
+reset segments and 1320 um2 of MIM, which would still leave the core near
+3900 um2. The drawn core's area replaces this estimate once it exists.
