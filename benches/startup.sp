@@ -62,7 +62,7 @@ xdfb2 ib_fb ib_fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xgfb 0 ib_fb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgcmp 0 ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=11.5 l=4 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
 xgdac 0 ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=47 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfb ib_fb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cwpre ib_pre 0 3f

@@ -341,3 +341,13 @@ Estimated wire loads on the core not added
    134 ns, past the specification's 130 ns. Centring the peaking belongs with the
    pole-zero network, which changes C1, C2 and the integrating load, so the loads
    wait for it and the item stays open.
+
+Trim reach lost with the buffered reference
+   With the follower on ``ref_shp`` inside each channel's bias, the untrimmed
+   spread rose from 425 to 672 e sigma (30 samples at tt, the CI run at commit
+   8d78aa5, schematic), because the follower's offset moves the shaper baseline,
+   and the ideal code's mean plus and minus four sigma spanned -1.1 to 32.1 codes.
+   The DAC's reference diode is 9.5 unit widths instead of 11.5, which raises the
+   step from about 2 to 2.4 mV, as the revised plan allowed for a spread of this
+   size. In a column the follower is shared, so its offset moves every channel
+   alike and the spread will fall again.

@@ -22,12 +22,12 @@ test mode, which a SystemVerilog sequencer runs.
 
 | block | file | function |
 |---|---|---|
-| bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs |
+| bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs, the shaper's baseline reference `ref_shp` (divider cut in sleep, buffered for a column) and the wake timer that raises `ready` |
 | preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf, continuous PFET reset, sleep park and fast reset |
-| shaper | `circuits/shaper.spice` | C1 into a degenerated NMOS stage, C2 and a PFET feedback |
+| shaper | `circuits/shaper.spice` | C1 into a degenerated NMOS stage, C2 and a PFET feedback, load current set from `ref_shp` |
 | injector | `circuits/injector.spice` | Cinj switched between two levels by equal-area transmission gates |
 | core | `circuits/core.spice` | preamp, shaper and injector |
-| comparator | `circuits/comparator.spice` | two-stage comparator with output inverter |
+| comparator | `circuits/comparator.spice` | two-stage comparator with output inverter, `hit` held low until `ready` |
 | trim_dac | `circuits/trim_dac.spice` | 5-bit binary current DAC on one side of the first-stage load |
 | channel | `circuits/channel.spice` | bias, core and comparator |
 | sequencer | `rtl/sequencer.sv` | test-mode logic: settle, N strobes, hit count, shift-out |
@@ -89,6 +89,10 @@ configuration in `signoff/`):
 `make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner while
 designing.
 
+`make crossings` runs the shortest benches outside CI at the crossings of process,
+supply, temperature and passives that the specification's ranges allow
+(`crossings/channel.toml`); the last run is recorded in `doc/crossings.rst`.
+
 ## Verification
 
 `signoff/channel.toml` is a configuration of kind models. It includes the locked
@@ -104,18 +108,21 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `noise` | enc | `.noise` at `shp` from 1 kHz to 10 GHz over the gain of a 1 fC transient in the same deck, with and without the shot noise of the leakage |
 | `pulse` | peaking | time from the start of the 1 fC current pulse to the peak of `shp`, with amplitude and baseline |
 | `linearity` | linearity | peaks at 0.4, 1, 1.5, 2, 3 and 4 fC against their least-squares line |
-| `wakeup` | wake_up | from the enable edge, with the channel asleep at the operating point, to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value, threshold at 0.5 fC |
+| `wakeup` | wake_up, wake_hits, wake_gain_error | from the enable edge to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value and `ready` is high, threshold at 0.5 fC, worst of a long sleep (the operating point with `en` low) and a 2 us sleep from the awake state; also the rising edges of `hit` before the charge, and the pulse's peak against the settled gain |
 | `power` | awake_power | supply power of the settled awake channel, each block on its own supply sense |
 | `sleep` | sleep_current | average supply current with `en` low, from a transient |
 | `trim` | threshold_dispersion, trim_range | per mismatch sample: gain, switching level at codes 0, 16 and 31, code chosen from them, threshold at that code |
 | `channel` | function_typical, function_corners | whole channel and sequencer in test mode from sleep, three strobes at 2 fC and three at 0.1 fC |
 | `preamp_loop` | preamp_stability | return ratio of the preamplifier loop from two AC current injections |
 | `shaper_loop` | shaper_stability | return ratio of the shaper loop from two AC current injections |
-| `startup` | bias_startup | reference current within 2% of its final value after an enable edge, and after a 1 us supply ramp counted from the ramp's end (from its start the same run gives 1.03 to 1.36 us, printed as `from_ramp_start_us`) |
+| `startup` | bias_startup | reference current within 2% of its final value, worst of an enable edge, a 1 us supply ramp counted from the ramp's end (from its start printed as `from_ramp_start_us`) and re-enables after sleeps of 0.2, 1, 3, 10 and 30 us from the awake state |
+| `shape` | undershoot, overshoot | over 5.5 us after a 1 or 4 fC pulse at 0 and 1 nA, the lowest point below the baseline and the highest above it once `shp` has come back, in percent of the peak |
 
 The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
 Icarus Verilog. The noise of the channel is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The design review of the plan is kept in `doc/design_review.rst`, and the design
-failures met on the way in `doc/design_notes.rst`.
+The design review of the plan and of the first cut is kept in
+`doc/design_review.rst`, the design failures met on the way in
+`doc/design_notes.rst`, and the core's estimated area in `doc/core_area.rst`
+(printed by `scripts/core_area.py`).
