@@ -7,6 +7,10 @@ the schematic of the circuits at commit 097430c. The table gives the worst figur
 of each bench over its ``at`` cases. The slow and cold crossing is CI's own
 ss_cold corner.
 
+The trim DAC's reference diode was resized after this run (2.4 mV step instead of
+2 mV). Of these benches only ``wakeup`` holds the DAC, at its middle code, and
+it has not been run at the crossings again.
+
 .. list-table::
    :header-rows: 1
 

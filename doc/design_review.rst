@@ -189,7 +189,7 @@ AR5).
        from the operating point.
      - medium
      - The mirror gate bypasses are switched hard by the filter timers and
-       opened only after the release has settled.
+       cut only after the release has settled.
      - ``wakeup`` compares its post-wake gain with the settled gain; project
        row ``wake_gain_error``
    * - FC7
