@@ -118,4 +118,7 @@ xtimer release ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd
 xtimercap release vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xtimeroff release enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* estimated wire load, removed once the core is drawn
+cw_fold fold vss 8f
+
 .ends preamp

@@ -62,8 +62,13 @@ xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * the bypasses are cut once the load has left triode and the line has settled, because the drains
 * couple strongly onto the held gate while they settle
 * the bypass gates switch hard through two inverters, so the bypass stays strong until the cut
-xtimer timer ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* the ramp starts only once the load line has come down, because its slew from the park does
+* not follow the passives that set the ramp, and with fast passives on slow devices the cut
+* came while the line was still 17 mV above its level
+xtimer timersrc ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide, because the load devices run near threshold and the switch sees only the load's gate drive
+xtimergo timer loadline timersrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimerinvp timerb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimerinvn timerb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -123,5 +128,13 @@ xfrn1 fg fngate fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.
 xfrn2 fn fngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * integrating load
-xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+* gate capacitors rather than mim, because the mim corner runs with the slow transistors and
+* stretched the peaking spread past the window once the wire loads were in
+* the nfet and lvt pfet stay inverted over the whole swing of shp
+xcln vss shp vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xclp vdd shp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
+
+* estimated wire loads, removed once the core is drawn
+cw_g g vss 5f
+cw_fg fg vss 3f
 .ends shaper

@@ -35,16 +35,16 @@ although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
      - 719
      - 668
    * - shaper
-     - 546
-     - 432
+     - 569
+     - 326
    * - injector
      - 14
      - 6
    * - total
-     - 1280
-     - 1106
+     - 1303
+     - 1000
 
-The core comes to about 2390 um2 of devices and capacitors. The pole-zero
+The core comes to about 2300 um2 of devices and capacitors. The pole-zero
 network tried for the shaper's undershoot (design notes) added about 130 um2 of
 reset segments and 1320 um2 of MIM, which would still leave the core near
-3900 um2. The drawn core's area replaces this estimate once it exists.
+3750 um2. The drawn core's area replaces this estimate once it exists.

@@ -336,11 +336,57 @@ Pole-zero network, attempt 3
    rather than from ``pre`` and ``g``. The ``shape`` rows stay open with the first
    cut's figures.
 
-Estimated wire loads on the core not added
-   The first cut peaks at 126.4 ns at ss_cold, and the loads move it to about
-   134 ns, past the specification's 130 ns. Centring the peaking belongs with the
-   pole-zero network, which changes C1, C2 and the integrating load, so the loads
-   wait for it and the item stays open.
+Why the pole-zero capacitor cannot be precharged in time
+   A scratch deck of the wake-up at tt (landed circuits, no network) shows the
+   two limits on any precharge of the series capacitor. With 1 nA of leakage
+   ``pre`` settles 15.7 mV below its level under the fast reset, and that shift
+   only builds up after the release. The release itself leaves a tail on ``pre``
+   (-10 mV at 0.5 us after the release, +1.4 mV at 1.2 us, within 0.7 mV only
+   1.8 us after it). Once the precharge switch opens, whatever error ``pre``
+   still has is held on the capacitor and drives the shaper through the copy,
+   so ``shp`` carries about 1.2 times that error (R2 over the copy's resistance)
+   and loses it with the network's own time constant of about 17 us. The switch
+   can therefore open no earlier than about 2.4 us after ``en``. Until then the
+   capacitor hangs directly between ``pre`` and ``g``, with a gain of about 270
+   from ``pre`` to ``shp``, so ``g`` must be tied to ``shp`` for the whole
+   precharge, and the 0.5 V step that ``pre`` takes under the fast reset, with
+   the 1 V fall of ``g`` from its park, has to move 1.2 to 2.4 pC in directions
+   where the preamplifier and the shaper's load can each source only 1 to 3 uA.
+   A network that needs no precharge would have to carry DC current at 1 nA
+   (AR1). The undershoot and overshoot rows stay open with the first cut's
+   figures until the whole specification is built.
+
+Estimated wire loads on the core
+   The core's own nets carry marked loads (8 fF on ``in``, ``pre``, ``fold`` and
+   ``shp``, 5 fF on ``g``, 3 fF on ``fg``), which go when the core is drawn. With
+   them the peaking was 106.8 ns at tt, 134.6 ns at ss_cold and 88.6 ns at ff_hot.
+   The integrating load was a MIM, whose high corner runs with the slow
+   transistors, and a smaller MIM only scaled the spread (120.2 and 78.6 ns at
+   ss_cold and ff_hot with 5.6 um sides). The load is now an nfet and an lvt pfet
+   gate capacitor of w=1.1 l=4 each, both inverted over the whole swing. The
+   peaking is 93.8, 113.2 and 82.0 ns at tt, ss_cold and ff_hot, the shaper's
+   phase margin 84 to 89 degrees, and the linearity error 0.6 to 1.3%. The ENC at
+   ff_hot rose from 153.4 to 158.5 e, mostly from the load on ``in``.
+
+Baseline 37 mV low after a wake-up with fast passives on slow devices
+   At ss with res and cap low the filter timer, which runs on a bias current and
+   a MIM, cut the shaper's load-gate bypass at 1.32 us after ``en`` while the load
+   line was still slewing down from its park (a scratch deck of the long-sleep
+   wake-up). The line reaches its level only when ``ref_shp`` and the copy's
+   current have pulled about 0.65 pF down by 1.1 V, which no passive follows, and
+   the narrow pfet bypass lags the line by 10 mV near 0.58 V. The held gate
+   ended 17 mV above the line and ``shp`` 33 mV low. The timer's current now
+   passes a switch on the load line, so the ramp starts only once the line has
+   come down, and its capacitor is half the size, so the cut still comes before
+   ``ready`` at the CI corners. The held gate now ends 2.7 mV above the line at
+   that crossing (``shp`` 5.5 mV low, because the line still moves while
+   ``ref_shp`` recovers from the end of its boost), and within 0.4 mV of it at
+   tt, ss_cold and ff_hot. An nfet beside the pfet bypass kept the gate on its line
+   during the wake-up, but its junction pulled the held gate 7.6 mV off the line
+   in the operating point, so it was not kept. With 1 nA the first pulse after
+   the wake-up at that crossing is still 4.9% below the settled gain, because
+   the held gates of both mirrors end 1 to 2.6 mV off their lines and move the
+   feedback gate ``fg`` by 6 mV (``make crossings``). This stays open.
 
 Trim reach lost with the buffered reference
    With the follower on ``ref_shp`` inside each channel's bias, the untrimmed

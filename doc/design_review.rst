@@ -165,16 +165,20 @@ AR5).
      - Open. A pole-zero copy made of the reset device's own segments, in
        series with a 2.4 pF MIM, cut the undershoot to 2.0 to 5.8%, but three
        ways of precharging the capacitor broke the wake-up, so it is not in the
-       landed circuits (design notes, pole-zero network).
+       landed circuits. The precharge can end no earlier than about 2.4 us after
+       ``en``, because the leakage shift and the release tail of ``pre`` are
+       held on the capacitor (design notes, pole-zero network).
      - ``shape``; project rows ``undershoot`` and ``overshoot`` at 1 and 4 fC,
        0 and 1 nA, open in ``signoff/pending``
    * - FC4
      - No estimated wire loads on the core's nets. With 5 to 8 fF on each, the
        ss_cold peaking moves from 126.4 to 134.4 ns.
      - high
-     - Open. The loads wait for the pole-zero network, which changes C1, C2
-       and the integrating load and with them the peaking.
-     - ``pulse`` at every corner; open in ``signoff/pending``
+     - Marked loads on ``in``, ``pre``, ``fold``, ``g``, ``fg`` and ``shp``.
+       The integrating load is a pair of gate capacitors instead of a MIM,
+       whose corner ran with the slow transistors, and the peaking is 82.0 to
+       113.2 ns.
+     - ``pulse`` at every corner
    * - FC5
      - The shaper's 5.2 MOhm baseline divider alone needs 5,700 to 9,200 um2,
        so the core is about 7,000 um2 before routing.
