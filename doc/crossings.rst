@@ -3,13 +3,9 @@ Crossings
 
 Each block's shortest benches were run once outside CI, by ``make crossings``
 (``crossings/channel.toml``, which adds corners to the configuration of CI), on
-the schematic of the circuits at commit 097430c. The table gives the worst figure
-of each bench over its ``at`` cases. The slow and cold crossing is CI's own
-ss_cold corner.
-
-The trim DAC's reference diode was resized after this run (2.4 mV step instead of
-2 mV). Of these benches only ``wakeup`` holds the DAC, at its middle code, and
-it has not been run at the crossings again.
+the schematic of the circuits at commit f957c2b, with the estimated wire loads on the
+core. The table gives the worst figure of each bench over its ``at`` cases. The
+slow and cold crossing is CI's own ss_cold corner.
 
 .. list-table::
    :header-rows: 1
@@ -25,45 +21,45 @@ it has not been run at the crossings again.
      - 0.31
      - 0.32
    * - peaking, ns (limit 70 to 130)
-     - 126.4
-     - 89.0
-     - 92.8
-     - 112.2
+     - 113.2
+     - 90.0
+     - 92.2
+     - 101.0
    * - undershoot, % (limit 5)
-     - 45.4, missed
-     - 42.5, missed
-     - 56.4, missed
-     - 39.6, missed
+     - 43.0, missed
+     - 42.6, missed
+     - 56.5, missed
+     - 38.0, missed
    * - overshoot, % (limit 2)
-     - 1.9
-     - 11.1, missed
-     - 10.9, missed
-     - 4.7, missed
+     - 1.7
+     - 11.2, missed
+     - 11.0, missed
+     - 4.5, missed
    * - preamplifier phase margin, deg (limit 60)
-     - 77.8
-     - 81.7
-     - 78.6
-     - 80.9
+     - 79.2
+     - 82.8
+     - 80.2
+     - 82.0
    * - shaper phase margin, deg (limit 60)
-     - 87.1
-     - 85.7
+     - 88.9
+     - 85.4
      - 83.9
-     - 88.5
+     - 91.3
    * - wake-up, us (limit 4)
-     - 3.13
-     - 2.97
-     - no hit, failed
-     - 3.96
+     - 3.12
+     - 2.98
+     - 2.98
+     - 3.95
    * - hits before the charge (limit 0)
      - 0
      - 0
-     - not measured
+     - 0
      - 0
    * - post-wake gain error, % (limit 3)
-     - 2.52
-     - 1.90
-     - not measured
-     - 0.39
+     - 1.39
+     - 2.03
+     - 4.90, missed
+     - 0.33
    * - sleep current, nA (limit 200, judged at ff_hot)
      - 0.27
      - 20.4
@@ -71,7 +67,11 @@ it has not been run at the crossings again.
      - 28.7
 
 The undershoot and overshoot fail at every corner, as in CI (design notes,
-pole-zero network). At ss_cold_rc_low the baseline settles 37 mV below the awake
-operating point after a wake-up, so the 1 fC pulse does not reach the 0.5 fC
-threshold set from the awake gain, and at ff_hot_rc_high the wake-up keeps only
-40 ns of margin. Both are open in ``signoff/pending`` (crossing-wake).
+pole-zero network). In the run at commit 097430c the wake-up at ss_cold_rc_low
+found no hit, because the shaper's filter timer cut the load-gate bypass while
+the load line was still slewing from its park. The timer now starts from the
+load line, and that crossing wakes in 2.98 us, but with 1 nA its first pulse is
+still 4.9% below the settled gain, which stays open in ``signoff/pending``
+(crossing-wake). At ff_hot_rc_high the wake-up keeps 47 ns of margin, because
+``ready`` comes from a timer whose ramp follows the resistor and capacitor
+corners together.

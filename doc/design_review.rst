@@ -70,7 +70,8 @@ First review
      - medium
      - Typical peaking near 95 ns and one time constant taken off the poly
        resistor.
-     - ``pulse`` at every corner; the passive crossings are listed as pending
+     - ``pulse`` at every corner; ``make crossings`` with res and cap against
+       the transistor corners (``doc/crossings.rst``)
    * - DR8
      - The bias budget held only the reference core, while the output branches add
        4 to 5 uA.
