@@ -35,60 +35,59 @@ test mode, which a SystemVerilog sequencer runs.
 ## Results
 
 Every figure below comes from one `signoff run signoff/channel.toml` of the
-circuits and benches at commit 2460e4a, the last CI run in a clean clone, on
-schematic netlists. No block is drawn yet, so the rows that bind on the extracted
-core (ENC and peaking time) are judged on the schematic for now, and the core's
-nets still carry no estimated wire loads (`signoff/pending`, core-wire-loads). The
-worst value over the corners and the `at` conditions of each row is given, with
-where it occurred.
+circuits and benches at commit 2473c52, the last CI run in a clean clone, on
+schematic netlists with estimated wire loads on the core's nets. No block is drawn
+yet, so the rows that bind on the extracted core (ENC and peaking time) are judged
+on the schematic for now. The worst value over the corners and the `at`
+conditions of each row is given, with where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 153.4 e (126.5 to 153.4) | ff_hot | schematic |
-| ENC, stretch | 150 e or less | 153.4 e, missed | ff_hot | schematic |
-| peaking time, 1 fC | 70 to 130 ns | 126.4 ns (80.8 to 126.4) | ss_cold | schematic |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.67% | ff_hot, 0 nA | schematic |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.18 us (2.80 to 3.18) | ff_hot, 1 nA | schematic |
-| wake-up, stretch | 1.5 us or less | 3.18 us, missed | ff_hot, 1 nA | schematic |
+| ENC at 80 fF, 1 nA | 250 e or less | 158.5 e (128.7 to 158.5) | ff_hot | schematic |
+| ENC, stretch | 150 e or less | 158.5 e, missed | ff_hot | schematic |
+| peaking time, 1 fC | 70 to 130 ns | 82.0 to 113.2 ns | ff_hot, ss_cold | schematic |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.29% | tt, 1 nA | schematic |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.29 us (2.80 to 3.29) | ff_hot, 1 nA | schematic |
+| wake-up, stretch | 1.5 us or less | 3.29 us, missed | ff_hot, 1 nA | schematic |
 | hits during wake-up (own row) | 0 | 0 | every corner | schematic |
-| post-wake gain error (own row) | 3% or less | 2.55% | ss_cold, 1 nA | schematic |
+| post-wake gain error (own row) | 3% or less | 1.39% | ss_cold, 1 nA | schematic |
 | awake power | 100 uW or less | 58.1 uW | tt | schematic |
 | sleep current | 200 nA or less | 28.7 nA | ff_hot | schematic |
-| threshold dispersion after trim | 120 e or less | 75.0 e sigma | tt, 30 samples | schematic |
-| threshold dispersion before trim | reported | 676 e sigma | tt, 30 samples | schematic |
-| trim range | 0 codes or more to spare | 7.4 codes | tt, worst of 30 samples | schematic |
-| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 2.1 to 29.1 | tt, 30 samples | schematic |
+| threshold dispersion after trim | 120 e or less | 73.5 e sigma | tt, 30 samples | schematic |
+| threshold dispersion before trim | reported | 685 e sigma | tt, 30 samples | schematic |
+| trim range | 0 codes or more to spare | 7.6 codes | tt, worst of 30 samples | schematic |
+| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 3.1 to 29.0 | tt, 30 samples | schematic |
 | whole channel counting, typical | 0 count errors | 0 | tt, 0 and 80 fF | schematic |
 | whole channel counting, every corner | 0 count errors | 0 | all corners, 0 and 80 fF | schematic |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 77.8 deg | ss_cold, 0 fF | schematic |
-| shaper phase margin | 60 deg or more | 85.0 deg | ff_hot | schematic |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 79.2 deg | ss_cold, 0 fF | schematic |
+| shaper phase margin | 60 deg or more | 84.4 deg | ff_hot | schematic |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic |
-| undershoot after the peak (own row) | 5% or less | 45.4%, missed | ss_cold, 1 fC, 0 nA | schematic |
-| overshoot after the return (own row) | 2% or less | 12.1%, missed | ff_hot, 1 fC, 0 nA | schematic |
+| undershoot after the peak (own row) | 5% or less | 44.3%, missed | tt, 1 fC, 0 nA | schematic |
+| overshoot after the return (own row) | 2% or less | 12.3%, missed | ff_hot, 1 fC, 0 nA | schematic |
 | model against transistors | 5% or less | not built yet | | |
 | sequencer bench, reset test, setup, hold, routing | | not built yet | | |
 
 The undershoot and overshoot rows are open: three recorded attempts at a
-pole-zero network are described in `doc/design_notes.rst`, and none is in the
-circuits, because each broke the wake-up. The crossings run outside CI is in
-`doc/crossings.rst`. What is not built or not met yet is listed in
-`signoff/pending`, which CI prints.
+pole-zero network, and why its capacitor cannot be precharged within the
+wake-up, are described in `doc/design_notes.rst`, and none is in the circuits.
+The crossings run outside CI is in `doc/crossings.rst`. What is not built or not
+met yet is listed in `signoff/pending`, which CI prints.
 
-The same CI run took 10 min 9 s on 8 cores (75 CPU minutes). The CPU time of each
-bench, summed over its runs, is taken from the run folders' file times, and each
-run is one single-threaded ngspice process.
+The same CI run took 13 min 17 s on 8 cores (102 CPU minutes). The CPU time of
+each bench, summed over its runs, is taken from the run folders' file times, and
+each run is one single-threaded ngspice process.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `trim` | 30 | 39.9 |
-| `linearity` | 6 | 12.8 |
-| `channel` | 6 | 10.4 |
-| `wakeup` | 6 | 7.3 |
-| `startup` | 3 | 1.7 |
-| `noise` | 3 | 1.5 |
-| `pulse` | 3 | 1.2 |
-| `shape` | 12 | 0.5 |
-| `power`, `sleep`, `preamp_loop`, `shaper_loop` | 11 | 0.6 |
+| `trim` | 30 | 57.1 |
+| `linearity` | 6 | 15.2 |
+| `channel` | 6 | 14.1 |
+| `wakeup` | 6 | 9.0 |
+| `startup` | 3 | 2.3 |
+| `noise` | 3 | 1.7 |
+| `pulse` | 3 | 1.5 |
+| `shape` | 12 | 0.6 |
+| `power`, `sleep`, `preamp_loop`, `shaper_loop` | 11 | 0.8 |
 
 ## Use
 
