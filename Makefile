@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl synth venv unit signoff test channel bench crossings clean
+.PHONY: all rtl synth layout layout-png venv unit signoff test channel bench crossings clean
 
 all: rtl synth
 
@@ -18,6 +18,16 @@ build/rtl/sequencer_synth.json: rtl/sequencer.sv
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sequencer; check -assert; write_json $@"
 
+# the core's layout, drawn by a klayout.db script with the kit's device cells from Magic
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) layout/core.py core
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
 venv: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest: requirements.txt
@@ -27,25 +37,28 @@ $(VENV)/bin/pytest: requirements.txt
 unit: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: all unit signoff
 
 # whole channel at the typical corner
-channel: rtl
+channel: rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
 # one bench at one corner: make bench BENCH=pulse CORNER=ss_cold
 BENCH ?= pulse
 CORNER ?= tt
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # shortest benches at the crossings of process, supply, temperature and passives, outside CI
 CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES ?= startup pulse shape preamp_loop shaper_loop wakeup sleep
-crossings: rtl
+crossings: rtl layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \

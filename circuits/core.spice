@@ -3,8 +3,4 @@ xpre vdd vss en in pre ib_pre ib_cas ib_fb preamp
 xshp vdd vss en pre shp ib_shp ib_fb ref_shp shaper
 xinj vdd vss strobe vinj_lo vinj_hi in injector
 
-* estimated wire loads, removed once the core is drawn
-cw_in in vss 8f
-cw_pre pre vss 8f
-cw_shp shp vss 8f
 .ends core

@@ -15,6 +15,6 @@ xlon plate strobe_b vinj_lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xlop plate strobe_t vinj_lo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * injection capacitor, top plate on in
-xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xcinj in plate sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 .ends injector

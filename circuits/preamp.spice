@@ -50,7 +50,10 @@ xvcasd3 vcasdiode2 vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.
 xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * feedback capacitor
-xcf in pre sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+* three units of the injection capacitor, so the test charge follows Cf
+xcf1 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf2 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf3 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * compensation
 * 35 fF on pre holds the margin with no detector, where the feedback factor is largest
@@ -117,8 +120,5 @@ xreset in release pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 xtimer release ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtimercap release vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xtimeroff release enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire load, removed once the core is drawn
-cw_fold fold vss 8f
 
 .ends preamp

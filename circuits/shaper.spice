@@ -89,7 +89,10 @@ xl10 ld loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 xlc shp bc ld vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input stage
-xc1 pre g sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+* three units of C2, so the shaper's gain is a ratio of equal units
+xc1a pre g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc1b pre g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc1c pre g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * narrow units, so the feedback replica can copy the shp level with two of them
 xm1u1 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm1u2 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -106,7 +109,7 @@ xm1u10 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 xdeg s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * feedback
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf g fg shp shp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * fg follows about half of the shp swing through this capacitor, so the feedback resistance
 * stays nearly constant up to 4 fC instead of falling as the fixed-gate channel opens
@@ -131,10 +134,7 @@ xfrn2 fn fngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1
 * gate capacitors rather than mim, because the mim corner runs with the slow transistors and
 * stretched the peaking spread past the window once the wire loads were in
 * the nfet and lvt pfet stay inverted over the whole swing of shp
-xcln vss shp vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xclp vdd shp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=4 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xcln vss shp vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xclp vdd shp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* estimated wire loads, removed once the core is drawn
-cw_g g vss 5f
-cw_fg fg vss 3f
 .ends shaper

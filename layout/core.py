@@ -452,7 +452,9 @@ def preamp_devices():
 def preamp_capacitors():
     n = local("preamp")
     return [
-        mim("xcf", 2.9, 2.9, n("in"), n("pre")),
+        mim("xcf1", 1.6, 1.6, n("in"), n("pre")),
+        mim("xcf2", 1.6, 1.6, n("in"), n("pre")),
+        mim("xcf3", 1.6, 1.6, n("in"), n("pre")),
         mim("xcomp", 4, 4, n("pre"), n("vss")),
         mim("xsinkcap", 10, 10, n("sinkgate"), n("vss")),
         mim("xvcascap", 8, 8, n("vcas"), n("vss")),
@@ -515,8 +517,8 @@ def shaper_devices():
     devices += [
         mos("xfrn1", NMOS, 0.42, 14, n("fg"), n("fngate"), n("fn"), n("vss")),
         mos("xfrn2", NMOS, 0.42, 14, n("fn"), n("fngate"), n("vss"), n("vss")),
-        mos("xcln", NMOS, 1.1, 4, n("vss"), n("shp"), n("vss"), n("vss")),
-        mos("xclp", PMOS_LVT, 1.1, 4, n("vdd"), n("shp"), n("vdd"), n("vdd")),
+        mos("xcln", NMOS, 0.55, 4, n("vss"), n("shp"), n("vss"), n("vss")),
+        mos("xclp", PMOS_LVT, 0.55, 4, n("vdd"), n("shp"), n("vdd"), n("vdd")),
     ]
     return devices
 
@@ -524,8 +526,10 @@ def shaper_devices():
 def shaper_capacitors():
     n = local("shaper")
     return [
-        mim("xc1", 4.4, 4.4, n("pre"), n("g")),
-        mim("xc2", 2.8, 2.8, n("shp"), n("g")),
+        mim("xc1a", 2.5, 2.5, n("pre"), n("g")),
+        mim("xc1b", 2.5, 2.5, n("pre"), n("g")),
+        mim("xc1c", 2.5, 2.5, n("pre"), n("g")),
+        mim("xc2", 2.5, 2.5, n("shp"), n("g")),
         mim("xcc", 3.3, 3.3, n("shp"), n("fg")),
         mim("xcbc", 7, 7, n("bc"), n("vdd")),
         mim("xlgcap", 8, 8, n("loadgate"), n("vdd")),
@@ -550,10 +554,50 @@ def injector_devices():
 
 def injector_capacitors():
     n = local("injector")
-    return [mim("xcinj", 1.5, 1.5, n("in"), n("plate"))]
+    return [mim("xcinj", 1.6, 1.6, n("in"), n("plate"))]
 
 
 ROW_WIDTH = 80
+
+
+def pick(devices, names):
+    """Takes the named devices out of a list, in the order named."""
+    chosen = []
+    for name in names:
+        match = [device for device in devices if device.name == name or device.name.startswith(name + "_")]
+        if not match:
+            sys.exit(f"no device {name}")
+        for device in match:
+            devices.remove(device)
+        chosen += match
+    return chosen
+
+
+def core_rows():
+    """The signal path first and close together, then bias, timers and the large capacitors.
+
+    Cinj and the units of Cf sit side by side, as do the units of C1 and C2. The reset
+    segments sit inside their replica's segments, and the shaper's input units and their
+    replica have a dummy at each end. The injector's switches and inverters are placed with
+    the bias devices, away from in."""
+    preamp = preamp_devices() + preamp_capacitors()
+    shaper = shaper_devices() + shaper_capacitors()
+    injector = injector_devices() + injector_capacitors()
+    replica = pick(preamp, ["xrepfb"])
+    dummies = [mos(f"xm1dummy{index}", NMOS, 0.42, 0.5, "vss", "vss", "vss", "vss") for index in (1, 2)]
+    preamp_signal = (pick(injector, ["xcinj"])
+                     + pick(preamp, ["xcf1", "xcf2", "xcf3", "xin1", "xin2", "xreset"])
+                     + replica[:10] + pick(preamp, [f"xrf{index}" for index in range(1, 11)]) + replica[10:]
+                     + pick(preamp, ["xcas", "xsink", "xpark", "xcomp", "xload2"]))
+    shaper_signal = (dummies[:1] + pick(shaper, [f"xm1u{index}" for index in range(1, 11)] + ["xm1r1", "xm1r2"]) + dummies[1:]
+                     + pick(shaper, ["xc1a", "xc1b", "xc1c", "xc2", "xf", "xcc", "xcln", "xclp", "xparks", "xlc", "xdeg"]
+                            + [f"xfr{index}" for index in range(1, 5)] + ["xparkf"]
+                            + [f"xl{index}" for index in range(1, 11)] + ["xfrn1", "xfrn2"]))
+    large = [device for device in preamp + shaper if device.model == MIM and device.w > 5]
+    rest = [device for device in preamp + shaper if device not in large] + injector
+    return (rows_of(shaper_signal, ROW_WIDTH) + rows_of(preamp_signal, ROW_WIDTH)
+            + rows_of(rest, ROW_WIDTH) + rows_of(large, ROW_WIDTH))
+
 
 BLOCKS = {
     "injector": (lambda: rows_of(injector_devices(), 20) + [injector_capacitors()],
@@ -562,9 +606,7 @@ BLOCKS = {
                ["vdd", "vss", "en", "in", "pre", "ib_pre", "ib_cas", "ib_fb"]),
     "shaper": (lambda: rows_of(shaper_devices(), ROW_WIDTH) + rows_of(shaper_capacitors(), ROW_WIDTH),
                ["vdd", "vss", "en", "pre", "shp", "ib_shp", "ib_fb", "ref_shp"]),
-    "core": (lambda: rows_of(preamp_devices() + shaper_devices() + injector_devices(), ROW_WIDTH)
-             + rows_of(preamp_capacitors() + shaper_capacitors() + injector_capacitors(), ROW_WIDTH),
-             CORE_PORTS),
+    "core": (core_rows, CORE_PORTS),
 }
 
 
