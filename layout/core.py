@@ -530,7 +530,7 @@ def shaper_capacitors():
         mim("xc1b", 2.5, 2.5, n("pre"), n("g")),
         mim("xc1c", 2.5, 2.5, n("pre"), n("g")),
         mim("xc2", 2.5, 2.5, n("shp"), n("g")),
-        mim("xcc", 3.3, 3.3, n("shp"), n("fg")),
+        mim("xcc", 5.5, 5.5, n("shp"), n("fg")),
         mim("xcbc", 7, 7, n("bc"), n("vdd")),
         mim("xlgcap", 8, 8, n("loadgate"), n("vdd")),
         mim("xfgcap", 7, 7, n("fngate"), n("vss")),
