@@ -28,13 +28,11 @@ xm1c loadline ref_shp sc vss sky130_fd_pr__nfet_01v8 w=8 l=2.4 ad=2.32 as=2.32 p
 xdega1 sc en dega1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdega2 dega1 en dega2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdega3 dega2 en dega3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdega4 dega3 en dega4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdega5 dega4 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdega4 dega3 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdegb1 sc en degb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdegb2 degb1 en degb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdegb3 degb2 en degb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdegb4 degb3 en degb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdegb5 degb4 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdegb4 degb3 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlinec loadline bc linemid vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=4.18 ps=4.18
 xlined1 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlined2 linemid loadline vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,8 +66,11 @@ xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xtimer timersrc ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wide, because the load devices run near threshold and the switch sees only the load's gate drive
 xtimergo timer loadline timersrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* once the ramp trips it is latched to vdd, because a ramp still climbing after the cut
+* couples into the held load gate through the wiring and moved it 6 mV on the extracted core
+xtimerlatch timer timerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimerinvp timerb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtimerinvn timerb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcutp cut timerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -106,7 +107,7 @@ xm1u9 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xm1u10 shp g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the degeneration is a triode nfet rather than poly, so the integrator does not follow the poly
 * corner that sets R2, and its gate on en cuts the parked stage in sleep
-xdeg s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdeg s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * feedback
 xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

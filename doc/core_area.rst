@@ -32,19 +32,23 @@ although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
      - MOS (um2)
      - MIM (um2)
    * - preamp
-     - 719
-     - 668
+     - 721
+     - 673
    * - shaper
-     - 569
-     - 326
+     - 549
+     - 381
    * - injector
      - 14
-     - 6
+     - 7
    * - total
-     - 1303
-     - 1000
+     - 1285
+     - 1061
 
-The core comes to about 2300 um2 of devices and capacitors. The pole-zero
+The core comes to about 2350 um2 of devices and capacitors. The pole-zero
 network tried for the shaper's undershoot (design notes) added about 130 um2 of
 reset segments and 1320 um2 of MIM, which would still leave the core near
-3750 um2. The drawn core's area replaces this estimate once it exists.
+3750 um2. The drawn core (``layout/core.py``, ``make layout``) measures 18,300 um2 in
+``signoff run signoff/core.toml``, more than three times the goal. The estimate
+counts no routing, while the drawn core gives every device its own guard ring
+and routes in channels between its rows, which take most of its height. The goal
+is open in ``signoff/pending``.

@@ -397,3 +397,90 @@ Trim reach lost with the buffered reference
    step from about 2 to 2.4 mV, as the revised plan allowed for a spread of this
    size. In a column the follower is shared, so its offset moves every channel
    alike and the spread will fall again.
+
+Layout of the core
+------------------
+
+``layout/core.py`` draws the preamplifier, shaper and injector as one cell. Each
+device is a cell of the kit's own generator in Magic, with its guard ring, placed
+in rows. Sources, drains and MIM bottom plates drop on metal 2 into the channel
+below their row, and gates, bodies and MIM top plates into the channel above it.
+Each channel holds one metal 1 track a net for each side, and a net with tracks in
+several channels gets a metal 2 spine at the free place nearest its pins. The
+figures below come from ``signoff run signoff/core.toml --only drc,lvs`` and
+``signoff extract`` while the script was written, unless a bench is named.
+
+Metal 1 under its minimum area
+   The generator's lower gate contact of a short device is 0.29 x 0.23 um, and
+   the via pads were 0.26 x 0.32 um, exactly the minimum, so both DRC decks
+   flagged them. The unused contact is extended to 0.32 um, and the pads are
+   0.28 x 0.33 um.
+
+MIM plates swapped
+   The first cut took the MIM's tallest metal 4 shape as its top plate, but that
+   strap is the bottom plate's contact, and LVS found ``in`` on the injection
+   capacitor's bottom plate. The top plate is the metal 4 over the capacitor
+   layer, carried 1.7 um beyond the bottom plate before it drops, because
+   unrelated metal 3 must keep 1.2 to 1.34 um from the plates. Metal 3 via pads
+   are 0.5 um, for the metal 3 minimum area.
+
+Implant spacing between neighbouring devices
+   With the wells of pfets on one net abutted, the guard rings' nsdm and psdm were
+   0.11 to 0.25 um apart against 0.38 um. Neighbours of one kind now keep 0.3 to
+   0.38 um, and an nwell bridge joins the wells of pfets that share a net.
+
+Spine pads against drop pads
+   A spine and a drop on neighbouring tracks were blocked only where their metal
+   2 overlapped in height, and their via pads met corner to corner. Each keeps
+   0.45 um of height around it when the spines are placed.
+
+Extracted parasitics
+   The first placement filled rows in netlist order and put every spine at the
+   left edge. ``in``, ``pre``, ``g``, ``fg`` and ``shp`` carried 60 to 104 fF of
+   wiring, and a 1 fC pulse at tt gave 30.8 mV at 155.6 ns (``pulse`` on the
+   extracted core). With the signal path placed first and the spines beside their
+   pins they carry 14 to 45 fF, and the gain was 57 mV/fC at 114.4 ns, because
+   ``in`` to ``pre`` adds 1.8 fF to Cf and ``shp`` to ``g`` 2.5 fF to C2. The
+   integrating load is w=0.55 instead of 1.1 and C2 is 2.5 um instead of 2.8 um.
+   The pulse then peaks at 86.4, 98.8 and 121.4 ns at ff_hot, tt and ss_cold.
+
+Linearity error of 9.6% on the extracted core
+   The feedback gate ``fg`` carries 40 fF of wiring, 12.5 fF of it to the
+   replica's own well, so it followed less of the ``shp`` swing and the gain bowed
+   by 5% between 0.4 and 2 fC (``linearity`` at ff_hot). The coupling capacitor
+   is 5.5 um instead of 3.3 um, and the error is 0.9 to 1.4% over the three
+   corners with no leakage (a copy of the ``linearity`` deck that prints every
+   peak).
+
+Slower wake-up on the extracted core
+   At ss_cold the release came at 2.22 us instead of 1.72 us and the shaper's
+   cut at 3.28 us instead of 2.73 us, because the timer ramps carry 21 to 51 fF
+   of wiring to their MIM in the capacitor rows. The held load gates ended 2 to
+   7 mV off their lines and ``shp`` 14 mV low, and the wake-up took 4.09 us with
+   a post-wake gain error of 4.0% (``wakeup`` at ss_cold). Smaller timer MIM
+   restored the ramps, but the bypasses were then cut while the release still
+   kicked the held gates through their new coupling to ``pre``, and the wake-up
+   took 5.1 us with a gain error of 9.4%, so the MIM were left at their sizes.
+   At tt the wake-up then took 4.39 us, because the shaper's held load gate
+   climbed 6 mV after its cut while the timer ramp, which couples 3.3 fF into it
+   through the wiring, went on rising. Both filter timers now latch to VDD once
+   they trip, and the shaper's timer MIM is 8 um instead of 6.4 um, because at
+   ff_hot the load line dips below its level and comes back, and the cut caught
+   it 11 mV low with a hit during the wake-up. The wake-up is 3.56 us at tt and
+   3.60 us at ss_cold, but 4.47 us at ff_hot, where the held gates on the
+   ``ib_fb`` line end 6 to 13 mV off it, and the post-wake gain error is 2.1 to
+   6.3% (``wakeup`` at each corner). Both rows stay open.
+
+Peaking past 130 ns at ss_cold on the extracted core
+   The larger coupling capacitor on ``shp`` moved the ss_cold peaking to 133 ns
+   (``signoff run signoff/channel.toml`` in the layout's working copy). The
+   degeneration device is l=4 instead of l=5, and the copy's two chains are four
+   segments long instead of five, so the copy still matches it and the baseline
+   stays at 795 mV at tt. The peaking is 86.4, 99.2 and 121.8 ns at ff_hot, tt and
+   ss_cold (``pulse`` at each corner).
+
+Area
+   The first drawn core is 71 x 258 um, 18,300 um2, against the goal of
+   5,000 um2. Most of it is channel: every device has its own guard ring, and
+   each channel holds a track a net for the rows on both of its sides.
+

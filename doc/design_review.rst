@@ -96,9 +96,12 @@ Second reading
        kind models simulates the schematic. A schematic that peaks at 126 ns can
        pass while the extracted core peaks at 134 ns.
      - high
-     - The core's configuration of kind analog runs both ``noise`` and ``pulse``
-       on the extracted core at all three corners.
-     - not built yet, listed in ``signoff/pending`` (core-layout)
+     - The core's cell in ``signoff/channel.toml`` has its ``layout`` key, so
+       ``noise``, ``pulse`` and every other bench of the channel run on the
+       extracted core at all three corners, and ``signoff/core.toml`` holds the
+       core's own peaking row.
+     - ``signoff run signoff/channel.toml`` and ``signoff run signoff/core.toml``
+       in CI, on the extracted core
    * - R2
      - A comparator that chatters near threshold toggles a hit flip-flop twice
        within a clock period, so the strobe counts 0, or twice if the crossings
@@ -186,8 +189,10 @@ AR5).
      - high
      - The divider moves to the bias block, cut in sleep and buffered onto
        ``ref_shp``. The core's estimated area is kept in ``doc/core_area.rst``.
-     - ``doc/core_area.rst``; the drawn core's area later; ``trim`` in the
-       run that the README's results name
+     - ``doc/core_area.rst``; the drawn core's area, a goal of
+       ``signoff/core.toml``, which the first drawn core misses (18,300 um2,
+       open in ``signoff/pending``); ``trim`` in the run that the README's
+       results name
    * - FC6
      - At ss_cold the preamplifier's held load gate sits 28 mV below its line
        8 us after ``en``, while the noise, pulse and linearity benches start

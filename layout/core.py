@@ -439,6 +439,7 @@ def preamp_devices():
         mos("xparkoff", NMOS, 0.42, 0.15, n("parkramp"), n("enb"), n("vss"), n("vss")),
         mos("xbypasstimer", PMOS, 0.42, 12, n("bypassramp"), n("ib_cas"), n("vdd"), n("vdd")),
         mos("xbypassoff", NMOS, 0.42, 0.15, n("bypassramp"), n("enb"), n("vss"), n("vss")),
+        mos("xbypasslatch", PMOS, 0.42, 0.5, n("bypassramp"), n("bypassb"), n("vdd"), n("vdd")),
         mos("xbypassinvp", PMOS, 0.42, 1, n("bypassb"), n("bypassramp"), n("vdd"), n("vdd")),
         mos("xbypassinvn", NMOS, 0.42, 1, n("bypassb"), n("bypassramp"), n("vss"), n("vss")),
         mos("xbypasscutp", PMOS, 0.42, 2, n("bypasscut"), n("bypassb"), n("vdd"), n("vdd")),
@@ -483,8 +484,8 @@ def shaper_devices():
         mos("xm1c", NMOS, 8, 2.4, n("loadline"), n("ref_shp"), n("sc"), n("vss")),
     ]
     for side in ("a", "b"):
-        chain = [n("sc")] + [n(f"deg{side}{index}") for index in range(1, 5)] + [n("vss")]
-        for index in range(5):
+        chain = [n("sc")] + [n(f"deg{side}{index}") for index in range(1, 4)] + [n("vss")]
+        for index in range(4):
             devices.append(mos(f"xdeg{side}{index + 1}", NMOS, 0.42, 5, chain[index], n("en"), chain[index + 1], n("vss")))
     devices.append(mos("xlinec", PMOS, 1.6, 1, n("loadline"), n("bc"), n("linemid"), n("vdd")))
     devices += [mos(f"xlined{index}", PMOS, 1, 4, n("linemid"), n("loadline"), n("vdd"), n("vdd")) for index in range(1, 5)]
@@ -497,6 +498,7 @@ def shaper_devices():
         mos("xtimer", PMOS, 0.42, 12, n("timersrc"), n("ib_shp"), n("vdd"), n("vdd")),
         mos("xtimergo", PMOS, 2, 0.15, n("timer"), n("loadline"), n("timersrc"), n("vdd")),
         mos("xtimeroff", NMOS, 0.42, 0.15, n("timer"), n("enb"), n("vss"), n("vss")),
+        mos("xtimerlatch", PMOS, 0.42, 0.5, n("timer"), n("timerb"), n("vdd"), n("vdd")),
         mos("xtimerinvp", PMOS, 0.42, 1, n("timerb"), n("timer"), n("vdd"), n("vdd")),
         mos("xtimerinvn", NMOS, 0.42, 1, n("timerb"), n("timer"), n("vss"), n("vss")),
         mos("xcutp", PMOS, 0.42, 2, n("cut"), n("timerb"), n("vdd"), n("vdd")),
@@ -508,7 +510,7 @@ def shaper_devices():
     devices += [mos(f"xm1u{index}", NMOS, 0.42, 0.5, n("shp"), n("g"), n("s"), n("vss")) for index in range(1, 11)]
     devices += [mos(f"xm1r{index}", NMOS, 0.42, 0.5, n("rep"), n("rep"), n("s"), n("vss")) for index in (1, 2)]
     devices += [
-        mos("xdeg", NMOS, 0.42, 5, n("s"), n("en"), n("vss"), n("vss")),
+        mos("xdeg", NMOS, 0.42, 4, n("s"), n("en"), n("vss"), n("vss")),
         mos("xf", PMOS_LVT, 0.42, 4, n("g"), n("fg"), n("shp"), n("shp")),
         mos("xrp1", PMOS, 1, 4, n("rep"), n("loadgate"), n("vdd"), n("vdd")),
         mos("xrp2", PMOS, 1, 4, n("rep"), n("loadgate"), n("vdd"), n("vdd")),
@@ -534,7 +536,7 @@ def shaper_capacitors():
         mim("xcbc", 7, 7, n("bc"), n("vdd")),
         mim("xlgcap", 8, 8, n("loadgate"), n("vdd")),
         mim("xfgcap", 7, 7, n("fngate"), n("vss")),
-        mim("xtimercap", 6.4, 6.4, n("timer"), n("vss")),
+        mim("xtimercap", 8, 8, n("timer"), n("vss")),
     ]
 
 

@@ -110,6 +110,13 @@ configuration in `signoff/`):
 `make bench BENCH=pulse CORNER=ss_cold` runs one bench at one corner while
 designing.
 
+`make layout` draws the core into `build/layout/core.gds` with `layout/core.py`,
+which runs under `$PYTHON_EXE` (a Python with the `klayout` module) and takes its
+device cells from the kit's generators in Magic. `make layout-png` renders it into
+`doc/core_layout.png`. The GDS is never committed.
+
+![core layout](doc/core_layout.png)
+
 `make crossings` runs the shortest benches outside CI at the crossings of process,
 supply, temperature and passives that the specification's ranges allow
 (`crossings/channel.toml`); the last run is recorded in `doc/crossings.rst`.
@@ -118,7 +125,12 @@ supply, temperature and passives that the specification's ranges allow
 
 `signoff/channel.toml` is a configuration of kind models. It includes the locked
 rows in `signoff/channel.limits.toml` and lists the leaf cells `core`, `bias` and
-`comparator` with their schematic files. Every bench is a plain ngspice deck in
+`comparator` with their schematic files. The core's cell also names its layout, so
+every bench that holds the core simulates its extracted netlist (capacitance
+only), while the bias and the comparator stay schematic with estimated wire loads.
+`signoff/core.toml` (kind analog) holds the drawn core alone: DRC in KLayout and
+Magic, LVS, extraction, the peaking of a 1 fC pulse of the extracted core biased by
+the bias block's schematic (`core_pulse`), and the core's area as a goal. Every bench is a plain ngspice deck in
 `benches/`, except the trim search, which is a Python command bench that simulates
 the channel through the headers that signoff gives it. The detector in every bench
 is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries its
@@ -137,11 +149,18 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `preamp_loop` | preamp_stability | return ratio of the preamplifier loop from two AC current injections |
 | `shaper_loop` | shaper_stability | return ratio of the shaper loop from two AC current injections |
 | `startup` | bias_startup | reference current within 2% of its final value, worst of an enable edge, a 1 us supply ramp counted from the ramp's end (from its start printed as `from_ramp_start_us`) and re-enables after sleeps of 0.2, 1, 3, 10 and 30 us from the awake state |
+| `core_pulse` | core_peaking (`signoff/core.toml`) | peaking and gain of a 1 fC pulse at the output of the extracted core alone, with its comparator load |
 | `shape` | undershoot, overshoot | over 5.5 us after a 1 or 4 fC pulse at 0 and 1 nA, the lowest point below the baseline and the highest above it once `shp` has come back, in percent of the peak |
 
 The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
 Icarus Verilog. The noise of the channel is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Two planted faults are `[[fault]]` entries. `tests/faults/startup_sense_node.patch`
+moves the sleep discharge of the start-up sense node onto the wrong node of the
+bias, which `bias_startup` catches, and `tests/faults/body_contact.patch` leaves
+out the contact from each guard ring to its body pin in `layout/core.py`, which
+LVS catches.
 
 The design review of the plan and of the first cut is kept in
 `doc/design_review.rst`, the design failures met on the way in
