@@ -34,60 +34,68 @@ test mode, which a SystemVerilog sequencer runs.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/channel.toml` of the
-circuits and benches at commit 2473c52, the last CI run in a clean clone, on
-schematic netlists with estimated wire loads on the core's nets. No block is drawn
-yet, so the rows that bind on the extracted core (ENC and peaking time) are judged
-on the schematic for now. The worst value over the corners and the `at`
-conditions of each row is given, with where it occurred.
+Every figure below comes from the CI run of commit d27e846 in a clean clone
+(`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`). The core
+(preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
+holds it simulates its extracted netlist with wiring capacitance. The bias block and
+the comparator are still schematic with estimated wire loads. signoff's own row
+lines say "on the schematic" for the channel's rows, because not every cell of that
+configuration is drawn, but the run folders' netlists hold the extracted core. The
+worst value over the corners and the `at` conditions of each row is given, with
+where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 158.5 e (128.7 to 158.5) | ff_hot | schematic |
-| ENC, stretch | 150 e or less | 158.5 e, missed | ff_hot | schematic |
-| peaking time, 1 fC | 70 to 130 ns | 82.0 to 113.2 ns | ff_hot, ss_cold | schematic |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.29% | tt, 1 nA | schematic |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.29 us (2.80 to 3.29) | ff_hot, 1 nA | schematic |
-| wake-up, stretch | 1.5 us or less | 3.29 us, missed | ff_hot, 1 nA | schematic |
-| hits during wake-up (own row) | 0 | 0 | every corner | schematic |
-| post-wake gain error (own row) | 3% or less | 1.39% | ss_cold, 1 nA | schematic |
-| awake power | 100 uW or less | 58.1 uW | tt | schematic |
-| sleep current | 200 nA or less | 28.7 nA | ff_hot | schematic |
-| threshold dispersion after trim | 120 e or less | 73.5 e sigma | tt, 30 samples | schematic |
-| threshold dispersion before trim | reported | 685 e sigma | tt, 30 samples | schematic |
-| trim range | 0 codes or more to spare | 7.6 codes | tt, worst of 30 samples | schematic |
-| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 3.1 to 29.0 | tt, 30 samples | schematic |
-| whole channel counting, typical | 0 count errors | 0 | tt, 0 and 80 fF | schematic |
-| whole channel counting, every corner | 0 count errors | 0 | all corners, 0 and 80 fF | schematic |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 79.2 deg | ss_cold, 0 fF | schematic |
-| shaper phase margin | 60 deg or more | 84.4 deg | ff_hot | schematic |
-| bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic |
-| undershoot after the peak (own row) | 5% or less | 44.3%, missed | tt, 1 fC, 0 nA | schematic |
-| overshoot after the return (own row) | 2% or less | 12.3%, missed | ff_hot, 1 fC, 0 nA | schematic |
+| ENC at 80 fF, 1 nA | 250 e or less | 160.1 e (128.8 to 160.1) | ff_hot | extracted core |
+| ENC, stretch | 150 e or less | 160.1 e, missed | ff_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 86.4 to 121.8 ns | ff_hot, ss_cold | extracted core |
+| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 81.2 to 114.4 ns | ff_hot, ss_cold | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.95% | tt, 1 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 4.47 us (3.45 to 4.47), missed | ff_hot, 1 nA | extracted core |
+| wake-up, stretch | 1.5 us or less | 4.47 us, missed | ff_hot, 1 nA | extracted core |
+| hits during wake-up (own row) | 0 | 0 | every corner | extracted core |
+| post-wake gain error (own row) | 3% or less | 6.26%, missed (1.29 to 6.26) | tt, 0 nA | extracted core |
+| awake power | 100 uW or less | 59.3 uW | tt | extracted core |
+| sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
+| threshold dispersion after trim | 120 e or less | 90.6 e sigma | tt, 30 samples | extracted core |
+| threshold dispersion before trim | reported | 704 e sigma | tt, 30 samples | extracted core |
+| trim range | 0 codes or more to spare | 8.2 codes | tt, worst of 30 samples | extracted core |
+| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 1.8 to 28.3 | tt, 30 samples | extracted core |
+| whole channel counting, typical | 0 count errors | 0 | tt, 0 and 80 fF | extracted core |
+| whole channel counting, every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 78.3 deg | ss_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 88.4 deg | ff_hot | extracted core |
+| bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
+| undershoot after the peak (own row) | 5% or less | 39.2%, missed | ss_cold, 1 fC, 0 nA | extracted core |
+| overshoot after the return (own row) | 2% or less | 13.5%, missed | ff_hot, 1 fC, 0 nA | extracted core |
+| drawn core area (goal) | 5000 um2 or less | 18333 um2, missed | | layout |
 | model against transistors | 5% or less | not built yet | | |
 | sequencer bench, reset test, setup, hold, routing | | not built yet | | |
 
-The undershoot and overshoot rows are open: three recorded attempts at a
-pole-zero network, and why its capacitor cannot be precharged within the
-wake-up, are described in `doc/design_notes.rst`, and none is in the circuits.
-The crossings run outside CI is in `doc/crossings.rst`. What is not built or not
-met yet is listed in `signoff/pending`, which CI prints.
+The core passes DRC in KLayout and Magic and matches its schematic in LVS, and both
+planted faults are caught. The wake-up at ff_hot, the post-wake gain error and the
+core's area are open on the drawn core, and the undershoot and overshoot rows are
+open with three recorded attempts at a pole-zero network. `doc/design_notes.rst`
+gives the causes, and `signoff/pending`, which CI prints, lists every item not met
+or not built. The crossings run outside CI (`doc/crossings.rst`) is from the
+schematic before the core was drawn.
 
-The same CI run took 13 min 17 s on 8 cores (102 CPU minutes). The CPU time of
+The same CI run took 16 min 43 s on 8 cores (121 CPU minutes). The CPU time of
 each bench, summed over its runs, is taken from the run folders' file times, and
 each run is one single-threaded ngspice process.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `trim` | 30 | 57.1 |
-| `linearity` | 6 | 15.2 |
-| `channel` | 6 | 14.1 |
-| `wakeup` | 6 | 9.0 |
-| `startup` | 3 | 2.3 |
-| `noise` | 3 | 1.7 |
-| `pulse` | 3 | 1.5 |
-| `shape` | 12 | 0.6 |
-| `power`, `sleep`, `preamp_loop`, `shaper_loop` | 11 | 0.8 |
+| `trim` | 30 | 70.1 |
+| `linearity` | 6 | 16.8 |
+| `channel` | 6 | 16.0 |
+| `wakeup` | 6 | 10.1 |
+| `noise` | 3 | 2.1 |
+| `pulse` | 3 | 1.9 |
+| `startup` | 3 | 1.8 |
+| `shape` | 12 | 0.7 |
+| `core_pulse` (`signoff/core.toml`) | 3 | 0.6 |
+| `power`, `sleep`, `preamp_loop`, `shaper_loop` | 11 | 0.7 |
 
 ## Use
 
