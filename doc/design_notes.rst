@@ -358,7 +358,8 @@ Why the pole-zero capacitor cannot be precharged in time
 
 Estimated wire loads on the core
    The core's own nets carry marked loads (8 fF on ``in``, ``pre``, ``fold`` and
-   ``shp``, 5 fF on ``g``, 3 fF on ``fg``), which go when the core is drawn. With
+   ``shp``, 5 fF on ``g``, 3 fF on ``fg``). They were removed when the core was
+   drawn, and the extracted wiring took their place (layout of the core). With
    them the peaking was 106.8 ns at tt, 134.6 ns at ss_cold and 88.6 ns at ff_hot.
    The integrating load was a MIM, whose high corner runs with the slow
    transistors, and a smaller MIM only scaled the spread (120.2 and 78.6 ns at
@@ -469,7 +470,13 @@ Slower wake-up on the extracted core
    it 11 mV low with a hit during the wake-up. The wake-up is 3.56 us at tt and
    3.60 us at ss_cold, but 4.47 us at ff_hot, where the held gates on the
    ``ib_fb`` line end 6 to 13 mV off it, and the post-wake gain error is 2.1 to
-   6.3% (``wakeup`` at each corner). Both rows stay open.
+   6.3% (``wakeup`` at each corner). A scratch deck of the ff_hot wake-up shows
+   where the ``ib_fb`` gates leave their line: ``repgate`` steps 4.8 mV up at the
+   preamplifier's bypass cut and ``fngate`` 14 mV up at the shaper's, each within
+   one edge of its cut signal, which couples about 2 fF of wiring into the held
+   node. The schematic saw about 1 mV at these cuts. The cut nets must be routed
+   clear of the held gates, or their edges cancelled, before these rows can close.
+   Both rows stay open.
 
 Peaking past 130 ns at ss_cold on the extracted core
    The larger coupling capacitor on ``shp`` moved the ss_cold peaking to 133 ns
