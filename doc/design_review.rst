@@ -178,7 +178,8 @@ AR5).
      - No estimated wire loads on the core's nets. With 5 to 8 fF on each, the
        ss_cold peaking moves from 126.4 to 134.4 ns.
      - high
-     - Marked loads on ``in``, ``pre``, ``fold``, ``g``, ``fg`` and ``shp``.
+     - Marked loads on ``in``, ``pre``, ``fold``, ``g``, ``fg`` and ``shp``, which
+       the drawn core's extracted wiring has since replaced.
        The integrating load is a pair of gate capacitors instead of a MIM,
        whose corner ran with the slow transistors, and the peaking is 82.0 to
        113.2 ns.
