@@ -453,9 +453,7 @@ def preamp_devices():
 def preamp_capacitors():
     n = local("preamp")
     return [
-        mim("xcf1", 1.6, 1.6, n("in"), n("pre")),
-        mim("xcf2", 1.6, 1.6, n("in"), n("pre")),
-        mim("xcf3", 1.6, 1.6, n("in"), n("pre")),
+        *[mim(f"xcf{index}", 1.6, 1.6, n("in"), n("pre")) for index in (1, 2, 3)],
         mim("xcomp", 4, 4, n("pre"), n("vss")),
         mim("xsinkcap", 10, 10, n("sinkgate"), n("vss")),
         mim("xvcascap", 8, 8, n("vcas"), n("vss")),
@@ -528,9 +526,7 @@ def shaper_devices():
 def shaper_capacitors():
     n = local("shaper")
     return [
-        mim("xc1a", 2.5, 2.5, n("pre"), n("g")),
-        mim("xc1b", 2.5, 2.5, n("pre"), n("g")),
-        mim("xc1c", 2.5, 2.5, n("pre"), n("g")),
+        *[mim(f"xc1{unit}", 2.5, 2.5, n("pre"), n("g")) for unit in "abc"],
         mim("xc2", 2.5, 2.5, n("shp"), n("g")),
         mim("xcc", 5.5, 5.5, n("shp"), n("fg")),
         mim("xcbc", 7, 7, n("bc"), n("vdd")),
