@@ -476,6 +476,11 @@ Slower wake-up on the extracted core
    one edge of its cut signal, which couples about 2 fF of wiring into the held
    node. The schematic saw about 1 mV at these cuts. The cut nets must be routed
    clear of the held gates, or their edges cancelled, before these rows can close.
+   Most of the held gates' wiring coupling is between long spines that the
+   placement puts side by side at the core's right edge. Keeping 2.5 um around the
+   held gates' spines cut the ``fngate`` to ``cut`` coupling from 2.2 to 1.5 fF,
+   but it widened the core to 21,700 um2 and put the release ramp next to
+   ``repgate`` (3.8 fF), so it was not kept (scratch layout, ``signoff extract``).
    Both rows stay open.
 
 Peaking past 130 ns at ss_cold on the extracted core
