@@ -23,7 +23,7 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	$(LAYOUT_PYTHON) layout/core.py core
+	$(LAYOUT_PYTHON) layout/core.py
 
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/core.gds doc/core_layout.png

@@ -34,6 +34,12 @@ meas tran top max v(shp) from=1u to=1.6u
 meas tran top_at max_at v(shp) from=1u to=1.6u
 let gain_mv_fc = (top - base) * 1000 / (charge * 1e15)
 let peaking_ns = (top_at - arrival) * 1e9
+
+* a core that gives no pulse must not pass on the time of its noise maximum
+if gain_mv_fc lt 20
+  echo "no pulse at the core's output"
+  let peaking_ns = 1000
+end
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "peaking_ns = $&peaking_ns"
 .endc

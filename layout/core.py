@@ -268,12 +268,10 @@ def build(name, rows, ports):
     tracks = {}       # net -> list of track y
     y = 0.0
     pins_by_row = []
-    channel_low = 0.0
     for index, row in enumerate(rows):
         # channel below this row: tracks of the row below going up, then of this row going down
         from_below = up_nets[index - 1] if index > 0 else []
         from_above = down_nets[index]
-        channel_low = y
         y += CHANNEL_MARGIN
         below_y = {}
         for net in from_below:
@@ -379,6 +377,19 @@ def rows_of(devices, width):
     return rows
 
 
+def cut_driver(n, ramp, middle, cut, names):
+    """A filter timer's sleep discharge, latch and the two inverters that drive its bypasses."""
+    off, latch, inverter_p, inverter_n, cut_p, cut_n = names
+    return [
+        mos(off, NMOS, 0.42, 0.15, n(ramp), n("enb"), n("vss"), n("vss")),
+        mos(latch, PMOS, 0.42, 0.5, n(ramp), n(middle), n("vdd"), n("vdd")),
+        mos(inverter_p, PMOS, 0.42, 1, n(middle), n(ramp), n("vdd"), n("vdd")),
+        mos(inverter_n, NMOS, 0.42, 1, n(middle), n(ramp), n("vss"), n("vss")),
+        mos(cut_p, PMOS, 0.42, 2, n(cut), n(middle), n("vdd"), n("vdd")),
+        mos(cut_n, NMOS, 0.42, 0.5, n(cut), n(middle), n("vss"), n("vss")),
+    ]
+
+
 def preamp_devices():
     n = local("preamp")
     devices = [
@@ -438,12 +449,8 @@ def preamp_devices():
         mos("xparktimer", PMOS, 1, 4, n("parkramp"), n("ib_cas"), n("vdd"), n("vdd")),
         mos("xparkoff", NMOS, 0.42, 0.15, n("parkramp"), n("enb"), n("vss"), n("vss")),
         mos("xbypasstimer", PMOS, 0.42, 12, n("bypassramp"), n("ib_cas"), n("vdd"), n("vdd")),
-        mos("xbypassoff", NMOS, 0.42, 0.15, n("bypassramp"), n("enb"), n("vss"), n("vss")),
-        mos("xbypasslatch", PMOS, 0.42, 0.5, n("bypassramp"), n("bypassb"), n("vdd"), n("vdd")),
-        mos("xbypassinvp", PMOS, 0.42, 1, n("bypassb"), n("bypassramp"), n("vdd"), n("vdd")),
-        mos("xbypassinvn", NMOS, 0.42, 1, n("bypassb"), n("bypassramp"), n("vss"), n("vss")),
-        mos("xbypasscutp", PMOS, 0.42, 2, n("bypasscut"), n("bypassb"), n("vdd"), n("vdd")),
-        mos("xbypasscutn", NMOS, 0.42, 0.5, n("bypasscut"), n("bypassb"), n("vss"), n("vss")),
+        *cut_driver(n, "bypassramp", "bypassb", "bypasscut",
+                    ["xbypassoff", "xbypasslatch", "xbypassinvp", "xbypassinvn", "xbypasscutp", "xbypasscutn"]),
         mos("xtimer", PMOS, 1, 4, n("release"), n("ib_cas"), n("vdd"), n("vdd")),
         mos("xtimeroff", NMOS, 0.42, 0.15, n("release"), n("enb"), n("vss"), n("vss")),
     ]
@@ -495,12 +502,8 @@ def shaper_devices():
         mos("xfgby", PMOS_LVT, 0.42, 0.35, n("fngate"), n("cut"), n("ib_fb"), n("ib_fb")),
         mos("xtimer", PMOS, 0.42, 12, n("timersrc"), n("ib_shp"), n("vdd"), n("vdd")),
         mos("xtimergo", PMOS, 2, 0.15, n("timer"), n("loadline"), n("timersrc"), n("vdd")),
-        mos("xtimeroff", NMOS, 0.42, 0.15, n("timer"), n("enb"), n("vss"), n("vss")),
-        mos("xtimerlatch", PMOS, 0.42, 0.5, n("timer"), n("timerb"), n("vdd"), n("vdd")),
-        mos("xtimerinvp", PMOS, 0.42, 1, n("timerb"), n("timer"), n("vdd"), n("vdd")),
-        mos("xtimerinvn", NMOS, 0.42, 1, n("timerb"), n("timer"), n("vss"), n("vss")),
-        mos("xcutp", PMOS, 0.42, 2, n("cut"), n("timerb"), n("vdd"), n("vdd")),
-        mos("xcutn", NMOS, 0.42, 0.5, n("cut"), n("timerb"), n("vss"), n("vss")),
+        *cut_driver(n, "timer", "timerb", "cut",
+                    ["xtimeroff", "xtimerlatch", "xtimerinvp", "xtimerinvn", "xcutp", "xcutn"]),
     ]
     devices += [mos(f"xl{index}", PMOS, 1, 4, n("ld"), n("loadgate"), n("vdd"), n("vdd")) for index in range(1, 11)]
     devices.append(mos("xlc", PMOS, 4, 1, n("shp"), n("bc"), n("ld"), n("vdd")))
@@ -597,28 +600,15 @@ def core_rows():
             + rows_of(rest, ROW_WIDTH) + rows_of(large, ROW_WIDTH))
 
 
-BLOCKS = {
-    "injector": (lambda: rows_of(injector_devices(), 20) + [injector_capacitors()],
-                 ["vdd", "vss", "strobe", "vinj_lo", "vinj_hi", "in"]),
-    "preamp": (lambda: rows_of(preamp_devices(), ROW_WIDTH) + rows_of(preamp_capacitors(), ROW_WIDTH),
-               ["vdd", "vss", "en", "in", "pre", "ib_pre", "ib_cas", "ib_fb"]),
-    "shaper": (lambda: rows_of(shaper_devices(), ROW_WIDTH) + rows_of(shaper_capacitors(), ROW_WIDTH),
-               ["vdd", "vss", "en", "pre", "shp", "ib_shp", "ib_fb", "ref_shp"]),
-    "core": (core_rows, CORE_PORTS),
-}
-
-
 def main():
-    name = sys.argv[1] if len(sys.argv) > 1 else "core"
-    rows, ports = BLOCKS[name]
     BUILD.mkdir(parents=True, exist_ok=True)
-    layout, top = build(name, rows(), ports)
+    layout, top = build("core", core_rows(), CORE_PORTS)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
             cell.delete()
-    layout.write(str(BUILD / f"{name}.gds"))
+    layout.write(str(BUILD / "core.gds"))
     box = top.dbbox()
-    print(f"{name} {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+    print(f"core {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
 
 
 if __name__ == "__main__":
