@@ -112,8 +112,9 @@ xdeg s en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 * feedback
 xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf g fg shp shp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fg follows about half of the shp swing through this capacitor, so the feedback resistance
+* fg follows part of the shp swing through this capacitor, so the feedback resistance
 * stays nearly constant up to 4 fC instead of falling as the fixed-gate channel opens
+* sized against the drawn core's wiring on fg, which holds it back
 xcc shp fg sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * feedback gate replica

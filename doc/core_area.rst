@@ -47,8 +47,8 @@ although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
 The core comes to about 2350 um2 of devices and capacitors. The pole-zero
 network tried for the shaper's undershoot (design notes) added about 130 um2 of
 reset segments and 1320 um2 of MIM, which would still leave the core near
-3750 um2. The drawn core (``layout/core.py``, ``make layout``) measures 18,300 um2 in
-``signoff run signoff/core.toml``, more than three times the goal. The estimate
+3750 um2. The drawn core (``layout/core.py``, ``make layout``) measures 18,333 um2 in
+``signoff run signoff/core.toml`` (CI runs at d27e846 and 6cf0703), more than three times the goal. The estimate
 counts no routing, while the drawn core gives every device its own guard ring
 and routes in channels between its rows, which take most of its height. The goal
 is open in ``signoff/pending``.

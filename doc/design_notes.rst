@@ -486,13 +486,14 @@ Slower wake-up on the extracted core
 Peaking past 130 ns at ss_cold on the extracted core
    The larger coupling capacitor on ``shp`` moved the ss_cold peaking to 133 ns
    (``signoff run signoff/channel.toml`` in the layout's working copy). The
-   degeneration device is l=4 instead of l=5, and the copy's two chains are four
-   segments long instead of five, so the copy still matches it and the baseline
-   stays at 795 mV at tt. The peaking is 86.4, 99.2 and 121.8 ns at ff_hot, tt and
+   degeneration device is l=4 instead of l=5. Shortened alone, it left the copy
+   unmatched and moved the baseline 35 mV down at tt, so the copy's two chains
+   are four segments long instead of five. The copy matches it again, and the
+   baseline stays at 795 mV at tt. The peaking is 86.4, 99.2 and 121.8 ns at ff_hot, tt and
    ss_cold (``pulse`` at each corner).
 
 Area
-   The first drawn core is 71 x 258 um, 18,300 um2, against the goal of
+   The first drawn core is 71 x 258 um, 18,333 um2 (CI run at d27e846), against the goal of
    5,000 um2. Most of it is channel: every device has its own guard ring, and
    each channel holds a track a net for the rows on both of its sides.
 

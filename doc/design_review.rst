@@ -182,7 +182,7 @@ AR5).
        the drawn core's extracted wiring has since replaced.
        The integrating load is a pair of gate capacitors instead of a MIM,
        whose corner ran with the slow transistors, and the peaking is 82.0 to
-       113.2 ns.
+       113.2 ns (schematic, CI run at 2473c52).
      - ``pulse`` at every corner
    * - FC5
      - The shaper's 5.2 MOhm baseline divider alone needs 5,700 to 9,200 um2,
@@ -191,7 +191,7 @@ AR5).
      - The divider moves to the bias block, cut in sleep and buffered onto
        ``ref_shp``. The core's estimated area is kept in ``doc/core_area.rst``.
      - ``doc/core_area.rst``; the drawn core's area, a goal of
-       ``signoff/core.toml``, which the first drawn core misses (18,300 um2,
+       ``signoff/core.toml``, which the first drawn core misses (18,333 um2 in the CI run at d27e846,
        open in ``signoff/pending``); ``trim`` in the run that the README's
        results name
    * - FC6

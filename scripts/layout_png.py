@@ -1,4 +1,4 @@
-"""Renders build/layout/core.gds into doc/core_layout.png for the datasheet and the README.
+"""Renders build/layout/core.gds into doc/core_layout.png for the README.
 
 Run by $PYTHON_EXE (it needs the klayout module) after make layout."""
 import sys
