@@ -80,7 +80,9 @@ gives the causes, and `signoff/pending`, which CI prints, lists every item not m
 or not built. The crossings run outside CI (`doc/crossings.rst`) is from the
 schematic before the core was drawn.
 
-The same CI run took 16 min 43 s on 8 cores (121 CPU minutes). The CPU time of
+The last CI run, at commit e55bb15 in a clean clone with an empty HOME, gave every
+figure of this table again and took 15 min 14 s. The run at d27e846 took 16 min 43 s
+on 8 cores (121 CPU minutes). The CPU time of
 each bench, summed over its runs, is taken from the run folders' file times, and
 each run is one single-threaded ngspice process.
 
