@@ -2,6 +2,7 @@
 
 Run by $PYTHON_EXE from the project's root. Writes build/layout/core.gds."""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,8 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "nwell": (64, 20), "m1.label": (68, 5), "m2.label": (69, 5), "m2.pin": (69, 16),
+    "nwell": (64, 20), "poly": (66, 20), "tap": (65, 44), "licon": (66, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "m1.label": (68, 5), "m2.label": (69, 5), "m2.pin": (69, 16),
 }
 
 NMOS = "sky130_fd_pr__nfet_01v8"
@@ -63,7 +65,9 @@ def mim(name, w, l, top, bottom):
 def make_device_cells(devices):
     """Draws every size once with the kit's own generators in Magic."""
     folder = BUILD / "devices"
-    folder.mkdir(parents=True, exist_ok=True)
+    # magic loads a cell it finds on disk before drawing into it, so every run starts empty
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     sizes = {}
     for device in devices:
         sizes.setdefault(device.cell_name, device)
@@ -74,6 +78,7 @@ def make_device_cells(devices):
             f"set p [sky130::{device.model}_defaults]",
             f"dict set p w {device.w}",
             f"dict set p l {device.l}",
+            *([] if device.model == MIM else ["dict set p guard 0"]),
             f"sky130::{device.model}_draw $p",
             f"save {cell_name}",
             f"gds write {cell_name}.gds",
@@ -95,15 +100,15 @@ def boxes(layout, cell, layer):
 
 
 def mos_terminals(layout, cell):
-    """Source and drain pads, the top gate strip and the guard ring's top edge of a one-finger device."""
+    """Source and drain pads, the gate strips and the poly's lower edge of a one-finger device."""
     metal = boxes(layout, cell, "m1")
     centre = [box for box in metal if box.center().y == 0]
     source = min(centre, key=lambda box: box.center().x)
     drain = max(centre, key=lambda box: box.center().x)
     gate = max(metal, key=lambda box: box.center().y)
     gate_bottom = min(metal, key=lambda box: box.center().y)
-    ring = max(boxes(layout, cell, "li"), key=lambda box: box.top)
-    return {"s": source, "d": drain, "g": gate, "g_bottom": gate_bottom, "ring": ring}
+    poly = min(box.bottom for box in boxes(layout, cell, "poly"))
+    return {"s": source, "d": drain, "g": gate, "g_bottom": gate_bottom, "poly": poly}
 
 
 # drawing
@@ -149,12 +154,22 @@ class Drawing:
 #
 # Devices sit in rows. Each row sends the nets of its sources, drains and MIM bottom plates
 # down into the channel below it, and those of its gates, bodies and MIM top plates up into
-# the channel above it. A channel holds one m1 track a net for the row under it and one for
-# the row over it, and m2 drops meet them through a via. A net with more than one track, and
-# every port, gets an m2 spine at the left edge that joins its tracks.
+# the channel above it. A channel holds the tracks of the row under it (upward nets) and
+# over it (downward nets) in two groups, each packed left edge first: nets whose spans do
+# not overlap share a track line. m2 drops meet the tracks through a via. A net with tracks
+# in more than one channel gets an m2 spine that joins them. The held gates and the lines
+# that set them keep their tracks and spines clear of the nets that switch after the wake-up.
 
-DOWN = ("s", "d", "bottom")
-UP = ("g", "b", "top")
+# nets that switch after en rises, and the held gates and lines that must not feel them
+SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "preamp.release",
+             "preamp.parkramp", "shaper.timer", "shaper.timersrc", "shaper.timerb", "shaper.cut",
+             "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
+QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "preamp.fbgate", "shaper.loadgate",
+         "shaper.fngate", "ib_fb", "ib_cas", "ib_pre", "ib_shp", "ref_shp", "in"}
+TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
+TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
+APART_TRACK = 1.2     # a switching span and a quiet one keep this much apart, across lines too
+APART_SPINE = 2.0
 
 
 class Pin:
@@ -165,49 +180,116 @@ class Pin:
         self.direction = direction
 
 
+# a well's tap runs under its devices: implant 0 to 0.42 um, tap and li 0.125 to 0.295 um,
+# and the devices' poly starts 0.26 um over the tap, as in the kit's own guard rings
+TAP_IMPLANT = (0.0, 0.42)
+TAP_BAR = (0.125, 0.295)
+POLY_BOTTOM = 0.555
+TAP_INSET = 0.3       # from a segment's ends to its tap
+BODY_PAD = 0.9        # tap alone at a segment's left end, for its body pin when no device leaves room
+IN_SEGMENT = {"n": 0.2, "p": 0.25, "mim": CELL_GAP}   # source and drain pads of neighbours 0.5 um apart or more
+
+
+def well(device):
+    """The well a device sits in: the substrate, an n-well on its body net, or none for a MIM."""
+    if device.model == MIM:
+        return "mim"
+    return ("n", device.nets["b"]) if device.model == NMOS else ("p", device.nets["b"])
+
+
+def segments(row):
+    """Runs of neighbouring devices that share a well, or the substrate, and its tap."""
+    runs = []
+    for device in row:
+        if runs and runs[-1][0] == well(device):
+            runs[-1][1].append(device)
+        else:
+            runs.append((well(device), [device]))
+    return runs
+
+
 def gap(left, right):
-    """Space between two device cells' boxes: wells of one net merge, other wells keep 1.27 um."""
-    if MIM in (left.model, right.model):
+    """Space between two segments: n-wells of different nets keep 1.27 um, an n-well keeps 0.34 um from n diffusion."""
+    if "mim" in (left, right):
+        return CELL_GAP if left == right else 0.4
+    if left[0] == "p" and right[0] == "p":
         return CELL_GAP
-    left_p = left.model != NMOS
-    right_p = right.model != NMOS
-    if left_p and right_p:
-        return WELL_GAP if left.nets["b"] == right.nets["b"] else CELL_GAP
-    if not left_p and not right_p:
-        return 0.38
-    return 0.4
+    if left[0] == "n" and right[0] == "n":
+        return 0.4
+    return 0.6
 
 
-def place_row(drawing, cells, row, x0, y0):
-    """Places a row's devices from x0 with their bottoms on y0; returns its pins and height."""
-    layout = drawing.layout
+def draw_tap(drawing, kind, left, right, body_x):
+    """A segment's tap from left to right, with licons along it and the body contact at body_x."""
+    implant = "psdm" if kind == "n" else "nsdm"
+    drawing.box(implant, left - 0.125, TAP_IMPLANT[0], right + 0.125, TAP_IMPLANT[1])
+    drawing.box("tap", left, TAP_BAR[0], right, TAP_BAR[1])
+    drawing.box("li", left, TAP_BAR[0], right, TAP_BAR[1])
+    x = left + 0.12
+    while x + 0.17 <= right - 0.12:
+        drawing.box("licon", x, TAP_BAR[0], x + 0.17, TAP_BAR[1])
+        x += 0.51
+    centre = (TAP_BAR[0] + TAP_BAR[1]) / 2
+    drawing.mcon(body_x, centre)
+    drawing.via1(body_x, centre)
+    return centre
+
+
+def place_row(drawing, cells, row, x0):
+    """Places a row's segments from x0, each well with its tap under its devices; returns its pins and height."""
     pins = []
     x = x0
     height = 0.0
-    for index, device in enumerate(row):
-        cell = cells[device.cell_name]
-        bbox = cell.dbbox()
-        if index > 0:
-            space = gap(row[index - 1], device)
-            if space == WELL_GAP:
-                low = max(y0, previous_bottom)
-                high = min(y0 + bbox.height(), previous_top)
-                drawing.box("nwell", x - 0.1, low, x + space + 0.1, high)
-            x += space
-        previous_bottom, previous_top = y0, y0 + bbox.height()
-        origin = db.DVector(x - bbox.left, y0 - bbox.bottom)
-        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
-        if device.model == MIM:
-            pins += mim_pins(drawing, cell, device, origin)
-        else:
-            pins += mos_pins(drawing, cell, device, origin)
-        x += bbox.width()
-        height = max(height, bbox.height())
+    previous = None
+    for site, devices in segments(row):
+        if previous is not None:
+            x += gap(previous, site)
+        previous = site
+        start = x
+        body_x = anchor = None
+        if site != "mim":
+            # the body contact goes under the centre of a device long enough to keep it clear of
+            # the source and drain drops, or on a stretch of tap of its own
+            long = [device for device in devices if device.l >= 0.8]
+            anchor = max(long, key=lambda device: device.l) if long else None
+            if anchor is None:
+                body_x = x + TAP_INSET + 0.25
+                x += BODY_PAD
+        for index, device in enumerate(devices):
+            if index > 0:
+                x += IN_SEGMENT[site if site == "mim" else site[0]]
+            cell = cells[device.cell_name]
+            bbox = cell.dbbox()
+            if device.model == MIM:
+                origin = db.DVector(x - bbox.left, 0.6 - bbox.bottom)
+                pins += mim_pins(drawing, cell, device, db.DCellInstArray(cell.cell_index(), db.DTrans(origin)), origin)
+                top = 0.6 + bbox.height()
+            else:
+                terminals = mos_terminals(drawing.layout, cell)
+                origin = db.DVector(x - bbox.left, POLY_BOTTOM - terminals["poly"])
+                drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
+                pins += mos_pins(drawing, cell, device, origin, terminals)
+                own = cell.dbbox_per_layer(drawing.layout.layer(*LAYERS["nsdm" if site[0] == "n" else "psdm"])).moved(origin)
+                implant_span = own if index == 0 else (min(implant_span[0], own.left), min(implant_span[1], own.bottom),
+                                                       max(implant_span[2], own.right), max(implant_span[3], own.top))
+                implant_span = tuple(implant_span) if index else (own.left, own.bottom, own.right, own.top)
+                top = bbox.top + origin.y
+                if device is anchor:
+                    body_x = x + bbox.width() / 2
+            x += bbox.width()
+            height = max(height, top)
+        if site != "mim":
+            # one implant over the segment's devices, so that neighbours' implants merge
+            implant = "nsdm" if site[0] == "n" else "psdm"
+            drawing.box(implant, *implant_span)
+            centre = draw_tap(drawing, site[0], start + TAP_INSET, x - TAP_INSET, body_x)
+            pins.append(Pin(site[1], body_x, centre, "down"))
+            if site[0] == "p":
+                drawing.box("nwell", start, TAP_BAR[0] - 0.18, x, height)
     return pins, height
 
 
-def mos_pins(drawing, cell, device, origin):
-    terminals = mos_terminals(drawing.layout, cell)
+def mos_pins(drawing, cell, device, origin, terminals):
     pins = []
     for terminal in ("s", "d"):
         pad = terminals[terminal].moved(origin)
@@ -221,15 +303,11 @@ def mos_pins(drawing, cell, device, origin):
     strip = terminals["g_bottom"].moved(origin)
     if strip.area() < 0.09:
         drawing.box("m1", strip.left, strip.top - 0.32, strip.right, strip.top)
-    ring = terminals["ring"].moved(origin)
-    body_x = ring.left + 0.45
-    drawing.mcon(body_x, ring.center().y)
-    drawing.via1(body_x, ring.center().y)
-    pins.append(Pin(device.nets["b"], body_x, ring.center().y, "up"))
     return pins
 
 
-def mim_pins(drawing, cell, device, origin):
+def mim_pins(drawing, cell, device, instance, origin):
+    drawing.top.insert(instance)
     plate = max(boxes(drawing.layout, cell, "m3"), key=lambda box: box.area()).moved(origin)
     contact = min(boxes(drawing.layout, cell, "m4"), key=lambda box: box.center().x).moved(origin)
     # top plate: its m4 contact carried up and down to m2 where no m3 comes near the plate
@@ -247,100 +325,287 @@ def mim_pins(drawing, cell, device, origin):
             Pin(device.nets["bottom"], bottom_x, bottom_y, "down")]
 
 
-def build(name, rows, ports):
-    """Draws rows of devices with their channels and spines into a cell called name."""
+def metal_extent(layout, cell):
+    """Lowest and highest y of the routing metals in a row's cell."""
+    low, high = [], []
+    for layer in ("m1", "m2", "m3"):
+        box = cell.dbbox_per_layer(layout.layer(*LAYERS[layer]))
+        if not box.empty():
+            low.append(box.bottom)
+            high.append(box.top)
+    return min(low), max(high)
+
+
+def kind(net):
+    return "switching" if net in SWITCHING else "quiet" if net in QUIET else None
+
+
+def apart(net, other):
+    return {kind(net), kind(other)} == {"switching", "quiet"}
+
+
+def pack(spans):
+    """Puts spans (net, left, right) on track lines, left edge first; returns {net: line}.
+
+    A switching net and a quiet one share no line within APART_TRACK of each other and take
+    no neighbouring lines where their spans come within APART_TRACK."""
+    lines = []
+    placed = {}
+
+    def fits(index, net, left, right, neighbour):
+        if index < 0 or index >= len(lines):
+            return True
+        for other, other_left, other_right in lines[index]:
+            if apart(net, other):
+                if other_left - APART_TRACK < right and left < other_right + APART_TRACK:
+                    return False
+            elif not neighbour and other_left - TRACK_SPAN_GAP < right and left < other_right + TRACK_SPAN_GAP:
+                return False
+        return True
+
+    for net, left, right in sorted(spans, key=lambda span: (span[1], span[0])):
+        index = 0
+        while not (fits(index, net, left, right, False) and fits(index - 1, net, left, right, True)
+                   and fits(index + 1, net, left, right, True)):
+            index += 1
+        while len(lines) <= index:
+            lines.append([])
+        lines[index].append((net, left, right))
+        placed[net] = index
+    return placed, len(lines)
+
+
+def channel_of(row_index, pin):
+    """Channel c lies under row c: it takes the upward pins of row c - 1 and the downward pins of row c."""
+    return row_index if pin.direction == "down" else row_index + 1
+
+
+def group_of(row_index, pin):
+    return (channel_of(row_index, pin), "high" if pin.direction == "down" else "low")
+
+
+def route(row_pins, heights, extents, x0):
+    """Spines, track lines and the rows' heights for the pins of every row."""
+    groups = {}       # (channel, "low" or "high") -> net -> pin xs
+    for index, pins in enumerate(row_pins):
+        for pin in pins:
+            groups.setdefault(group_of(index, pin), {}).setdefault(pin.net, []).append(pin.x)
+
+    # spines: an m2 line for each net with several tracks, at the free place nearest its pins,
+    # clear of every drop and spine in the channels it spans
+    track_keys = {}
+    for key, nets in groups.items():
+        for net in nets:
+            track_keys.setdefault(net, []).append(key)
+    drops = [(pin.x, channel_of(index, pin)) for index, pins in enumerate(row_pins) for pin in pins]
+    spines = {}
+    taken = []        # (x, first channel, last channel, net)
+    order = sorted((net for net in track_keys if len(track_keys[net]) > 1), key=lambda net: (-len(track_keys[net]), net))
+    for net in order:
+        first = min(channel for channel, _ in track_keys[net])
+        last = max(channel for channel, _ in track_keys[net])
+        pins_x = [x for key in track_keys[net] for x in groups[key][net]]
+        centre = round(sum(pins_x) / len(pins_x), 2)
+        blocked = [(x, SPINE_PITCH) for x, channel in drops if first <= channel <= last]
+        blocked += [(x, APART_SPINE if apart(net, other) else SPINE_PITCH)
+                    for x, low, high, other in taken if low <= last and high >= first]
+        step = 0
+        while True:
+            candidate = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1), 3) if step else centre
+            if candidate > x0 and all(abs(candidate - x) >= space for x, space in blocked):
+                break
+            step += 1
+        spines[net] = candidate
+        taken.append((candidate, first, last, net))
+
+    # track lines of each group
+    line_of = {}
+    line_count = {}
+    for key, nets in groups.items():
+        spans = []
+        for net, xs in nets.items():
+            xs = xs + ([spines[net]] if net in spines else [])
+            spans.append((net, min(xs) - 0.14, max(xs) + 0.14))
+        placed, count = pack(spans)
+        line_count[key] = count
+        for net, line in placed.items():
+            line_of[(key, net)] = line
+
+    # rows upwards: a channel's low lines start over the metal of the row under it, its high
+    # lines end under the metal of the row over it, and the rows keep a well's spacing
+    track_y = {}
+    row_y = []
+    for index in range(len(row_pins) + 1):
+        low_count = line_count.get((index, "low"), 0)
+        high_count = line_count.get((index, "high"), 0)
+        floor = row_y[-1] + extents[index - 1][1] + TRACK_CLEAR if index else 0.0
+        low_lines = [floor + line * TRACK_PITCH for line in range(low_count)]
+        start = (low_lines[-1] + TRACK_PITCH + GROUP_GAP) if low_lines else floor
+        high_lines = [start + line * TRACK_PITCH for line in range(high_count)]
+        for line, line_y in enumerate(low_lines):
+            track_y[((index, "low"), line)] = line_y
+        if index == len(row_pins):
+            break
+        ceiling = (high_lines[-1] if high_lines else start - TRACK_CLEAR) + TRACK_CLEAR
+        bottom = ceiling - extents[index][0]
+        if index:
+            bottom = max(bottom, row_y[-1] + heights[index - 1] + CELL_GAP)
+        # the high group's line 0 is the one nearest the row over it; the lines rise with the row
+        lift = bottom - (ceiling - extents[index][0])
+        for line in range(high_count):
+            track_y[((index, "high"), line)] = high_lines[high_count - 1 - line] + lift
+        row_y.append(bottom)
+    return {"row_y": row_y, "track_y": track_y, "line_of": line_of, "spines": spines}
+
+
+# large capacitors lie over the rows: their plates on m3 and m4 clear the devices' m1 and m2,
+# and both pins sit at the plate's lower edge as downward pins of the row that carries it
+
+OVERLAY_PIN = 0.595   # over the plate's lower edge: inside the top plate's m4 contact
+OVERLAY_SPACE = 1.4   # between plates, and from a plate to another's top pin
+
+
+def overlay_geometry(layout, cell):
+    """Plate, top-plate contact and cell box of a MIM cell, in its own coordinates."""
+    plate = max(boxes(layout, cell, "m3"), key=lambda box: box.area())
+    contact = min(boxes(layout, cell, "m4"), key=lambda box: box.center().x)
+    return plate, contact, cell.dbbox()
+
+
+def overlay_pins(layout, cell, device, x):
+    """Pins of a MIM whose plate starts at x on its carrier row's bottom, relative to that row."""
+    plate, contact, bbox = overlay_geometry(layout, cell)
+    top_x, bottom_x = overlay_pin_x(plate, x)
+    return [Pin(device.nets["top"], top_x, OVERLAY_PIN, "down"), Pin(device.nets["bottom"], bottom_x, OVERLAY_PIN, "down")]
+
+
+def overlay_pin_x(plate, x):
+    """The top plate's pin keeps 1.2 um of m3 spacing from the plate (capm.2b) and 1.34 um from
+    the top plate (capm.11); the bottom plate's via2 sits on the plate's right edge, off the top plate."""
+    return x - 1.5, x + plate.width() - 0.5
+
+
+def place_overlay(layout, cells, overlay, row_pins, heights, row_y, first_row, x0, width):
+    """Puts each capacitor over the lowest row from first_row where its plate and pins fit."""
+    placed = []
+    rects = []
+    top_edge = row_y[-1] + heights[-1]
+    for device in sorted(overlay, key=lambda item: (-item.w, item.name)):
+        plate, contact, bbox = overlay_geometry(layout, cells[device.cell_name])
+        found = None
+        for row in range(first_row, len(row_y)):
+            bottom = row_y[row]
+            if bottom + plate.height() > top_edge:
+                break
+            near = [pin.x for pin in row_pins[row] if pin.direction == "down" or pin.y < OVERLAY_PIN + 0.6]
+            x = x0 + 1.8
+            while x + plate.width() <= width:
+                rect = (x - 1.8, bottom, x + plate.width(), bottom + plate.height())
+                clear = all(rect[0] >= other[2] + OVERLAY_SPACE or rect[2] + OVERLAY_SPACE <= other[0]
+                            or rect[1] >= other[3] + OVERLAY_SPACE or rect[3] + OVERLAY_SPACE <= other[1]
+                            for other in rects)
+                if clear and all(abs(pin_x - other) >= 0.5 for pin_x in overlay_pin_x(plate, x) for other in near):
+                    found = (row, round(x, 3))
+                    rects.append(rect)
+                    break
+                x += 0.25
+            if found:
+                break
+        if not found:
+            sys.exit(f"no room over the rows for {device.name}")
+        placed.append((device, *found))
+    return placed
+
+
+def draw_overlay(drawing, cells, device, row_bottom, x):
+    cell = cells[device.cell_name]
+    plate, contact, bbox = overlay_geometry(drawing.layout, cell)
+    origin = db.DVector(x - plate.left, row_bottom - plate.bottom)
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
+    y = row_bottom + OVERLAY_PIN
+    top_x, bottom_x = overlay_pin_x(plate, x)
+    # top plate: m4 from its contact out past the plate's left edge, down to m2
+    contact = contact.moved(origin)
+    drawing.box("m4", top_x - 0.165, y - 0.165, contact.left + 0.3, y + 0.165)
+    drawing.via3(top_x, y)
+    drawing.via2(top_x, y)
+    # bottom plate: straight down from the plate's edge beside the top plate
+    drawing.via2(bottom_x, y)
+
+
+def build(name, rows, ports, overlay=(), first_row=0):
+    """Draws rows of devices with their channels and spines into a cell called name, and lays
+    the overlay capacitors over the rows from first_row up."""
     layout = db.Layout()
     layout.dbu = 0.001
-    devices = [device for row in rows for device in row]
+    devices = [device for row in rows for device in row] + list(overlay)
     files = make_device_cells(devices)
     for path in files.values():
         layout.read(str(path))
     cells = {cell_name: layout.cell(cell_name) for cell_name in files}
     top = layout.create_cell(name)
     drawing = Drawing(layout, top)
-
     x0 = CHANNEL_MARGIN
 
-    # channel heights follow from the nets of the rows on each side
-    down_nets = [sorted({device.nets[key] for device in row for key in DOWN if key in device.nets}) for row in rows]
-    up_nets = [sorted({device.nets[key] for device in row for key in UP if key in device.nets}) for row in rows]
-
-    tracks = {}       # net -> list of track y
-    y = 0.0
-    pins_by_row = []
+    # each row drawn in a cell of its own with its bottom on 0, flattened into the top later
+    row_cells, row_pins, heights, extents = [], [], [], []
     for index, row in enumerate(rows):
-        # channel below this row: tracks of the row below going up, then of this row going down
-        from_below = up_nets[index - 1] if index > 0 else []
-        from_above = down_nets[index]
-        y += CHANNEL_MARGIN
-        below_y = {}
-        for net in from_below:
-            below_y[net] = y
-            tracks.setdefault(net, []).append(y)
-            y += TRACK_PITCH
-        y += GROUP_GAP
-        above_y = {}
-        for net in from_above:
-            above_y[net] = y
-            tracks.setdefault(net, []).append(y)
-            y += TRACK_PITCH
-        y += CHANNEL_MARGIN
-        pins, height = place_row(drawing, cells, row, x0, y)
-        pins_by_row.append((pins, below_y, above_y))
-        y += height
-    # top channel for the last row's upward nets
-    y += CHANNEL_MARGIN
-    last_up = {}
-    for net in up_nets[-1]:
-        last_up[net] = y
-        tracks.setdefault(net, []).append(y)
-        y += TRACK_PITCH
-    y += CHANNEL_MARGIN
+        cell = layout.create_cell(f"{name}_row{index}")
+        pins, height = place_row(Drawing(layout, cell), cells, row, x0)
+        row_cells.append(cell)
+        row_pins.append(pins)
+        heights.append(height)
+        extents.append(metal_extent(layout, cell))
+    width = max(cell.dbbox().right for cell in row_cells)
+
+    # the capacitors' pins change the channels and so the rows' heights: place, route, and place
+    # again until the places hold
+    placements = []
+    for _ in range(6):
+        pins = [list(row) for row in row_pins]
+        for device, row, x in placements:
+            pins[row] += overlay_pins(layout, cells[device.cell_name], device, x)
+        plan = route(pins, heights, extents, x0)
+        again = place_overlay(layout, cells, overlay, row_pins, heights, plan["row_y"], first_row, x0, width)
+        if again == placements:
+            break
+        placements = again
+    else:
+        sys.exit("the overlay capacitors found no places that hold")
+    row_y, track_y, line_of, spines = plan["row_y"], plan["track_y"], plan["line_of"], plan["spines"]
+
+    for index, cell in enumerate(row_cells):
+        instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, row_y[index]))))
+        instance.flatten(1)
+        cell.delete()
+    for device, row, x in placements:
+        draw_overlay(drawing, cells, device, row_y[row], x)
 
     # drops from each pin to its track
-    track_extent = {}
-    drops = []        # (x, low y, high y) of every m2 drop
-    for index, (pins, below_y, above_y) in enumerate(pins_by_row):
-        upper = pins_by_row[index + 1][1] if index + 1 < len(pins_by_row) else last_up
-        for pin in pins:
-            target = above_y[pin.net] if pin.direction == "down" else upper[pin.net]
-            drawing.vertical("m2", pin.x, pin.y, target, DROP_WIDTH)
+    tracks = {}
+    extent = {}
+    for index, row in enumerate(pins):
+        for pin in row:
+            key = group_of(index, pin)
+            target = track_y[(key, line_of[(key, pin.net)])]
+            drawing.vertical("m2", pin.x, row_y[index] + pin.y, target, DROP_WIDTH)
             drawing.via1(pin.x, target)
-            drops.append((pin.x, min(pin.y, target) - 0.45, max(pin.y, target) + 0.45))
-            extent = track_extent.setdefault((pin.net, target), [pin.x, pin.x])
-            extent[0] = min(extent[0], pin.x)
-            extent[1] = max(extent[1], pin.x)
-
-    # spines: an m2 line for each net with several tracks, at the free place nearest its pins
-    spines = {}
-    taken = list(drops)
-    order = sorted((net for net in tracks if len(tracks[net]) > 1), key=lambda net: -len(tracks[net]))
-    for net in order:
-        low = min(tracks[net]) - 0.45
-        high = max(tracks[net]) + 0.45
-        pins_x = [x for (name, _), extent in track_extent.items() if name == net for x in extent]
-        centre = round(sum(pins_x) / len(pins_x), 2)
-        blocked = [x for x, y0, y1 in taken if y0 < high and y1 > low]
-        step = 0
-        while True:
-            candidate = centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1) if step else centre
-            if candidate > x0 and all(abs(candidate - x) >= SPINE_PITCH for x in blocked):
-                break
-            step += 1
-        spines[net] = candidate
-        taken.append((candidate, low, high))
-    for (net, track_y), (left, right) in track_extent.items():
+            tracks.setdefault(pin.net, set()).add(target)
+            span = extent.setdefault((pin.net, target), [pin.x, pin.x])
+            span[0] = min(span[0], pin.x)
+            span[1] = max(span[1], pin.x)
+    for (net, line_y), (left, right) in extent.items():
         if net in spines:
             left = min(left, spines[net])
             right = max(right, spines[net])
-            drawing.via1(spines[net], track_y)
-        drawing.horizontal("m1", track_y, left - 0.13, right + 0.13, TRACK_WIDTH)
+            drawing.via1(spines[net], line_y)
+        drawing.horizontal("m1", line_y, left - 0.13, right + 0.13, TRACK_WIDTH)
     for net, x in spines.items():
         drawing.vertical("m2", x, min(tracks[net]) - 0.16, max(tracks[net]) + 0.16, DROP_WIDTH)
     labelled = set()
-    for (net, track_y), (left, right) in sorted(track_extent.items()):
+    for (net, line_y), (left, right) in sorted(extent.items()):
         if net in ports and net not in labelled:
-            drawing.label("m1", left, track_y, net)
+            drawing.label("m1", left, line_y, net)
             labelled.add(net)
     missing = set(ports) - labelled
     if missing:
@@ -365,8 +630,7 @@ def rows_of(devices, width):
     """Fills rows left to right up to width, in the order given."""
     rows, row, used = [], [], 0.0
     for device in devices:
-        size = device.w if device.model == MIM else device.l
-        span = size + 2.5 + CELL_GAP
+        span = device.w + CELL_GAP if device.model == MIM else device.l + 1.0
         if row and used + span > width:
             rows.append(row)
             row, used = [], 0.0
@@ -558,7 +822,7 @@ def injector_capacitors():
     return [mim("xcinj", 1.6, 1.6, n("in"), n("plate"))]
 
 
-ROW_WIDTH = 80
+ROW_WIDTH = 50
 
 
 def pick(devices, names):
@@ -589,20 +853,22 @@ def core_rows():
     preamp_signal = (pick(injector, ["xcinj"])
                      + pick(preamp, ["xcf1", "xcf2", "xcf3", "xin1", "xin2", "xreset"])
                      + replica[:10] + pick(preamp, [f"xrf{index}" for index in range(1, 11)]) + replica[10:]
-                     + pick(preamp, ["xcas", "xsink", "xpark", "xcomp", "xload2"]))
+                     + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
     shaper_signal = (dummies[:1] + pick(shaper, [f"xm1u{index}" for index in range(1, 11)] + ["xm1r1", "xm1r2"]) + dummies[1:]
                      + pick(shaper, ["xc1a", "xc1b", "xc1c", "xc2", "xf", "xcc", "xcln", "xclp", "xparks", "xlc", "xdeg"]
                             + [f"xfr{index}" for index in range(1, 5)] + ["xparkf"]
                             + [f"xl{index}" for index in range(1, 11)] + ["xfrn1", "xfrn2"]))
-    large = [device for device in preamp + shaper if device.model == MIM and device.w > 5]
-    rest = [device for device in preamp + shaper if device not in large] + injector
-    return (rows_of(shaper_signal, ROW_WIDTH) + rows_of(preamp_signal, ROW_WIDTH)
-            + rows_of(rest, ROW_WIDTH) + rows_of(large, ROW_WIDTH))
+    # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from the signal rows
+    overlay = [device for device in preamp + shaper if device.model == MIM and device.name != "xcc" and device.w >= 4]
+    rest = [device for device in preamp + shaper if device not in overlay] + injector
+    signal = rows_of(shaper_signal, ROW_WIDTH) + rows_of(preamp_signal, ROW_WIDTH)
+    return signal + rows_of(rest, ROW_WIDTH), overlay, len(signal)
 
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    layout, top = build("core", core_rows(), CORE_PORTS)
+    rows, overlay, first_row = core_rows()
+    layout, top = build("core", rows, CORE_PORTS, overlay, first_row)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
             cell.delete()
