@@ -33,7 +33,6 @@ TRACK_WIDTH = 0.14
 DROP_WIDTH = 0.14
 SPINE_PITCH = 0.5
 CHANNEL_MARGIN = 1.0
-GROUP_GAP = 0.4       # between the tracks of the row under a channel and of the row over it
 
 
 class Device:
@@ -121,8 +120,9 @@ class Drawing:
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(left, bottom, right, top))
 
-    def via1(self, x, y):
-        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    def via1(self, x, y, cut=True):
+        if cut:
+            self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box("m1", x - 0.14, y - 0.165, x + 0.14, y + 0.165)
         self.box("m2", x - 0.14, y - 0.165, x + 0.14, y + 0.165)
 
@@ -344,67 +344,134 @@ def apart(net, other):
     return {kind(net), kind(other)} == {"switching", "quiet"}
 
 
-def pack(spans):
-    """Puts spans (net, left, right) on track lines, left edge first; returns {net: line}.
-
-    A switching net and a quiet one share no line within APART_TRACK of each other and take
-    no neighbouring lines where their spans come within APART_TRACK."""
-    lines = []
-    placed = {}
-
-    def fits(index, net, left, right, neighbour):
-        if index < 0 or index >= len(lines):
-            return True
-        for other, other_left, other_right in lines[index]:
-            if apart(net, other):
-                if other_left - APART_TRACK < right and left < other_right + APART_TRACK:
-                    return False
-            elif not neighbour and other_left - TRACK_SPAN_GAP < right and left < other_right + TRACK_SPAN_GAP:
-                return False
-        return True
-
-    for net, left, right in sorted(spans, key=lambda span: (span[1], span[0])):
-        index = 0
-        while not (fits(index, net, left, right, False) and fits(index - 1, net, left, right, True)
-                   and fits(index + 1, net, left, right, True)):
-            index += 1
-        while len(lines) <= index:
-            lines.append([])
-        lines[index].append((net, left, right))
-        placed[net] = index
-    return placed, len(lines)
-
-
 def channel_of(row_index, pin):
     """Channel c lies under row c: it takes the upward pins of row c - 1 and the downward pins of row c."""
     return row_index if pin.direction == "down" else row_index + 1
 
 
-def group_of(row_index, pin):
-    return (channel_of(row_index, pin), "high" if pin.direction == "down" else "low")
+def side_of(pin):
+    return "high" if pin.direction == "down" else "low"
+
+
+def order_channel(pins):
+    """Splits a channel's nets into items, each to get one track line, and orders them.
+
+    pins maps each net to its pins from the row below ("low") and from the row over ("high").
+    Where a pin from below and one from over of different nets come within 0.5 um in x, the
+    net from below takes the lower line, so that their drops never meet, and within 0.42 um it
+    takes a line two lower, so that their via pads keep apart. A net in a cycle of such orders
+    gets two lines, one for each side. Returns the items, each (net, part), with the items that
+    must lie under each and how many lines under."""
+    parts = {net: ["both"] if sides["low"] and sides["high"] else ["low" if sides["low"] else "high"]
+             for net, sides in pins.items()}
+
+    def xs(net, part, side):
+        return pins[net][side] if part in (side, "both") else []
+
+    while True:
+        items = [(net, part) for net in sorted(parts) for part in parts[net]]
+        under = {item: {} for item in items}
+        for lower in items:
+            for upper in items:
+                if lower[0] == upper[0]:
+                    continue
+                near = [abs(a - b) for a in xs(*lower, "low") for b in xs(*upper, "high") if abs(a - b) < 0.5]
+                if near:
+                    under[upper][lower] = 2 if min(near) < 0.42 else 1
+        cycle = find_cycle(under)
+        if not cycle:
+            return items, under
+        net = next(net for net, part in cycle if part == "both")
+        parts[net] = ["low", "high"]
+
+
+def find_cycle(under):
+    """Items on a cycle of the under relation, or an empty list."""
+    state = {}
+
+    def visit(item, path):
+        state[item] = "open"
+        path.append(item)
+        for lower in sorted(under[item]):
+            if state.get(lower) == "open":
+                return path[path.index(lower):]
+            if lower not in state:
+                found = visit(lower, path)
+                if found:
+                    return found
+        path.pop()
+        state[item] = "done"
+        return []
+
+    for item in sorted(under):
+        if item not in state:
+            found = visit(item, [])
+            if found:
+                return found
+    return []
+
+
+def pack(spans, under):
+    """Puts items on track lines from the bottom up, left edge first, each over the items it
+    must lie over; returns {item: line} and the number of lines.
+
+    A switching net and a quiet one share no line within APART_TRACK of each other and take
+    no neighbouring lines where their spans come within APART_TRACK."""
+    lines = []
+    line_of = {}
+    remaining = dict(spans)
+    while remaining:
+        ready = sorted((item for item in remaining
+                        if all(lower in line_of and line_of[lower] + lines_under <= len(lines)
+                               for lower, lines_under in under[item].items())),
+                       key=lambda item: (remaining[item][0], item))
+        line = []
+        for item in ready:
+            left, right = remaining[item]
+            net = item[0]
+            clash = False
+            for other, (other_left, other_right) in line:
+                space = APART_TRACK if apart(net, other[0]) else TRACK_SPAN_GAP
+                clash |= other_left - space < right and left < other_right + space
+            for other, (other_left, other_right) in (lines[-1] if lines else []):
+                if apart(net, other[0]):
+                    clash |= other_left - APART_TRACK < right and left < other_right + APART_TRACK
+            if not clash:
+                line.append((item, (left, right)))
+        for item, _ in line:
+            line_of[item] = len(lines)
+            del remaining[item]
+        lines.append(line)
+    return line_of, len(lines)
 
 
 def route(row_pins, heights, extents, x0):
     """Spines, track lines and the rows' heights for the pins of every row."""
-    groups = {}       # (channel, "low" or "high") -> net -> pin xs
+    channels = {}     # channel -> net -> {"low": xs, "high": xs}
     for index, pins in enumerate(row_pins):
         for pin in pins:
-            groups.setdefault(group_of(index, pin), {}).setdefault(pin.net, []).append(pin.x)
+            sides = channels.setdefault(channel_of(index, pin), {}).setdefault(pin.net, {"low": [], "high": []})
+            sides[side_of(pin)].append(pin.x)
+    items, under = {}, {}
+    for channel, pins in channels.items():
+        items[channel], under[channel] = order_channel(pins)
 
-    # spines: an m2 line for each net with several tracks, at the free place nearest its pins,
-    # clear of every drop and spine in the channels it spans
-    track_keys = {}
-    for key, nets in groups.items():
-        for net in nets:
-            track_keys.setdefault(net, []).append(key)
+    def item_of(row_index, pin):
+        channel = channel_of(row_index, pin)
+        return next(item for item in items[channel] if item[0] == pin.net and item[1] in ("both", side_of(pin)))
+
+    # spines: an m2 line for each net with several track lines, at the free place nearest its
+    # pins, clear of every drop and spine in the channels it spans
+    net_items = {}
+    for channel in items:
+        for net, part in items[channel]:
+            net_items.setdefault(net, []).append(channel)
     drops = [(pin.x, channel_of(index, pin)) for index, pins in enumerate(row_pins) for pin in pins]
     spines = {}
     taken = []        # (x, first channel, last channel, net)
-    order = sorted((net for net in track_keys if len(track_keys[net]) > 1), key=lambda net: (-len(track_keys[net]), net))
-    for net in order:
-        first = min(channel for channel, _ in track_keys[net])
-        last = max(channel for channel, _ in track_keys[net])
-        pins_x = [x for key in track_keys[net] for x in groups[key][net]]
+    for net in sorted((net for net in net_items if len(net_items[net]) > 1), key=lambda net: (-len(net_items[net]), net)):
+        first, last = min(net_items[net]), max(net_items[net])
+        pins_x = [x for channel in set(net_items[net]) for side in ("low", "high") for x in channels[channel][net][side]]
         centre = round(sum(pins_x) / len(pins_x), 2)
         blocked = [(x, SPINE_PITCH) for x, channel in drops if first <= channel <= last]
         blocked += [(x, APART_SPINE if apart(net, other) else SPINE_PITCH)
@@ -418,44 +485,37 @@ def route(row_pins, heights, extents, x0):
         spines[net] = candidate
         taken.append((candidate, first, last, net))
 
-    # track lines of each group
+    # track lines of each channel
     line_of = {}
     line_count = {}
-    for key, nets in groups.items():
-        spans = []
-        for net, xs in nets.items():
-            xs = xs + ([spines[net]] if net in spines else [])
-            spans.append((net, min(xs) - 0.14, max(xs) + 0.14))
-        placed, count = pack(spans)
-        line_count[key] = count
-        for net, line in placed.items():
-            line_of[(key, net)] = line
+    for channel in items:
+        spans = {}
+        for net, part in items[channel]:
+            sides = channels[channel][net]
+            xs = [x for side in ("low", "high") if part in (side, "both") for x in sides[side]]
+            xs += [spines[net]] if net in spines else []
+            spans[(net, part)] = (min(xs) - 0.14, max(xs) + 0.14)
+        placed, line_count[channel] = pack(spans, under[channel])
+        for item, line in placed.items():
+            line_of[(channel, item)] = line
 
-    # rows upwards: a channel's low lines start over the metal of the row under it, its high
-    # lines end under the metal of the row over it, and the rows keep a well's spacing
+    # rows upwards: a channel's lines start over the metal of the row under it and end under
+    # the metal of the row over it, and the rows keep a well's spacing
     track_y = {}
     row_y = []
     for index in range(len(row_pins) + 1):
-        low_count = line_count.get((index, "low"), 0)
-        high_count = line_count.get((index, "high"), 0)
+        count = line_count.get(index, 0)
         floor = row_y[-1] + extents[index - 1][1] + TRACK_CLEAR if index else 0.0
-        low_lines = [floor + line * TRACK_PITCH for line in range(low_count)]
-        start = (low_lines[-1] + TRACK_PITCH + GROUP_GAP) if low_lines else floor
-        high_lines = [start + line * TRACK_PITCH for line in range(high_count)]
-        for line, line_y in enumerate(low_lines):
-            track_y[((index, "low"), line)] = line_y
-        if index == len(row_pins):
-            break
-        ceiling = (high_lines[-1] if high_lines else start - TRACK_CLEAR) + TRACK_CLEAR
-        bottom = ceiling - extents[index][0]
-        if index:
-            bottom = max(bottom, row_y[-1] + heights[index - 1] + CELL_GAP)
-        # the high group's line 0 is the one nearest the row over it; the lines rise with the row
-        lift = bottom - (ceiling - extents[index][0])
-        for line in range(high_count):
-            track_y[((index, "high"), line)] = high_lines[high_count - 1 - line] + lift
-        row_y.append(bottom)
-    return {"row_y": row_y, "track_y": track_y, "line_of": line_of, "spines": spines}
+        if index < len(row_pins):
+            bottom = floor + (count - 1) * TRACK_PITCH + TRACK_CLEAR - extents[index][0] if count else floor - extents[index][0]
+            if index:
+                bottom = max(bottom, row_y[-1] + heights[index - 1] + CELL_GAP)
+            # the lines sit as high as they can, next to the row over them
+            floor = bottom + extents[index][0] - TRACK_CLEAR - (count - 1) * TRACK_PITCH
+            row_y.append(bottom)
+        for line in range(count):
+            track_y[(index, line)] = floor + line * TRACK_PITCH
+    return {"row_y": row_y, "track_y": track_y, "line_of": line_of, "spines": spines, "item_of": item_of}
 
 
 # large capacitors lie over the rows: their plates on m3 and m4 clear the devices' m1 and m2,
@@ -485,31 +545,43 @@ def overlay_pin_x(plate, x):
     return x - 1.5, x + plate.width() - 0.5
 
 
-def place_overlay(layout, cells, overlay, row_pins, heights, row_y, first_row, x0, width):
-    """Puts each capacitor over the lowest row from first_row where its plate and pins fit."""
+def upper_metal(layout, cell):
+    """Boxes of the m3 and m4 in a row's cell: the plates and pins of the MIMs that sit in the row."""
+    region = db.Region()
+    for layer in ("m3", "m4"):
+        region += db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()]
+
+
+def place_overlay(layout, cells, overlay, row_pins, heights, row_y, x0, width, in_rows, previous):
+    """Puts each capacitor over the lowest of its rows where its plate and pins fit, clear of
+    the others and of the MIMs in the rows (in_rows: each row's m3 and m4 boxes). A place it
+    had before (previous) is tried first, so that the places settle."""
     placed = []
-    rects = []
+    rects = [(box.left, row_y[row] + box.bottom, box.right, row_y[row] + box.top)
+             for row, found in enumerate(in_rows) for box in found]
     top_edge = row_y[-1] + heights[-1]
-    for device in sorted(overlay, key=lambda item: (-item.w, item.name)):
+    for device, first_row, last_row in sorted(overlay, key=lambda item: (-item[0].w, item[0].name)):
         plate, contact, bbox = overlay_geometry(layout, cells[device.cell_name])
         found = None
-        for row in range(first_row, len(row_y)):
-            bottom = row_y[row]
-            if bottom + plate.height() > top_edge:
-                break
-            near = [pin.x for pin in row_pins[row] if pin.direction == "down" or pin.y < OVERLAY_PIN + 0.6]
+        tries = [previous[device]] if device in previous else []
+        for row in range(first_row, last_row):
             x = x0 + 1.8
             while x + plate.width() <= width:
-                rect = (x - 1.8, bottom, x + plate.width(), bottom + plate.height())
-                clear = all(rect[0] >= other[2] + OVERLAY_SPACE or rect[2] + OVERLAY_SPACE <= other[0]
-                            or rect[1] >= other[3] + OVERLAY_SPACE or rect[3] + OVERLAY_SPACE <= other[1]
-                            for other in rects)
-                if clear and all(abs(pin_x - other) >= 0.5 for pin_x in overlay_pin_x(plate, x) for other in near):
-                    found = (row, round(x, 3))
-                    rects.append(rect)
-                    break
+                tries.append((row, round(x, 3)))
                 x += 0.25
-            if found:
+        for row, x in tries:
+            bottom = row_y[row]
+            if bottom + plate.height() > top_edge:
+                continue
+            near = [pin.x for pin in row_pins[row] if pin.direction == "down" or pin.y < OVERLAY_PIN + 0.6]
+            rect = (x - 1.8, bottom, x + plate.width(), bottom + plate.height())
+            clear = all(rect[0] >= other[2] + OVERLAY_SPACE or rect[2] + OVERLAY_SPACE <= other[0]
+                        or rect[1] >= other[3] + OVERLAY_SPACE or rect[3] + OVERLAY_SPACE <= other[1]
+                        for other in rects)
+            if clear and all(abs(pin_x - other) >= 0.5 for pin_x in overlay_pin_x(plate, x) for other in near):
+                found = (row, x)
+                rects.append(rect)
                 break
         if not found:
             sys.exit(f"no room over the rows for {device.name}")
@@ -533,12 +605,12 @@ def draw_overlay(drawing, cells, device, row_bottom, x):
     drawing.via2(bottom_x, y)
 
 
-def build(name, rows, ports, overlay=(), first_row=0):
+def build(name, rows, ports, overlay=()):
     """Draws rows of devices with their channels and spines into a cell called name, and lays
-    the overlay capacitors over the rows from first_row up."""
+    each overlay capacitor, given as (device, first row, row after the last), over its rows."""
     layout = db.Layout()
     layout.dbu = 0.001
-    devices = [device for row in rows for device in row] + list(overlay)
+    devices = [device for row in rows for device in row] + [device for device, _, _ in overlay]
     files = make_device_cells(devices)
     for path in files.values():
         layout.read(str(path))
@@ -557,6 +629,7 @@ def build(name, rows, ports, overlay=(), first_row=0):
         heights.append(height)
         extents.append(metal_extent(layout, cell))
     width = max(cell.dbbox().right for cell in row_cells)
+    in_rows = [upper_metal(layout, cell) for cell in row_cells]
 
     # the capacitors' pins change the channels and so the rows' heights: place, route, and place
     # again until the places hold
@@ -566,13 +639,15 @@ def build(name, rows, ports, overlay=(), first_row=0):
         for device, row, x in placements:
             pins[row] += overlay_pins(layout, cells[device.cell_name], device, x)
         plan = route(pins, heights, extents, x0)
-        again = place_overlay(layout, cells, overlay, row_pins, heights, plan["row_y"], first_row, x0, width)
+        again = place_overlay(layout, cells, overlay, row_pins, heights, plan["row_y"], x0, width, in_rows,
+                              {device: (row, x) for device, row, x in placements})
         if again == placements:
             break
         placements = again
     else:
         sys.exit("the overlay capacitors found no places that hold")
     row_y, track_y, line_of, spines = plan["row_y"], plan["track_y"], plan["line_of"], plan["spines"]
+    item_of = plan["item_of"]
 
     for index, cell in enumerate(row_cells):
         instance = top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(0, row_y[index]))))
@@ -584,13 +659,17 @@ def build(name, rows, ports, overlay=(), first_row=0):
     # drops from each pin to its track
     tracks = {}
     extent = {}
+    vias = {}
     for index, row in enumerate(pins):
         for pin in row:
-            key = group_of(index, pin)
-            target = track_y[(key, line_of[(key, pin.net)])]
+            channel = channel_of(index, pin)
+            target = track_y[(channel, line_of[(channel, item_of(index, pin))])]
             drawing.vertical("m2", pin.x, row_y[index] + pin.y, target, DROP_WIDTH)
-            drawing.via1(pin.x, target)
+            # a drop that meets the line next to another of its net's shares that one's cut
+            cuts = vias.get((pin.net, target), [])
+            drawing.via1(pin.x, target, cut=all(abs(pin.x - x) >= 0.32 for x in cuts))
             tracks.setdefault(pin.net, set()).add(target)
+            vias.setdefault((pin.net, target), []).append(pin.x)
             span = extent.setdefault((pin.net, target), [pin.x, pin.x])
             span[0] = min(span[0], pin.x)
             span[1] = max(span[1], pin.x)
@@ -598,8 +677,15 @@ def build(name, rows, ports, overlay=(), first_row=0):
         if net in spines:
             left = min(left, spines[net])
             right = max(right, spines[net])
-            drawing.via1(spines[net], line_y)
+            drawing.via1(spines[net], line_y, cut=all(abs(spines[net] - x) >= 0.32 for x in vias[(net, line_y)]))
         drawing.horizontal("m1", line_y, left - 0.13, right + 0.13, TRACK_WIDTH)
+    # vias of one net closer than their pads' spacing on a line are joined into one pad
+    for (net, line_y), xs in vias.items():
+        xs = sorted(xs + ([spines[net]] if net in spines else []))
+        for left, right in zip(xs, xs[1:]):
+            if right - left < 0.5:
+                for layer in ("m1", "m2"):
+                    drawing.box(layer, left - 0.14, line_y - 0.165, right + 0.14, line_y + 0.165)
     for net, x in spines.items():
         drawing.vertical("m2", x, min(tracks[net]) - 0.16, max(tracks[net]) + 0.16, DROP_WIDTH)
     labelled = set()
@@ -822,7 +908,7 @@ def injector_capacitors():
     return [mim("xcinj", 1.6, 1.6, n("in"), n("plate"))]
 
 
-ROW_WIDTH = 50
+ROW_WIDTH = 55
 
 
 def pick(devices, names):
@@ -855,20 +941,26 @@ def core_rows():
                      + replica[:10] + pick(preamp, [f"xrf{index}" for index in range(1, 11)]) + replica[10:]
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
     shaper_signal = (dummies[:1] + pick(shaper, [f"xm1u{index}" for index in range(1, 11)] + ["xm1r1", "xm1r2"]) + dummies[1:]
-                     + pick(shaper, ["xc1a", "xc1b", "xc1c", "xc2", "xf", "xcc", "xcln", "xclp", "xparks", "xlc", "xdeg"]
+                     + pick(shaper, ["xc1a", "xc1b", "xc1c", "xc2", "xf", "xcln", "xclp", "xparks", "xlc", "xdeg"]
                             + [f"xfr{index}" for index in range(1, 5)] + ["xparkf"]
                             + [f"xl{index}" for index in range(1, 11)] + ["xfrn1", "xfrn2"]))
-    # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from the signal rows
-    overlay = [device for device in preamp + shaper if device.model == MIM and device.name != "xcc" and device.w >= 4]
-    rest = [device for device in preamp + shaper if device not in overlay] + injector
-    signal = rows_of(shaper_signal, ROW_WIDTH) + rows_of(preamp_signal, ROW_WIDTH)
-    return signal + rows_of(rest, ROW_WIDTH), overlay, len(signal)
+    # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
+    # the signal rows; the shaper's feedback coupling capacitor lies over the shaper's own rows
+    coupling = pick(shaper, ["xcc"])
+    held = [device for device in preamp + shaper if device.model == MIM and device.w >= 4]
+    rest = [device for device in preamp + shaper if device not in held] + injector
+    shaper_rows = rows_of(shaper_signal, ROW_WIDTH)
+    signal = shaper_rows + rows_of(preamp_signal, ROW_WIDTH)
+    rows = signal + rows_of(rest, ROW_WIDTH)
+    overlay = ([(device, len(signal), len(rows)) for device in held]
+               + [(device, 0, len(shaper_rows)) for device in coupling])
+    return rows, overlay
 
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    rows, overlay, first_row = core_rows()
-    layout, top = build("core", rows, CORE_PORTS, overlay, first_row)
+    rows, overlay = core_rows()
+    layout, top = build("core", rows, CORE_PORTS, overlay)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
             cell.delete()
