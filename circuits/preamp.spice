@@ -21,6 +21,9 @@ xpreoff ib_pre enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xsinkr1 sinkmid vss ib_pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkr2 sinkgate vss sinkmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkby sinkgate bypasscut ib_pre ib_pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* its dummy, the same device with source and drain on the held gate and driven from the opposite
+* phase, takes back the charge that the bypass leaves on the gate when it is cut
+xsinkbyd sinkgate bypassb sinkgate ib_pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsinkcap sinkgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * nmos cascode
@@ -39,6 +42,7 @@ xcasoff ib_cas en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 xloadr loadgate vss ib_cas ib_cas sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xloadby loadgate bypasscut ib_cas ib_cas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xloadbyd loadgate bypassb loadgate ib_cas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascode gate bias
 xvcas1 vcasmid loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,6 +80,7 @@ xfbpark fbgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * the reset gate itself stays on its replica diode, because behind a filter it follows pre and costs linearity at ff_hot
 xrepr repgate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrepby repgate bypasscut ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepbyd repgate bypassb repgate ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrepcap repgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reset device

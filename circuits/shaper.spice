@@ -7,7 +7,20 @@ xparkp ib_shp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xparkn ib_fb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * shp and g are parked high, because a wake-up from below drives fg up through the coupling
 * capacitor and nearly shuts the feedback device, while one from above drives it harder on
-xparks shp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shp stays parked until the load line has come down, because a stage that runs before its
+* load pulls shp low first and then throws it far above its level, and fg, dragged both ways
+* through the coupling capacitor, was still 13 mV off when the first pulse came at ss_cold
+xparks shp loadon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* load-on detector
+* a starved switch on the load line, as in the filter timer, with only its own wiring to charge,
+* latched once it trips; no current flows once it has
+xgosrc gosrc ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgo loadon loadline gosrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgooff loadon enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgolatch loadon loadonb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgoinvp loadonb loadon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgoinvn loadonb loadon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xparkf fg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias diodes
@@ -20,7 +33,7 @@ xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * one fifth of the load unit's w/l, so the load keeps about 0.2 V
 xbc bc bc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcn bc fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbc bc vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcbc bc vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * input stage copy at two fifths of the load current
 * one long device with the w/l of four input units, because its area sets the baseline spread
@@ -46,13 +59,17 @@ xlinepark loadline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 * and the operating point keeps it exactly on the line
 xlgr loadgate vss loadline loadline sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlgby loadgate cut loadline loadline sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlgby loadgate cut loadline loadline sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* its dummy, the same device with source and drain on the held gate and driven from the opposite
+* phase, takes back the charge that the bypass leaves on the gate when it is cut
+xlgbyd loadgate timerb loadgate loadline sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * halves what the load drains couple onto the held gate
 xlgcap loadgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * feedback replica sink filter
 xfgr fngate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfgby fngate cut ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfgbyd fngate timerb fngate ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the sink gates alone are about 100 fF, too little against the charge of the cut
 xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -66,7 +83,7 @@ xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xtimer timersrc ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wide, because the load devices run near threshold and the switch sees only the load's gate drive
 xtimergo timer loadline timersrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xtimeroff timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * once the ramp trips it is latched to vdd, because a ramp still climbing after the cut
 * couples into the held load gate through the wiring and moved it 6 mV on the extracted core

@@ -163,9 +163,11 @@ class Drawing:
 # nets that switch after en rises, and the held gates and lines that must not feel them
 SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "preamp.release",
              "preamp.parkramp", "shaper.timer", "shaper.timersrc", "shaper.timerb", "shaper.cut",
+             "shaper.loadon", "shaper.loadonb", "shaper.gosrc",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
-QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "preamp.fbgate", "shaper.loadgate",
-         "shaper.fngate", "ib_fb", "ib_cas", "ib_pre", "ib_shp", "ref_shp", "in"}
+QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "preamp.fbgate", "preamp.vcas",
+         "preamp.inlevel", "shaper.loadgate", "shaper.fngate", "shaper.bc", "shaper.fg", "shaper.rep",
+         "ib_fb", "ib_cas", "ib_pre", "ib_shp", "ref_shp", "in", "pre"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
 APART_TRACK = 1.2     # a switching span and a quiet one keep this much apart, across lines too
@@ -466,14 +468,15 @@ def route(row_pins, heights, extents, x0):
     for channel in items:
         for net, part in items[channel]:
             net_items.setdefault(net, []).append(channel)
-    drops = [(pin.x, channel_of(index, pin)) for index, pins in enumerate(row_pins) for pin in pins]
+    drops = [(pin.x, channel_of(index, pin), pin.net) for index, pins in enumerate(row_pins) for pin in pins]
     spines = {}
     taken = []        # (x, first channel, last channel, net)
     for net in sorted((net for net in net_items if len(net_items[net]) > 1), key=lambda net: (-len(net_items[net]), net)):
         first, last = min(net_items[net]), max(net_items[net])
         pins_x = [x for channel in set(net_items[net]) for side in ("low", "high") for x in channels[channel][net][side]]
         centre = round(sum(pins_x) / len(pins_x), 2)
-        blocked = [(x, SPINE_PITCH) for x, channel in drops if first <= channel <= last]
+        blocked = [(x, APART_SPINE if apart(net, other) else SPINE_PITCH)
+                   for x, channel, other in drops if first <= channel <= last]
         blocked += [(x, APART_SPINE if apart(net, other) else SPINE_PITCH)
                     for x, low, high, other in taken if low <= last and high >= first]
         step = 0
@@ -763,6 +766,7 @@ def preamp_devices():
         mos("xsinkr1", PMOS_LVT, 0.42, 20, n("sinkmid"), n("vss"), n("ib_pre"), n("vdd")),
         mos("xsinkr2", PMOS_LVT, 0.42, 20, n("sinkgate"), n("vss"), n("sinkmid"), n("vdd")),
         mos("xsinkby", PMOS_LVT, 0.42, 0.35, n("sinkgate"), n("bypasscut"), n("ib_pre"), n("ib_pre")),
+        mos("xsinkbyd", PMOS_LVT, 0.42, 0.35, n("sinkgate"), n("bypassb"), n("sinkgate"), n("ib_pre")),
         mos("xcasd1", PMOS, 2, 2, n("casdmid"), n("ib_cas"), n("vdd"), n("vdd")),
         mos("xcasd2", PMOS, 2, 0.5, n("ib_cas"), n("ib_cas"), n("casdmid"), n("vdd")),
         mos("xcasoff", PMOS, 0.42, 0.15, n("ib_cas"), n("en"), n("vdd"), n("vdd")),
@@ -775,6 +779,7 @@ def preamp_devices():
     devices += [
         mos("xloadr", PMOS, 0.42, 20, n("loadgate"), n("vss"), n("ib_cas"), n("ib_cas")),
         mos("xloadby", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("bypasscut"), n("ib_cas"), n("ib_cas")),
+        mos("xloadbyd", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("bypassb"), n("loadgate"), n("ib_cas")),
         mos("xvcas1", PMOS, 2, 2, n("vcasmid"), n("loadgate"), n("vdd"), n("vdd")),
         mos("xvcas2", PMOS, 2, 0.5, n("vcas"), n("loadgate"), n("vcasmid"), n("vdd")),
         mos("xvcasd1", NMOS, 0.42, 8, n("vcas"), n("vcas"), n("vcasdiode1"), n("vss")),
@@ -795,6 +800,7 @@ def preamp_devices():
         mos("xfbpark", NMOS, 0.42, 0.15, n("fbgate"), n("enb"), n("vss"), n("vss")),
         mos("xrepr", PMOS, 0.42, 20, n("repgate"), n("vss"), n("ib_fb"), n("ib_fb")),
         mos("xrepby", PMOS_LVT, 0.42, 0.35, n("repgate"), n("bypasscut"), n("ib_fb"), n("ib_fb")),
+        mos("xrepbyd", PMOS_LVT, 0.42, 0.35, n("repgate"), n("bypassb"), n("repgate"), n("ib_fb")),
         mos("xpark", PMOS, 0.42, 0.15, n("pre"), n("parkramp"), n("vdd"), n("vdd")),
         mos("xparktimer", PMOS, 1, 4, n("parkramp"), n("ib_cas"), n("vdd"), n("vdd")),
         mos("xparkoff", NMOS, 0.42, 0.15, n("parkramp"), n("enb"), n("vss"), n("vss")),
@@ -829,7 +835,7 @@ def shaper_devices():
         mos("xinvn", NMOS, 0.42, 0.15, n("enb"), n("en"), n("vss"), n("vss")),
         mos("xparkp", PMOS, 0.42, 0.15, n("ib_shp"), n("en"), n("vdd"), n("vdd")),
         mos("xparkn", NMOS, 0.42, 0.15, n("ib_fb"), n("enb"), n("vss"), n("vss")),
-        mos("xparks", PMOS, 0.42, 0.15, n("shp"), n("en"), n("vdd"), n("vdd")),
+        mos("xparks", PMOS, 0.42, 0.15, n("shp"), n("loadon"), n("vdd"), n("vdd")),
         mos("xparkf", NMOS, 0.42, 0.15, n("fg"), n("enb"), n("vss"), n("vss")),
         mos("xdshp1", PMOS, 1, 4, n("ib_shp"), n("ib_shp"), n("vdd"), n("vdd")),
         mos("xdshp2", PMOS, 1, 4, n("ib_shp"), n("ib_shp"), n("vdd"), n("vdd")),
@@ -847,9 +853,17 @@ def shaper_devices():
     devices += [
         mos("xlinepark", PMOS, 0.42, 0.15, n("loadline"), n("en"), n("vdd"), n("vdd")),
         mos("xlgr", PMOS, 0.42, 20, n("loadgate"), n("vss"), n("loadline"), n("loadline")),
-        mos("xlgby", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("cut"), n("loadline"), n("loadline")),
+        mos("xlgby", PMOS_LVT, 0.84, 0.35, n("loadgate"), n("cut"), n("loadline"), n("loadline")),
+        mos("xlgbyd", PMOS_LVT, 0.84, 0.35, n("loadgate"), n("timerb"), n("loadgate"), n("loadline")),
         mos("xfgr", PMOS, 0.42, 20, n("fngate"), n("vss"), n("ib_fb"), n("ib_fb")),
         mos("xfgby", PMOS_LVT, 0.42, 0.35, n("fngate"), n("cut"), n("ib_fb"), n("ib_fb")),
+        mos("xfgbyd", PMOS_LVT, 0.42, 0.35, n("fngate"), n("timerb"), n("fngate"), n("ib_fb")),
+        mos("xgosrc", PMOS, 0.42, 4, n("gosrc"), n("ib_shp"), n("vdd"), n("vdd")),
+        mos("xgo", PMOS, 0.42, 0.15, n("loadon"), n("loadline"), n("gosrc"), n("vdd")),
+        mos("xgooff", NMOS, 0.42, 0.15, n("loadon"), n("enb"), n("vss"), n("vss")),
+        mos("xgolatch", PMOS, 0.42, 0.5, n("loadon"), n("loadonb"), n("vdd"), n("vdd")),
+        mos("xgoinvp", PMOS, 0.42, 1, n("loadonb"), n("loadon"), n("vdd"), n("vdd")),
+        mos("xgoinvn", NMOS, 0.42, 1, n("loadonb"), n("loadon"), n("vss"), n("vss")),
         mos("xtimer", PMOS, 0.42, 12, n("timersrc"), n("ib_shp"), n("vdd"), n("vdd")),
         mos("xtimergo", PMOS, 2, 0.15, n("timer"), n("loadline"), n("timersrc"), n("vdd")),
         *cut_driver(n, "timer", "timerb", "cut",
@@ -882,10 +896,10 @@ def shaper_capacitors():
         *[mim(f"xc1{unit}", 2.5, 2.5, n("pre"), n("g")) for unit in "abc"],
         mim("xc2", 2.5, 2.5, n("shp"), n("g")),
         mim("xcc", 5.5, 5.5, n("shp"), n("fg")),
-        mim("xcbc", 7, 7, n("bc"), n("vdd")),
+        mim("xcbc", 5, 5, n("bc"), n("vdd")),
         mim("xlgcap", 8, 8, n("loadgate"), n("vdd")),
         mim("xfgcap", 7, 7, n("fngate"), n("vss")),
-        mim("xtimercap", 8, 8, n("timer"), n("vss")),
+        mim("xtimercap", 7, 7, n("timer"), n("vss")),
     ]
 
 
@@ -951,8 +965,16 @@ def core_rows():
     rest = [device for device in preamp + shaper if device not in held] + injector
     shaper_rows = rows_of(shaper_signal, ROW_WIDTH)
     signal = shaper_rows + rows_of(preamp_signal, ROW_WIDTH)
-    rows = signal + rows_of(rest, ROW_WIDTH)
-    overlay = ([(device, len(signal), len(rows)) for device in held]
+    # the devices on the nets that switch after the wake-up go in rows of their own at the top,
+    # so that only their own pins come near the held gates
+    # the extraction takes a MIM's top plate for the layer over whatever runs under it, so the
+    # timers' ramp capacitors, whose timing is part of the wake-up, sit in the switching rows
+    # over nothing, and the held gates' capacitors lie over the quiet rows
+    ramps = [device for device in held if device.nets["top"] in SWITCHING]
+    switching = [device for device in rest if any(net in SWITCHING for net in device.nets.values())] + ramps
+    quiet = rows_of([device for device in rest if device not in switching], ROW_WIDTH)
+    rows = signal + quiet + rows_of(switching, ROW_WIDTH)
+    overlay = ([(device, len(signal), len(signal) + len(quiet)) for device in held if device not in ramps]
                + [(device, 0, len(shaper_rows)) for device in coupling])
     return rows, overlay
 
