@@ -1,7 +1,7 @@
 .subckt trim_dac vdd vss trim0 trim1 trim2 trim3 trim4 ib_dac outp outn
 
-* reference diode, 9.5 unit widths for a 2.4 mV step, sized from the untrimmed spread
-xdiode ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=4 ad=2.755 as=2.755 pd=19.58 ps=19.58
+* reference diode, 8.5 unit widths for a 2.7 mV step, sized from the untrimmed spread
+xdiode ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * binary weights of unit cells
 * every cell is its own instance so each one draws its own mismatch

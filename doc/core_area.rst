@@ -32,23 +32,30 @@ although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
      - MOS (um2)
      - MIM (um2)
    * - preamp
-     - 721
+     - 727
      - 673
    * - shaper
-     - 549
-     - 381
+     - 572
+     - 336
    * - injector
      - 14
      - 7
    * - total
-     - 1285
-     - 1061
+     - 1313
+     - 1016
 
-The core comes to about 2350 um2 of devices and capacitors. The pole-zero
-network tried for the shaper's undershoot (design notes) added about 130 um2 of
-reset segments and 1320 um2 of MIM, which would still leave the core near
-3750 um2. The drawn core (``layout/core.py``, ``make layout``) measures 18,333 um2 in
-``signoff run signoff/core.toml`` (CI runs at d27e846 and 6cf0703), more than three times the goal. The estimate
-counts no routing, while the drawn core gives every device its own guard ring
-and routes in channels between its rows, which take most of its height. The goal
-is open in ``signoff/pending``.
+The core comes to about 2330 um2 of devices and capacitors (at f26e665). The
+pole-zero network tried for the shaper's undershoot (design notes) added about
+130 um2 of reset segments and 1320 um2 of MIM, which would still leave the core
+near 3700 um2.
+
+The first drawn core measured 18,333 um2 (CI run at d27e846): every device had its
+own guard ring, and the routing ran in channels between its rows. The second
+drawing (``layout/core.py``, ``make layout``) puts each well's devices on one
+tap, lays the hold capacitors over the bias rows and packs each channel's lines;
+it measured 8,302 um2 at 81b6046. The repairs of the wake-up (design notes, second
+drawing of the core) put the devices on switching nets in rows of their own and
+the timers' ramp capacitors in a row over nothing, and the core measures
+12,227 um2 at f26e665, more than twice the goal. The design notes give the three
+recorded attempts and why the goal is out of reach in this style. The goal is
+open in ``signoff/pending``.

@@ -399,6 +399,17 @@ Trim reach lost with the buffered reference
    size. In a column the follower is shared, so its offset moves every channel
    alike and the spread will fall again.
 
+Trim reach lost again on the second drawing of the core
+   With the wake-up repairs the untrimmed spread was 821 e sigma instead of
+   704 e, and the ideal code's mean plus and minus four sigma reached 31.52 codes
+   against 31.5 (CI run at d9d6378). The repairs add no device on the threshold's
+   path, but they add devices to the core, which changes the order of the
+   mismatch draws, and 30 samples give sigma to about 13%; the trim range had
+   no margin for that. The reference diode is 8.5 unit widths instead of 9.5, a
+   step of about 2.7 mV: the reach is 1.9 to 29.7 codes and the trimmed
+   dispersion 82.8 e sigma (``trim`` at tt on the extracted core, working copy
+   of d9d6378 with this change).
+
 Layout of the core
 ------------------
 
@@ -492,8 +503,127 @@ Peaking past 130 ns at ss_cold on the extracted core
    baseline stays at 795 mV at tt. The peaking is 86.4, 99.2 and 121.8 ns at ff_hot, tt and
    ss_cold (``pulse`` at each corner).
 
-Area
+Area, attempt 1
    The first drawn core is 71 x 258 um, 18,333 um2 (CI run at d27e846), against the goal of
    5,000 um2. Most of it is channel: every device has its own guard ring, and
    each channel holds a track a net for the rows on both of its sides.
+
+Second drawing of the core
+--------------------------
+
+The second drawing keeps the rows, channels and spines, but draws the devices
+without guard rings, lays the large capacitors over the rows, and packs each
+channel's lines. Figures come from ``make layout``, ``signoff run
+signoff/core.toml --only drc,lvs``, ``signoff extract`` and single-corner runs of
+the ``wakeup`` bench on the extracted core, at the commit named.
+
+Guard rings still drawn
+   The first run without rings still had them: Magic loads a cell of the same
+   name that it finds on disk before it draws into it, so the ringed cells of
+   the previous run came back. The script now empties its device folder first.
+
+Implant spacing without rings
+   Neighbouring devices' nsdm and psdm were 0.2 um apart against 0.38 um
+   (nsdm.1, psdm.1, 173 and 111 places). Each well segment now gets one implant
+   box over all its devices, so that neighbours' implants merge.
+
+Notches between pads of one net
+   Source and drain pads of neighbouring pfets were 0.395 um apart, and where
+   both were on one net their via pads left a 0.115 um notch (m1.2, m2.2). Pfets
+   of one well keep 0.25 um, so their pads are 0.5 um apart or more. A well's
+   body contact sat under the centre of a 0.5 um device, 0.395 um from its pads;
+   it now goes under a device of 0.8 um or longer, or on a stretch of tap of its
+   own. Where a drop from below and one from above of one net meet a line less
+   than 0.5 um apart, their pads are joined, and a second cut closer than
+   0.32 um is left out (via.2).
+
+Capacitors over the rows
+   The first overlay put the top plate's pin 0.3 um from the bottom plate and the
+   bottom plate's via under the capacitor layer (capm.2b, capm.11, capm.8). The
+   top plate's pin is 1.5 um left of the plate and the bottom plate's via sits on
+   the plate's right edge, beside the top plate. The placement loop, which routes
+   and places again until the places hold, never settled: both timers' capacitors
+   are called ``xtimercap``, and the places were kept by name. They are kept by
+   device now.
+
+Via pads on neighbouring lines
+   With one pool of lines a channel, a pin from below and one from above within
+   0.42 um of each other went to neighbouring lines, and their pads met corner to
+   corner (m1.2, 45 places). Such a pair now keeps two lines apart, and a pair
+   within 0.5 um keeps the lower pin's net on the lower line.
+
+Area, attempt 2
+   Devices without rings on one tap a well segment, the hold capacitors and the
+   compensation capacitor over the bias rows, the shaper's coupling capacitor
+   over the shaper's rows, and one pool of lines a channel gave 68.4 x 121.3 um,
+   8,302 um2 (``make layout`` at 81b6046). The device rows, each as tall as its
+   tallest device, took 67 um of the height and the channels 54 um.
+
+Area, attempt 3
+   Filling the bias rows in order of device height, so that each row is nearly
+   as tall as all its devices, gave 9,059 um2: the nets of the bias devices no
+   longer sat in one or two rows, and the channels grew more than the rows
+   shrank. Row widths of 45 to 65 um gave 8,675 to 9,968 um2 against 8,302 um2
+   at 55 um. Neither was kept.
+
+Why 5,000 um2 is out of reach in this style
+   The kit's device cells without rings take 1,372 um2 and its MIM cells
+   1,039 um2 (``scripts/core_area.py`` counts 1,313 and 1,016 um2 by its own
+   footprint rules, at f26e665). Rows
+   as tall as their tallest device, the channels between them and the wells of
+   the eight body nets double the devices' area before any capacitor is counted,
+   and the MIM plates can only lie over rows whose wiring they may load (next
+   entry). Meeting the goal needs routing over the devices, which the capacitor
+   plates on metal 3 and 4 occupy, or smaller devices than the circuits use now.
+   The repairs below took the core to 12,227 um2 (``make layout`` at f26e665).
+
+Held gates stepped at the cuts on the second drawing
+   The first pulse after a wake-up was 4.1% below the settled gain at ff_hot
+   (``wakeup`` at 81b6046). A scratch deck of the wake-up shows ``pre`` ringing by
+   12 to 16 mV with a period of about 1.6 us after the preamplifier's bypass cut,
+   and the shaper's baseline following it. At the cut the preamplifier's load
+   gate stepped 3 mV up, the channel charge of its bypass, and ``vcas`` 22 mV up,
+   through 2.3 fF to ``bypasscut``. Each bypass now has a dummy, the same device
+   with source and drain on the held gate, driven from the opposite phase, and the
+   load gate's step is 0.13 mV.
+
+The extraction sees a MIM's top plate, not its bottom plate
+   The 2.3 fF between ``vcas`` and ``bypasscut`` were not beside each other: the
+   ``vcas`` capacitor lay over the cut driver's wiring. Magic puts the capacitor
+   layer in the metal 3 plane, so the top plate takes the coupling to everything
+   under it, although the bottom plate on vss lies between. The devices on
+   switching nets now sit in rows of their own at the top, the held gates'
+   capacitors lie over the quiet rows only, and the switching-to-held coupling
+   fell from 23 to 13 fF. The timers' ramp capacitors, over rows, took the
+   wiring under them as load and came 0.4 us late; they now sit in a row of
+   their own over nothing.
+
+Shaper load late on the extracted core
+   The shaper's cascode gate ``bc`` came down 0.5 us later than on the schematic,
+   with 60 fF of wiring, and the load line dipped 166 mV under its level at tt.
+   Its capacitor is 5 um instead of 7 um, and the dip is 41 mV.
+
+Shaper stage running before its load
+   At ss_cold the first pulse was 7.7 to 8.3% low (``wakeup`` at the working copy).
+   ``shp``, released on ``en``, fell 290 mV under its level while the stage ran
+   and its load did not, then rose 870 mV over it once the load line came down.
+   The coupling capacitor dragged ``fg`` both ways, and it was still 13 mV off
+   when the pulse came. ``shp`` is now parked until a starved switch on the load
+   line, as in the filter timer, trips and latches, so it comes down from above
+   once its load is on. On the schematic the wake-up is then 3.42, 2.78 and
+   3.10 us and the gain error 0.13, 2.30 and 0.78% at ff_hot, tt and ss_cold.
+
+Filter cut after the baseline had settled
+   With ``bc`` faster, the baseline settled at tt before the shaper's cut, and the
+   first pulse came across the cut, 4.1% low. The shaper's timer capacitor is
+   7 um instead of 8 um.
+
+Wake-up on the second drawing
+   With these repairs the wake-up is 3.95, 3.45 and 3.98 us and the gain error
+   0.17, 2.81 and 1.39% at ff_hot, tt and ss_cold (``wakeup`` at f26e665). At
+   ff_hot with 1 nA the last to settle is ``pre``, which rings by about 15 mV
+   with a 2 us period after the release and the bypass cut: the uncancelled
+   decay of the undershoot rows. The margin is thin, and layout changes move it:
+   with the spines of switching and held nets 1 um apart instead of 2 um, the
+   core was 10,256 um2 but the ff_hot wake-up took 4.15 us, so the 2 um were kept.
 
