@@ -34,70 +34,65 @@ test mode, which a SystemVerilog sequencer runs.
 
 ## Results
 
-Every figure below comes from the CI run of commit d27e846 in a clean clone
-(`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`). The core
-(preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
-holds it simulates its extracted netlist with wiring capacitance. The bias block and
-the comparator are still schematic with estimated wire loads. signoff's own row
-lines say "on the schematic" for the channel's rows, because not every cell of that
-configuration is drawn, but the run folders' netlists hold the extracted core. The
-worst value over the corners and the `at` conditions of each row is given, with
+Every figure below comes from the CI run of commit bc3ff0a in a clean clone with an
+empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`).
+The core (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every
+bench that holds it simulates its extracted netlist with wiring capacitance. The bias
+block and the comparator are still schematic with estimated wire loads. signoff's own
+row lines say "on the schematic" for the channel's rows, because not every cell of
+that configuration is drawn, but the run folders' netlists hold the extracted core.
+The worst value over the corners and the `at` conditions of each row is given, with
 where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 160.1 e (128.8 to 160.1) | ff_hot | extracted core |
-| ENC, stretch | 150 e or less | 160.1 e, missed | ff_hot | extracted core |
-| peaking time, 1 fC | 70 to 130 ns | 86.4 to 121.8 ns | ff_hot, ss_cold | extracted core |
-| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 81.2 to 114.4 ns | ff_hot, ss_cold | extracted core |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.95% | tt, 1 nA | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 4.47 us (3.45 to 4.47), missed | ff_hot, 1 nA | extracted core |
-| wake-up, stretch | 1.5 us or less | 4.47 us, missed | ff_hot, 1 nA | extracted core |
+| ENC at 80 fF, 1 nA | 250 e or less | 152.7 e (125.5 to 152.7) | ff_hot | extracted core |
+| ENC, stretch | 150 e or less | 152.7 e, missed | ff_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 84.0 to 118.6 ns | ff_hot, ss_cold | extracted core |
+| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 79.0 to 111.2 ns | ff_hot, ss_cold | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.91% | ff_hot, 0 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.98 us (3.32 to 3.98) | ss_cold, 1 nA | extracted core |
+| wake-up, stretch | 1.5 us or less | 3.98 us, missed | ss_cold, 1 nA | extracted core |
 | hits during wake-up (own row) | 0 | 0 | every corner | extracted core |
-| post-wake gain error (own row) | 3% or less | 6.26%, missed (1.29 to 6.26) | tt, 0 nA | extracted core |
-| awake power | 100 uW or less | 59.3 uW | tt | extracted core |
+| post-wake gain error (own row) | 3% or less | 2.81% (0.12 to 2.81) | tt, 1 nA | extracted core |
+| awake power | 100 uW or less | 59.5 uW | tt | extracted core |
 | sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
-| threshold dispersion after trim | 120 e or less | 90.6 e sigma | tt, 30 samples | extracted core |
-| threshold dispersion before trim | reported | 704 e sigma | tt, 30 samples | extracted core |
-| trim range | 0 codes or more to spare | 8.2 codes | tt, worst of 30 samples | extracted core |
-| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 1.8 to 28.3 | tt, 30 samples | extracted core |
+| threshold dispersion after trim | 120 e or less | 82.8 e sigma | tt, 30 samples | extracted core |
+| threshold dispersion before trim | reported | 823 e sigma | tt, 30 samples | extracted core |
+| trim range | 0 codes or more to spare | 5.9 codes | tt, worst of 30 samples | extracted core |
+| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 1.9 to 29.7 | tt, 30 samples | extracted core |
 | whole channel counting, typical | 0 count errors | 0 | tt, 0 and 80 fF | extracted core |
 | whole channel counting, every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 78.3 deg | ss_cold, 0 fF | extracted core |
-| shaper phase margin | 60 deg or more | 88.4 deg | ff_hot | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.6 deg | ss_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 87.7 deg | ff_hot | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
-| undershoot after the peak (own row) | 5% or less | 39.2%, missed | ss_cold, 1 fC, 0 nA | extracted core |
-| overshoot after the return (own row) | 2% or less | 13.5%, missed | ff_hot, 1 fC, 0 nA | extracted core |
-| drawn core area (goal) | 5000 um2 or less | 18333 um2, missed | | layout |
+| undershoot after the peak (own row) | 5% or less | 36.5%, missed | ss_cold, 1 fC, 0 nA | extracted core |
+| overshoot after the return (own row) | 2% or less | 11.2%, missed | ff_hot, 1 fC, 0 nA | extracted core |
+| drawn core area (goal) | 5000 um2 or less | 12227 um2, missed | | layout |
 | model against transistors | 5% or less | not built yet | | |
 | sequencer bench, reset test, setup, hold, routing | | not built yet | | |
 
 The core passes DRC in KLayout and Magic and matches its schematic in LVS, and both
-planted faults are caught. The wake-up at ff_hot, the post-wake gain error and the
-core's area are open on the drawn core, and the undershoot and overshoot rows are
-open with three recorded attempts at a pole-zero network. `doc/design_notes.rst`
-gives the causes, and `signoff/pending`, which CI prints, lists every item not met
-or not built. The crossings run outside CI (`doc/crossings.rst`) is from the
-schematic before the core was drawn.
+planted faults are caught. Every row of the channel that is built is met on the
+extracted core except the undershoot and overshoot, which stay open with three
+recorded attempts at a pole-zero network; the wake-up at ss_cold and ff_hot has
+little margin (3.98 and 3.95 us against 4 us). The core's area is open with three
+recorded attempts. `doc/design_notes.rst` gives the causes, and `signoff/pending`,
+which CI prints, lists every item not met or not built. The crossings run outside
+CI (`doc/crossings.rst`) is from the schematic before the core was drawn.
 
-The last CI run, at commit e55bb15 in a clean clone with an empty HOME, gave every
-figure of this table again and took 15 min 14 s. The run at d27e846 took 16 min 43 s
-on 8 cores (121 CPU minutes). The CPU time of
-each bench, summed over its runs, is taken from the run folders' file times, and
-each run is one single-threaded ngspice process.
+The CI run at bc3ff0a took 12 min 49 s on 8 cores. The CPU time of each bench,
+summed over its runs, is taken from the run folders' file times, and each run is
+one single-threaded ngspice process (a trim sample runs its ngspice decks one after
+another).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `trim` | 30 | 70.1 |
-| `linearity` | 6 | 16.8 |
-| `channel` | 6 | 16.0 |
-| `wakeup` | 6 | 10.1 |
-| `noise` | 3 | 2.1 |
-| `pulse` | 3 | 1.9 |
-| `startup` | 3 | 1.8 |
-| `shape` | 12 | 0.7 |
-| `core_pulse` (`signoff/core.toml`) | 3 | 0.6 |
-| `power`, `sleep`, `preamp_loop`, `shaper_loop` | 11 | 0.7 |
+| `trim` | 30 | 44.6 |
+| `linearity` | 6 | 16.9 |
+| `channel` | 6 | 14.0 |
+| `wakeup` | 6 | 9.7 |
+| `noise` | 3 | 1.9 |
 
 ## Use
 
