@@ -26,13 +26,12 @@ PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # routing grid, um
-WELL_GAP = 0.3       # between pfets of one well, bridged by nwell
 CELL_GAP = 1.4        # nwell spacing of 1.27 between wells of different nets, and MIM bottom plates
-TRACK_PITCH = 0.4     # m1 tracks of 0.14 with via pads of 0.26
+TRACK_PITCH = 0.4     # m1 lines of 0.14 with via pads 0.33 high
 TRACK_WIDTH = 0.14
 DROP_WIDTH = 0.14
 SPINE_PITCH = 0.5
-CHANNEL_MARGIN = 1.0
+CHANNEL_MARGIN = 1.0  # left of the rows
 
 
 class Device:
@@ -272,9 +271,7 @@ def place_row(drawing, cells, row, x0):
                 drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
                 pins += mos_pins(drawing, cell, device, origin, terminals)
                 own = cell.dbbox_per_layer(drawing.layout.layer(*LAYERS["nsdm" if site[0] == "n" else "psdm"])).moved(origin)
-                implant_span = own if index == 0 else (min(implant_span[0], own.left), min(implant_span[1], own.bottom),
-                                                       max(implant_span[2], own.right), max(implant_span[3], own.top))
-                implant_span = tuple(implant_span) if index else (own.left, own.bottom, own.right, own.top)
+                implant_box = own if index == 0 else implant_box + own
                 top = bbox.top + origin.y
                 if device is anchor:
                     body_x = x + bbox.width() / 2
@@ -283,7 +280,7 @@ def place_row(drawing, cells, row, x0):
         if site != "mim":
             # one implant over the segment's devices, so that neighbours' implants merge
             implant = "nsdm" if site[0] == "n" else "psdm"
-            drawing.box(implant, *implant_span)
+            drawing.box(implant, implant_box.left, implant_box.bottom, implant_box.right, implant_box.top)
             centre = draw_tap(drawing, site[0], start + TAP_INSET, x - TAP_INSET, body_x)
             pins.append(Pin(site[1], body_x, centre, "down"))
             if site[0] == "p":
