@@ -1,11 +1,16 @@
 Crossings
 =========
 
-Each block's shortest benches were run once outside CI, by ``make crossings``
-(``crossings/channel.toml``, which adds corners to the configuration of CI), on
-the schematic of the circuits at commit f957c2b, with the estimated wire loads on the
-core. The table gives the worst figure of each bench over its ``at`` cases. The
-slow and cold crossing is CI's own ss_cold corner.
+Each block's shortest benches are run outside CI by ``make crossings``
+(``crossings/channel.toml``, which adds corners to the configuration of CI). Each
+table gives the worst figure of each bench over its ``at`` cases. The slow and
+cold crossing is CI's own ss_cold corner.
+
+On the schematic
+----------------
+
+The first run was on the schematic of the circuits at commit f957c2b, with the
+estimated wire loads on the core.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +80,78 @@ still 4.9% below the settled gain, which stays open in ``signoff/pending``
 (crossing-wake). At ff_hot_rc_high the wake-up keeps 47 ns of margin, because
 ``ready`` comes from a timer whose ramp follows the resistor and capacitor
 corners together.
+
+On the drawn core
+-----------------
+
+The second run was on the extracted core of the second drawing, with the circuits
+and layout of commit bc3ff0a (the layout script was tidied after it, with the same
+geometry), and the bias block and comparator on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - start-up, us (limit 1)
+     - 0.38
+     - 0.27
+     - 0.31
+     - 0.32
+   * - peaking, ns (limit 70 to 130)
+     - 118.6
+     - 93.6
+     - 98.6
+     - 101.2
+   * - undershoot, % (limit 5)
+     - 36.5, missed
+     - 33.0, missed
+     - 45.0, missed
+     - 31.0, missed
+   * - overshoot, % (limit 2)
+     - 3.2, missed
+     - 10.2, missed
+     - 12.6, missed
+     - 4.4, missed
+   * - preamplifier phase margin, deg (limit 60)
+     - 81.6
+     - 85.7
+     - 83.6
+     - 84.1
+   * - shaper phase margin, deg (limit 60)
+     - 90.2
+     - 84.8
+     - 83.5
+     - 93.1
+   * - wake-up, us (limit 4)
+     - 3.98
+     - 3.23
+     - 5.76, missed
+     - 4.60, missed
+   * - hits before the charge (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - post-wake gain error, % (limit 3)
+     - 1.40
+     - 2.65
+     - 5.37, missed
+     - 5.55, missed
+   * - sleep current, nA (limit 200, judged at ff_hot)
+     - 0.28
+     - 20.4
+     - 0.28
+     - 28.7
+
+The wake-up misses at both crossings of passives against transistors. A scratch
+deck of the wake-up at ss_cold_rc_low with 1 nA shows ``pre`` 0.7 V under its
+level after the release and climbing back for about 3.5 us, which the shaper's
+baseline follows; the release ramp, on the low capacitor corner, runs ahead of
+the slow cold transistors. At ff_hot_rc_high the ramps are slow against fast
+transistors and the wake-up takes 4.60 us. This is open in ``signoff/pending``
+(crossing-wake).
+

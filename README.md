@@ -79,7 +79,9 @@ recorded attempts at a pole-zero network; the wake-up at ss_cold and ff_hot has
 little margin (3.98 and 3.95 us against 4 us). The core's area is open with three
 recorded attempts. `doc/design_notes.rst` gives the causes, and `signoff/pending`,
 which CI prints, lists every item not met or not built. The crossings run outside
-CI (`doc/crossings.rst`) is from the schematic before the core was drawn.
+CI (`doc/crossings.rst`) was repeated on the drawn core: the wake-up misses at the
+two crossings of passives against transistors (5.76 and 4.60 us), which is open in
+`signoff/pending`.
 
 The CI run at bc3ff0a took 12 min 49 s on 8 cores. The CPU time of each bench,
 summed over its runs, is taken from the run folders' file times, and each run is
