@@ -83,7 +83,9 @@ CI (`doc/crossings.rst`) was repeated on the drawn core: the wake-up misses at t
 two crossings of passives against transistors (5.76 and 4.60 us), which is open in
 `signoff/pending`.
 
-The CI run at bc3ff0a took 12 min 49 s on 8 cores. The CPU time of each bench,
+The CI run at bc3ff0a took 12 min 49 s on 8 cores. The last run, at 5a86044 in a
+clean clone with an empty HOME, gave every figure of this table again and took
+12 min 21 s. The CPU time of each bench,
 summed over its runs, is taken from the run folders' file times, and each run is
 one single-threaded ngspice process (a trim sample runs its ngspice decks one after
 another).
