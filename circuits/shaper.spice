@@ -59,10 +59,10 @@ xlinepark loadline en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * every filter device sits in the well of its own line, so the held node sees no junction leakage
 * and the operating point keeps it exactly on the line
 xlgr loadgate vss loadline loadline sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlgby loadgate cut loadline loadline sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlgby loadgate cut loadline loadline sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * its dummy, the same device with source and drain on the held gate and driven from the opposite
 * phase, takes back the charge that the bypass leaves on the gate when it is cut
-xlgbyd loadgate timerb loadgate loadline sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlgbyd loadgate timerb loadgate loadline sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * halves what the load drains couple onto the held gate
 xlgcap loadgate vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

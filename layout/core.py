@@ -850,8 +850,8 @@ def shaper_devices():
     devices += [
         mos("xlinepark", PMOS, 0.42, 0.15, n("loadline"), n("en"), n("vdd"), n("vdd")),
         mos("xlgr", PMOS, 0.42, 20, n("loadgate"), n("vss"), n("loadline"), n("loadline")),
-        mos("xlgby", PMOS_LVT, 0.84, 0.35, n("loadgate"), n("cut"), n("loadline"), n("loadline")),
-        mos("xlgbyd", PMOS_LVT, 0.84, 0.35, n("loadgate"), n("timerb"), n("loadgate"), n("loadline")),
+        mos("xlgby", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("cut"), n("loadline"), n("loadline")),
+        mos("xlgbyd", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("timerb"), n("loadgate"), n("loadline")),
         mos("xfgr", PMOS, 0.42, 20, n("fngate"), n("vss"), n("ib_fb"), n("ib_fb")),
         mos("xfgby", PMOS_LVT, 0.42, 0.35, n("fngate"), n("cut"), n("ib_fb"), n("ib_fb")),
         mos("xfgbyd", PMOS_LVT, 0.42, 0.35, n("fngate"), n("timerb"), n("fngate"), n("ib_fb")),
