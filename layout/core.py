@@ -151,13 +151,13 @@ class Drawing:
 
 # placement and wiring
 #
-# Devices sit in rows. Each row sends the nets of its sources, drains and MIM bottom plates
-# down into the channel below it, and those of its gates, bodies and MIM top plates up into
-# the channel above it. A channel holds the tracks of the row under it (upward nets) and
-# over it (downward nets) in two groups, each packed left edge first: nets whose spans do
-# not overlap share a track line. m2 drops meet the tracks through a via. A net with tracks
-# in more than one channel gets an m2 spine that joins them. The held gates and the lines
-# that set them keep their tracks and spines clear of the nets that switch after the wake-up.
+# Devices sit in rows, each well's devices on one tap. Each row sends the nets of its sources,
+# drains, bodies and MIM bottom plates down into the channel below it, and those of its gates
+# and MIM top plates up into the channel above it. A channel's nets share one pool of track
+# lines, packed left edge first, with a net whose pin from below comes near another's pin from
+# above kept on a lower line; m2 drops meet the lines through a via. A net with lines in more
+# than one channel gets an m2 spine that joins them. The held gates and the lines that set
+# them keep their lines and spines clear of the nets that switch after the wake-up.
 
 # nets that switch after en rises, and the held gates and lines that must not feel them
 SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "preamp.release",
@@ -220,9 +220,10 @@ def gap(left, right):
     return 0.6
 
 
-def draw_tap(drawing, kind, left, right, body_x):
-    """A segment's tap from left to right, with licons along it and the body contact at body_x."""
-    implant = "psdm" if kind == "n" else "nsdm"
+def draw_tap(drawing, device_type, left, right, body_x):
+    """A segment's tap from left to right, with licons along it and the body contact at body_x;
+    device_type is "n" for a p tap in the substrate, "p" for an n tap in an n-well."""
+    implant = "psdm" if device_type == "n" else "nsdm"
     drawing.box(implant, left - 0.125, TAP_IMPLANT[0], right + 0.125, TAP_IMPLANT[1])
     drawing.box("tap", left, TAP_BAR[0], right, TAP_BAR[1])
     drawing.box("li", left, TAP_BAR[0], right, TAP_BAR[1])
@@ -263,7 +264,8 @@ def place_row(drawing, cells, row, x0):
             bbox = cell.dbbox()
             if device.model == MIM:
                 origin = db.DVector(x - bbox.left, 0.6 - bbox.bottom)
-                pins += mim_pins(drawing, cell, device, db.DCellInstArray(cell.cell_index(), db.DTrans(origin)), origin)
+                drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
+                pins += mim_pins(drawing, cell, device, origin)
                 top = 0.6 + bbox.height()
             else:
                 terminals = mos_terminals(drawing.layout, cell)
@@ -305,8 +307,7 @@ def mos_pins(drawing, cell, device, origin, terminals):
     return pins
 
 
-def mim_pins(drawing, cell, device, instance, origin):
-    drawing.top.insert(instance)
+def mim_pins(drawing, cell, device, origin):
     plate = max(boxes(drawing.layout, cell, "m3"), key=lambda box: box.area()).moved(origin)
     contact = min(boxes(drawing.layout, cell, "m4"), key=lambda box: box.center().x).moved(origin)
     # top plate: its m4 contact carried up and down to m2 where no m3 comes near the plate
