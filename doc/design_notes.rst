@@ -601,7 +601,9 @@ The extraction sees a MIM's top plate, not its bottom plate
 Shaper load late on the extracted core
    The shaper's cascode gate ``bc`` came down 0.5 us later than on the schematic,
    with 60 fF of wiring, and the load line dipped 166 mV under its level at tt.
-   Its capacitor is 5 um instead of 7 um, and the dip is 41 mV.
+   Its capacitor is 5 um instead of 7 um, and the dip is 41 mV. A load-gate
+   bypass of twice the width, tried first, left the dip at 166 mV (scratch deck
+   at tt), and the bypass is back at the size of the others.
 
 Shaper stage running before its load
    At ss_cold the first pulse was 7.7 to 8.3% low (``wakeup`` at the working copy).
