@@ -35,16 +35,16 @@ although ``cap_mim_m3_1`` can be placed over MOS devices in the drawn core.
      - 727
      - 673
    * - shaper
-     - 572
+     - 570
      - 336
    * - injector
      - 14
      - 7
    * - total
-     - 1313
+     - 1312
      - 1016
 
-The core comes to about 2330 um2 of devices and capacitors (at f26e665). The
+The core comes to about 2330 um2 of devices and capacitors (at 4a95c74). The
 pole-zero network tried for the shaper's undershoot (design notes) added about
 130 um2 of reset segments and 1320 um2 of MIM, which would still leave the core
 near 3700 um2.
@@ -56,6 +56,6 @@ tap, lays the hold capacitors over the bias rows and packs each channel's lines;
 it measured 8,302 um2 at 81b6046. The repairs of the wake-up (design notes, second
 drawing of the core) put the devices on switching nets in rows of their own and
 the timers' ramp capacitors in a row over nothing, and the core measures
-12,227 um2 at f26e665, more than twice the goal. The design notes give the three
+12,227 um2 at 4a95c74, more than twice the goal. The design notes give the three
 recorded attempts and why the goal is out of reach in this style. The goal is
 open in ``signoff/pending``.

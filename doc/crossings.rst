@@ -85,8 +85,7 @@ On the drawn core
 -----------------
 
 The second run was on the extracted core of the second drawing, with the circuits
-and layout of commit bc3ff0a (the layout script was tidied after it, with the same
-geometry), and the bias block and comparator on the schematic.
+and layout of commit 4a95c74, and the bias block and comparator on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -118,29 +117,29 @@ geometry), and the bias block and comparator on the schematic.
      - 4.4, missed
    * - preamplifier phase margin, deg (limit 60)
      - 81.6
-     - 85.7
-     - 83.6
+     - 85.8
+     - 83.7
      - 84.1
    * - shaper phase margin, deg (limit 60)
-     - 90.2
+     - 89.2
      - 84.8
-     - 83.5
+     - 85.6
      - 93.1
    * - wake-up, us (limit 4)
      - 3.98
      - 3.23
-     - 5.76, missed
-     - 4.60, missed
+     - 5.74, missed
+     - 4.63, missed
    * - hits before the charge (limit 0)
      - 0
      - 0
      - 0
      - 0
    * - post-wake gain error, % (limit 3)
-     - 1.40
-     - 2.65
-     - 5.37, missed
-     - 5.55, missed
+     - 1.49
+     - 2.83
+     - 6.63, missed
+     - 5.67, missed
    * - sleep current, nA (limit 200, judged at ff_hot)
      - 0.28
      - 20.4
@@ -152,6 +151,6 @@ deck of the wake-up at ss_cold_rc_low with 1 nA shows ``pre`` 0.7 V under its
 level after the release and climbing back for about 3.5 us, which the shaper's
 baseline follows; the release ramp, on the low capacitor corner, runs ahead of
 the slow cold transistors. At ff_hot_rc_high the ramps are slow against fast
-transistors and the wake-up takes 4.60 us. This is open in ``signoff/pending``
+transistors and the wake-up takes 4.63 us. This is open in ``signoff/pending``
 (crossing-wake).
 

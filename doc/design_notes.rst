@@ -614,6 +614,10 @@ Shaper stage running before its load
    line, as in the filter timer, trips and latches, so it comes down from above
    once its load is on. On the schematic the wake-up is then 3.42, 2.78 and
    3.10 us and the gain error 0.13, 2.30 and 0.78% at ff_hot, tt and ss_cold.
+   The detector must also let go in a short sleep. Copies of the ``wakeup`` deck
+   with sleeps of 0.2 and 0.05 us from the awake state instead of 2 us woke in
+   3.21 and 3.23 us with no hit and the first pulse 2.7 and 2.6% off the settled
+   gain (extracted core at tt, circuits of f42d12e).
 
 Filter cut after the baseline had settled
    With ``bc`` faster, the baseline settled at tt before the shaper's cut, and the
@@ -621,8 +625,10 @@ Filter cut after the baseline had settled
    7 um instead of 8 um.
 
 Wake-up on the second drawing
-   With these repairs the wake-up is 3.95, 3.45 and 3.98 us and the gain error
-   0.17, 2.81 and 1.39% at ff_hot, tt and ss_cold (``wakeup`` at f26e665). At
+   With these repairs the wake-up is 3.90, 3.45 and 3.98 us and the gain error
+   1.16, 2.88 and 1.49% at ff_hot, tt and ss_cold (``wakeup`` in the CI run at
+   4a95c74; 3.95 us and 0.17% at ff_hot at f26e665, with the wider load-gate
+   bypass). At
    ff_hot with 1 nA the last to settle is ``pre``, which rings by about 15 mV
    with a 2 us period after the release and the bypass cut: the uncancelled
    decay of the undershoot rows. The margin is thin, and layout changes move it:

@@ -101,7 +101,7 @@ Second reading
        extracted core at all three corners, and ``signoff/core.toml`` holds the
        core's own peaking row.
      - ``signoff run signoff/channel.toml`` and ``signoff run signoff/core.toml``
-       in CI, on the extracted core (CI run at bc3ff0a: ENC 125.5 to 152.7 e,
+       in CI, on the extracted core (CI run at 4a95c74: ENC 125.4 to 152.5 e,
        peaking 84.0 to 118.6 ns, the core alone 79.0 to 111.2 ns)
    * - R2
      - A comparator that chatters near threshold toggles a hit flip-flop twice
@@ -193,7 +193,7 @@ AR5).
        ``ref_shp``. The core's estimated area is kept in ``doc/core_area.rst``.
      - ``doc/core_area.rst``; the drawn core's area, a goal of
        ``signoff/core.toml``, which the drawn core misses (18,333 um2 in the CI run at d27e846
-       for the first drawing, 12,227 um2 in the CI run at bc3ff0a for the second,
+       for the first drawing, 12,227 um2 in the CI run at 4a95c74 for the second,
        open in ``signoff/pending`` with three recorded attempts); ``trim`` in the run that the README's
        results name
    * - FC6

@@ -34,7 +34,7 @@ test mode, which a SystemVerilog sequencer runs.
 
 ## Results
 
-Every figure below comes from the CI run of commit bc3ff0a in a clean clone with an
+Every figure below comes from the CI run of commit 4a95c74 in a clean clone with an
 empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`).
 The core (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every
 bench that holds it simulates its extracted netlist with wiring capacitance. The bias
@@ -46,15 +46,15 @@ where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 152.7 e (125.5 to 152.7) | ff_hot | extracted core |
-| ENC, stretch | 150 e or less | 152.7 e, missed | ff_hot | extracted core |
+| ENC at 80 fF, 1 nA | 250 e or less | 152.5 e (125.4 to 152.5) | ff_hot | extracted core |
+| ENC, stretch | 150 e or less | 152.5 e, missed | ff_hot | extracted core |
 | peaking time, 1 fC | 70 to 130 ns | 84.0 to 118.6 ns | ff_hot, ss_cold | extracted core |
 | peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 79.0 to 111.2 ns | ff_hot, ss_cold | extracted core |
 | linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.91% | ff_hot, 0 nA | extracted core |
 | wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.98 us (3.32 to 3.98) | ss_cold, 1 nA | extracted core |
 | wake-up, stretch | 1.5 us or less | 3.98 us, missed | ss_cold, 1 nA | extracted core |
 | hits during wake-up (own row) | 0 | 0 | every corner | extracted core |
-| post-wake gain error (own row) | 3% or less | 2.81% (0.12 to 2.81) | tt, 1 nA | extracted core |
+| post-wake gain error (own row) | 3% or less | 2.88% (0.34 to 2.88) | tt, 1 nA | extracted core |
 | awake power | 100 uW or less | 59.5 uW | tt | extracted core |
 | sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
 | threshold dispersion after trim | 120 e or less | 82.8 e sigma | tt, 30 samples | extracted core |
@@ -76,27 +76,25 @@ The core passes DRC in KLayout and Magic and matches its schematic in LVS, and b
 planted faults are caught. Every row of the channel that is built is met on the
 extracted core except the undershoot and overshoot, which stay open with three
 recorded attempts at a pole-zero network; the wake-up at ss_cold and ff_hot has
-little margin (3.98 and 3.95 us against 4 us). The core's area is open with three
+little margin (3.98 and 3.90 us against 4 us). The core's area is open with three
 recorded attempts. `doc/design_notes.rst` gives the causes, and `signoff/pending`,
 which CI prints, lists every item not met or not built. The crossings run outside
 CI (`doc/crossings.rst`) was repeated on the drawn core: the wake-up misses at the
-two crossings of passives against transistors (5.76 and 4.60 us), which is open in
+two crossings of passives against transistors (5.74 and 4.63 us), which is open in
 `signoff/pending`.
 
-The CI run at bc3ff0a took 12 min 49 s on 8 cores. The last run, at 5a86044 in a
-clean clone with an empty HOME, gave every figure of this table again and took
-12 min 21 s. The CPU time of each bench,
+The CI run at 4a95c74 took 11 min 45 s on 8 cores. The CPU time of each bench,
 summed over its runs, is taken from the run folders' file times, and each run is
 one single-threaded ngspice process (a trim sample runs its ngspice decks one after
 another).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| `trim` | 30 | 44.6 |
-| `linearity` | 6 | 16.9 |
-| `channel` | 6 | 14.0 |
-| `wakeup` | 6 | 9.7 |
-| `noise` | 3 | 1.9 |
+| `trim` | 30 | 42.8 |
+| `linearity` | 6 | 14.5 |
+| `channel` | 6 | 12.2 |
+| `wakeup` | 6 | 8.3 |
+| `noise` | 3 | 1.6 |
 
 ## Use
 
