@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl synth layout layout-png venv unit signoff test channel bench crossings clean
+.PHONY: all rtl synth layout layout-png venv unit signoff test channel bench crossings model-params clean
 
 all: rtl synth
 
@@ -54,6 +54,12 @@ BENCH ?= pulse
 CORNER ?= tt
 bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# model parameters at the typical corner, for the logic bench and the s-curves
+model-params: rtl layout venv
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model
+	cp build/model/spec/model/tt_*/params.txt model/params_tt.txt
 
 # shortest benches at the crossings of process, supply, temperature and passives, outside CI
 CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
