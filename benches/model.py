@@ -15,7 +15,7 @@ from pixelfront.pulse import measure_pulse
 
 ELECTRON = 1.602176634e-19
 MIDDLE_CODE = 16
-SEGMENTS = 10
+SEGMENTS = 5
 SERVO_TOLERANCE = 0.2
 
 CHANNEL = """.include {header}
@@ -163,26 +163,33 @@ wrdata {dir}/pulse_spice.txt v(xch.shp)
 """
 
 MODEL_BENCH = """`timescale 1ns / 1ps
-module model_pulse_tb;
-    logic en = 1'b1, strobe = 1'b0, photon = 1'b0;
+module model_tb;
+    logic en = 1'b0, strobe = 1'b0, photon = 1'b0;
     logic ready, hit;
-    real shp;
+    real shp, vth, wake_at, charge_at;
+    string out_name;
     integer out;
 
     channel_model #(.PARAMS("{params}")) dut (
-        .en(en), .strobe(strobe), .trim(5'd16), .vth(1.6), .vinj_lo(0.4), .vinj_hi(0.4),
+        .en(en), .strobe(strobe), .trim(5'd16), .vth(vth), .vinj_lo(0.4), .vinj_hi(0.4),
         .photon(photon), .photon_fc(1.0), .ready(ready), .hit(hit), .shp(shp));
 
     initial begin
-        out = $fopen("{dir}/pulse_model.txt", "w");
-        #({arrival_ns});
+        if (!$value$plusargs("vth=%f", vth) || !$value$plusargs("wake_at=%f", wake_at)
+            || !$value$plusargs("charge_at=%f", charge_at) || !$value$plusargs("out=%s", out_name))
+            $fatal(1, "model_tb: +vth, +wake_at, +charge_at and +out are needed");
+        out = $fopen(out_name, "w");
+        #(wake_at);
+        en = 1'b1;
+        #(charge_at - wake_at);
         photon = 1'b1;
         #4000;
         $fclose(out);
         $finish;
     end
 
-    always #1 $fwrite(out, "%.3e %.9e\\n", $realtime * 1e-9, shp);
+    always #1 $fwrite(out, "%.6e %.9e\\n", $realtime * 1e-9, shp);
+    always @(posedge hit) $fwrite(out, "# hit %.6e\\n", $realtime * 1e-9);
 endmodule
 """
 
@@ -198,6 +205,15 @@ def run_spice(name, text):
     if result.returncode != 0 or errors:
         sys.exit(f"{name}: ngspice failed: {errors[:3] or result.returncode}")
     return log
+
+
+def icarus(command):
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "icarus.log", "a") as file:
+        file.write(log)
+    if result.returncode != 0 or re.search(r"fatal|error", log, re.I):
+        sys.exit(f"{command[0]} failed: {log[-400:]}")
 
 
 def read_columns(path, columns):
@@ -310,39 +326,56 @@ def main():
                            + "".join(f"{name} = {value:.6e}\n" for name, value in parameters.items()))
 
     # model in Icarus at 1 fC, transistors at 1 fC
-    arrival_ns = max(parameters["settle_us"], parameters["ready_us"]) * 1e3 + 1000
-    bench = directory / "model_pulse_tb.sv"
-    bench.write_text(MODEL_BENCH.format(params=params_file, dir=directory, arrival_ns=f"{arrival_ns:.1f}"))
-    binary = directory / "model_pulse.vvp"
-    for command in (["iverilog", "-g2012", "-Wall", "-o", str(binary), str(ROOT / "model/channel.sv"), str(bench)],
-                    ["vvp", "-n", str(binary)]):
-        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-        (directory / "icarus.log").open("a").write(result.stdout + result.stderr)
-        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-            sys.exit(f"{command[0]} failed: {(result.stdout + result.stderr)[-400:]}")
+    bench = directory / "model_tb.sv"
+    bench.write_text(MODEL_BENCH.format(params=params_file))
+    binary = directory / "model_tb.vvp"
+    icarus(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(ROOT / "model/channel.sv"), str(bench)])
+    ready_ns = max(parameters["settle_us"], parameters["ready_us"]) * 1e3
+    arrival_ns = ready_ns + 1000
+    icarus(["vvp", "-n", str(binary), "+vth=1.6", "+wake_at=0", f"+charge_at={arrival_ns:.1f}",
+            f"+out={directory / 'pulse_model.txt'}"])
     run_spice("pulse", PULSE.format(**values))
 
     spice = read_columns(directory / "pulse_spice.txt", 2)
-    model = read_columns(directory / "pulse_model.txt", 2)
+    model = np.loadtxt(directory / "pulse_model.txt", comments="#")
     # both pulses through the peak finder, baseline over the 100 ns before the charge
     spice_pulse = measure_pulse(spice[:, 0], spice[:, 1], 1e-6, baseline_window=100e-9)
     model_pulse = measure_pulse(model[:, 0], model[:, 1], arrival_ns * 1e-9, baseline_window=100e-9)
     spice_peak, model_peak = spice_pulse.amplitude, model_pulse.amplitude
     spice_peaking, model_peaking = spice_pulse.peaking_time, model_pulse.peaking_time
 
-    print(f"spice_peak_mv = {spice_peak * 1e3:.3f}")
-    print(f"model_peak_mv = {model_peak * 1e3:.3f}")
-    print(f"spice_peaking_ns = {spice_peaking * 1e9:.2f}")
-    print(f"model_peaking_ns = {model_peaking * 1e9:.2f}")
-    print(f"peak_error_pct = {abs(model_peak / spice_peak - 1) * 100:.3f}")
-    print(f"preamp_fit_error_pct = {pre_error * 100:.2f}")
-    print(f"shaper_fit_error_pct = {shaper_error * 100:.2f}")
-    print(f"cinj_ff = {cinj * 1e15:.3f}")
-    print(f"spice_undershoot_pct = {spice_pulse.undershoot * 100:.2f}")
-    print(f"model_undershoot_pct = {model_pulse.undershoot * 100:.2f}")
-    print(f"enc_e = {figures['noise_v'] / (spice_peak / 1e-15) / ELECTRON:.1f}")
+    # model wake-up: 1 fC sent once the baseline is within 3 mV and ready is high, threshold at 0.5 fC
+    wake_at_ns = 1000
+    vth = parameters["baseline_v"] + parameters["offset_v"] + 0.5 * model_peak
+    hit_log = directory / "wake_model.txt"
+    icarus(["vvp", "-n", str(binary), f"+vth={vth:.6f}", f"+wake_at={wake_at_ns}",
+            f"+charge_at={wake_at_ns + ready_ns:.1f}", f"+out={hit_log}"])
+    hits = [float(line.split()[2]) for line in hit_log.read_text().splitlines() if line.startswith("# hit")]
+    charge_at = (wake_at_ns + ready_ns) * 1e-9
+    early = [time for time in hits if time < charge_at]
+    late = [time for time in hits if time >= charge_at]
+    if not late:
+        sys.exit("the model fired no hit after the wake-up charge")
+    report = []
+    report.append(f"wake_us = {(late[0] - wake_at_ns * 1e-9) * 1e6:.3f}")
+    report.append(f"wake_hits = {len(early)}")
+
+    report.append(f"spice_peak_mv = {spice_peak * 1e3:.3f}")
+    report.append(f"model_peak_mv = {model_peak * 1e3:.3f}")
+    report.append(f"spice_peaking_ns = {spice_peaking * 1e9:.2f}")
+    report.append(f"model_peaking_ns = {model_peaking * 1e9:.2f}")
+    report.append(f"peak_error_pct = {abs(model_peak / spice_peak - 1) * 100:.3f}")
+    report.append(f"preamp_fit_error_pct = {pre_error * 100:.2f}")
+    report.append(f"shaper_fit_error_pct = {shaper_error * 100:.2f}")
+    report.append(f"cinj_ff = {cinj * 1e15:.3f}")
+    report.append(f"spice_undershoot_pct = {spice_pulse.undershoot * 100:.2f}")
+    report.append(f"model_undershoot_pct = {model_pulse.undershoot * 100:.2f}")
+    report.append(f"enc_e = {figures['noise_v'] / (spice_peak / 1e-15) / ELECTRON:.1f}")
     for name, value in parameters.items():
-        print(f"{name} = {value:.6e}")
+        report.append(f"{name} = {value:.6e}")
+
+    (directory / "figures.txt").write_text("".join(line + "\n" for line in report))
+    print("\n".join(report))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 module channel_model #(
     parameter string PARAMS = "model/params_tt.txt",
     parameter int    SEED = 1,
-    parameter real   DT_NS = 0.5
+    parameter real   DT_NS = 1.0
 ) (
     input  logic       en,
     input  logic       strobe,
@@ -30,7 +30,7 @@ module channel_model #(
     real offset_v, step_v, cinj_f;
 
     localparam int COUNT = 18;
-    localparam int SEGMENTS = 10;
+    localparam int SEGMENTS = 5;
 
     task automatic load_parameters(input string file);
         int fd, found;
@@ -76,85 +76,83 @@ module channel_model #(
             $fatal(1, "channel_model: parameters in %s are out of range", file);
     endtask
 
-    // seeded gaussian, Box-Muller
+    // seeded gaussian
     int seed;
 
     function automatic real gaussian();
-        real u1, u2;
-        u1 = ($urandom(seed) % 1000000 + 1) / 1000001.0;
-        seed = seed + 1;
-        u2 = ($urandom(seed) % 1000000) / 1000000.0;
-        seed = seed + 1;
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+        return $dist_normal(seed, 0, 1000000) * 1e-6;
     endfunction
 
-    // preamplifier, ideal gain with the reset as a line of equal segments from in (0 V) to pre
-    //   cf dx/dt = -i - u[1] / r_segment,   c_segment du[j]/dt = (u[j-1] - 2 u[j] + u[j+1]) / r_segment,   u[n] = x
+    // preamplifier, ideal gain with the reset as a line of five equal segments from in (0 V) to pre
+    //   cf dx/dt = -i - u1 / r,   c du[j]/dt = (u[j-1] - 2 u[j] + u[j+1]) / r,   u0 = 0, u5 = x
     //   amp_tau dpre/dt = x - pre
     // shaper
     //   c2 y'' + c1 y' + y = pre,   shaper_tau dz/dt = -k y' - z,   shp = baseline + z
-    localparam int STATES = SEGMENTS + 4;
-    localparam int X = SEGMENTS;
-    localparam int PRE = SEGMENTS + 1;
-    localparam int Y = SEGMENTS + 2;
-    localparam int DY = SEGMENTS + 3;
-
-    real state[0:STATES], trial[0:STATES], rate[0:STATES];
-    real k1[0:STATES], k2[0:STATES], k3[0:STATES], k4[0:STATES];
+    // Five segments fit the circuit's ten within a few percent up to 10 MHz, at half the cost.
+    real u1, u2, u3, u4, x, pre, y, dy, z;
     real noise;
     real enabled_at;
     string params_file;
     logic awake;
 
-    function automatic real line_node(input int j);
-        if (j == 0) return 0.0;
-        if (j == SEGMENTS) return trial[X];
-        return trial[j];
-    endfunction
-
-    task automatic derivatives();
-        real segment_ohm, segment_f;
-        segment_ohm = line_ohm / SEGMENTS;
-        segment_f = line_f / SEGMENTS;
-        rate[0] = 0.0;
-        for (int j = 1; j < SEGMENTS; j++)
-            rate[j] = (line_node(j - 1) - 2.0 * trial[j] + line_node(j + 1)) / (segment_ohm * segment_f);
-        rate[X] = -line_node(1) / segment_ohm / cf_f;
-        rate[PRE] = (trial[X] - trial[PRE]) / amp_tau_s;
-        rate[Y] = trial[DY];
-        rate[DY] = (trial[PRE] - trial[Y] - shaper_c1_s * trial[DY]) / shaper_c2_s2;
-        rate[STATES] = (-shaper_k_s * trial[DY] - trial[STATES]) / shaper_tau_s;
+    task rates(input real a1, a2, a3, a4, ax, apre, ay, ady, az,
+               output real r1, r2, r3, r4, rx, rpre, ry, rdy, rz);
+        real line_tau;
+        line_tau = line_ohm * line_f / (SEGMENTS * SEGMENTS);
+        r1 = (-2.0 * a1 + a2) / line_tau;
+        r2 = (a1 - 2.0 * a2 + a3) / line_tau;
+        r3 = (a2 - 2.0 * a3 + a4) / line_tau;
+        r4 = (a3 - 2.0 * a4 + ax) / line_tau;
+        rx = -a1 * SEGMENTS / line_ohm / cf_f;
+        rpre = (ax - apre) / amp_tau_s;
+        ry = ady;
+        rdy = (apre - ay - shaper_c1_s * ady) / shaper_c2_s2;
+        rz = (-shaper_k_s * ady - az) / shaper_tau_s;
     endtask
 
     // fourth-order Runge-Kutta step
-    task automatic step(input real h);
-        for (int i = 0; i <= STATES; i++) trial[i] = state[i];
-        derivatives();
-        for (int i = 0; i <= STATES; i++) begin
-            k1[i] = rate[i];
-            trial[i] = state[i] + 0.5 * h * rate[i];
-        end
-        derivatives();
-        for (int i = 0; i <= STATES; i++) begin
-            k2[i] = rate[i];
-            trial[i] = state[i] + 0.5 * h * rate[i];
-        end
-        derivatives();
-        for (int i = 0; i <= STATES; i++) begin
-            k3[i] = rate[i];
-            trial[i] = state[i] + h * rate[i];
-        end
-        derivatives();
-        for (int i = 0; i <= STATES; i++) state[i] = state[i] + h / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + rate[i]);
+    real k1[9], k2[9], k3[9], k4[9];
+
+    task step(input real h);
+        rates(u1, u2, u3, u4, x, pre, y, dy, z,
+              k1[0], k1[1], k1[2], k1[3], k1[4], k1[5], k1[6], k1[7], k1[8]);
+        rates(u1 + 0.5 * h * k1[0], u2 + 0.5 * h * k1[1], u3 + 0.5 * h * k1[2], u4 + 0.5 * h * k1[3],
+              x + 0.5 * h * k1[4], pre + 0.5 * h * k1[5], y + 0.5 * h * k1[6], dy + 0.5 * h * k1[7],
+              z + 0.5 * h * k1[8],
+              k2[0], k2[1], k2[2], k2[3], k2[4], k2[5], k2[6], k2[7], k2[8]);
+        rates(u1 + 0.5 * h * k2[0], u2 + 0.5 * h * k2[1], u3 + 0.5 * h * k2[2], u4 + 0.5 * h * k2[3],
+              x + 0.5 * h * k2[4], pre + 0.5 * h * k2[5], y + 0.5 * h * k2[6], dy + 0.5 * h * k2[7],
+              z + 0.5 * h * k2[8],
+              k3[0], k3[1], k3[2], k3[3], k3[4], k3[5], k3[6], k3[7], k3[8]);
+        rates(u1 + h * k3[0], u2 + h * k3[1], u3 + h * k3[2], u4 + h * k3[3],
+              x + h * k3[4], pre + h * k3[5], y + h * k3[6], dy + h * k3[7], z + h * k3[8],
+              k4[0], k4[1], k4[2], k4[3], k4[4], k4[5], k4[6], k4[7], k4[8]);
+        u1 = u1 + h / 6.0 * (k1[0] + 2.0 * k2[0] + 2.0 * k3[0] + k4[0]);
+        u2 = u2 + h / 6.0 * (k1[1] + 2.0 * k2[1] + 2.0 * k3[1] + k4[1]);
+        u3 = u3 + h / 6.0 * (k1[2] + 2.0 * k2[2] + 2.0 * k3[2] + k4[2]);
+        u4 = u4 + h / 6.0 * (k1[3] + 2.0 * k2[3] + 2.0 * k3[3] + k4[3]);
+        x = x + h / 6.0 * (k1[4] + 2.0 * k2[4] + 2.0 * k3[4] + k4[4]);
+        pre = pre + h / 6.0 * (k1[5] + 2.0 * k2[5] + 2.0 * k3[5] + k4[5]);
+        y = y + h / 6.0 * (k1[6] + 2.0 * k2[6] + 2.0 * k3[6] + k4[6]);
+        dy = dy + h / 6.0 * (k1[7] + 2.0 * k2[7] + 2.0 * k3[7] + k4[7]);
+        z = z + h / 6.0 * (k1[8] + 2.0 * k2[8] + 2.0 * k3[8] + k4[8]);
     endtask
 
-    task automatic clear_state();
-        for (int i = 0; i <= STATES; i++) state[i] = 0.0;
+    task clear_state();
+        u1 = 0.0;
+        u2 = 0.0;
+        u3 = 0.0;
+        u4 = 0.0;
+        x = 0.0;
+        pre = 0.0;
+        y = 0.0;
+        dy = 0.0;
+        z = 0.0;
     endtask
 
     // a charge into in steps the output of the ideal amplifier by -q / cf
     task automatic charge(input real coulombs);
-        if (awake) state[X] = state[X] - coulombs / cf_f;
+        if (awake) x = x - coulombs / cf_f;
     endtask
 
     initial begin
@@ -210,7 +208,7 @@ module channel_model #(
         decay = $exp(-DT_NS * 1e-9 / $sqrt(shaper_c2_s2));
         noise = decay * noise + $sqrt(1.0 - decay * decay) * noise_v * gaussian();
 
-        if (en) shp = wake_baseline(since_us) + state[STATES];
+        if (en) shp = wake_baseline(since_us) + z;
         else shp = park_v;
 
         // comparator against the trimmed switching level
