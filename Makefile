@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/channel.toml
 
-.PHONY: all rtl synth layout layout-png venv unit signoff test channel bench crossings model-params scurves clean
+.PHONY: all rtl synth layout layout-png venv unit signoff test channel bench crossings model-params scurves curves plots clean
 
 all: rtl synth
 
@@ -67,6 +67,17 @@ model-params: rtl layout venv
 scurves: model-params rtl
 	mkdir -p build/scurves
 	$(VENV)/bin/python scripts/scurves.py --figures build/model/figures_tt.txt --out build/scurves | tee build/scurves/figures.txt
+
+# the datasheet's curves, outside CI, then its plots
+CURVE_BENCHES ?= curve_pulse curve_linearity curve_enc curve_wake
+curves: rtl layout
+	for bench in $(CURVE_BENCHES); do \
+		rm -rf build/curves/$$bench; \
+		signoff sim datasheet/curves.toml $$bench -j 3 --out build/curves/$$bench > build/curves.$$bench.txt 2>&1 || exit 1; \
+	done
+
+plots: venv
+	$(VENV)/bin/python scripts/datasheet_plots.py
 
 # shortest benches at the crossings of process, supply, temperature and passives, outside CI
 CROSSING_CORNERS ?= ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high

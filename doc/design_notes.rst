@@ -635,3 +635,37 @@ Wake-up on the second drawing
    with the spines of switching and held nets 1 um apart instead of 2 um, the
    core was 10,256 um2 but the ff_hot wake-up took 4.15 us, so the 2 um were kept.
 
+
+Channel model
+-------------
+
+Preamplifier that no second-order function fits
+   The first model took the preamplifier as ``-Rf / (1 + a1 s + a2 s^2)`` and the
+   shaper as ``-k s / (1 + c1 s + c2 s^2)``, both fitted to the ``.ac`` transfer
+   of the extracted core. The preamplifier's fit missed by up to 52% between
+   10 kHz and 20 MHz, whatever the band or order (three and four poles did no
+   better), because ``pre`` peaks 40% above its low-frequency level near 560 kHz:
+   the reset line's own capacitance (about 120 fF against Cf of 23 fF) makes the
+   feedback a distributed line, as DC1 of the design review describes. The model
+   now carries the line as equal RC segments between ``in`` and ``pre`` around an
+   ideal amplifier with one pole, and the fit returns Cf, the line's resistance
+   and capacitance and the pole. With ten segments the fit is within 2.6% from
+   10 kHz to 10 MHz and gives Cf = 23.2 fF, 14.6 MOhm and 119 fF at tt; five
+   segments are within 4.4%. The shaper needed a third pole (3.6 ns) to come
+   within 3.5%.
+
+Failed operating point in the model's comparison transient
+   The first comparison transient left ``vth`` undriven. ngspice warned of a
+   singular matrix, fell back to a transient operating point and gave a 25 mV
+   pulse on a baseline of 1.52 V, which the bench took for the transistors'
+   figure (206% error). Every deck of the bench drives ``vth``, and the bench now
+   fails on a singular matrix or failed source stepping in any ngspice log.
+
+Model too slow for a threshold scan
+   With the state in arrays and the Runge-Kutta step in automatic tasks, Icarus
+   took 165 us of CPU for each 2 ns step, 11 minutes for one point of a scan of
+   100 strobes. The state is now nine scalars (five line segments) and the
+   tasks are static, which gives 34 us a step; a scan of 17 points at 100
+   strobes takes about a minute on two processes. The model's peak at 1 fC moved
+   from 77.23 mV (ten segments) to 77.59 mV (five), against 78.39 mV on the
+   transistors at tt.

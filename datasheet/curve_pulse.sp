@@ -1,0 +1,26 @@
+pulse shapes at the shaper output for the datasheet
+.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/detector.spice
+.include $ROOT/benches/pixel.spice
+
+vdd vdd 0 {vdd}
+ven ens 0 {vddd}
+vvth vth 0 {vth}
+xp vdd 0 ens vth hit pixel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xp.xch.shp) v(xp.xch.xcore.pre)
+foreach q 1f 4f
+  alterparam qin = $q
+  reset
+  tran 1n 6u
+  wrdata pulse_$q.txt v(xp.xch.shp) v(xp.xch.xcore.pre)
+  destroy all
+end
+echo "written = 1"
+.endc
+.end
