@@ -14,13 +14,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xp.xch.shp) v(xp.xch.xcore.pre)
-foreach q 1f 4f
-  alterparam qin = $q
-  reset
-  tran 1n 6u
-  wrdata pulse_$q.txt v(xp.xch.shp) v(xp.xch.xcore.pre)
-  destroy all
-end
+tran 1n 6u
+wrdata pulse_1f.txt v(xp.xch.shp) v(xp.xch.xcore.pre)
+destroy all
+alterparam qin = 4f
+reset
+tran 1n 6u
+wrdata pulse_4f.txt v(xp.xch.shp) v(xp.xch.xcore.pre)
 echo "written = 1"
 .endc
 .end
