@@ -78,13 +78,11 @@ def linearity():
         charges = np.array(CHARGES_FC)
         fitted = (charges >= 0.4) & (charges <= 4)
         slope, offset = np.polyfit(charges[fitted], peaks[fitted], 1)
-        axis.plot(charges, (peaks / (offset + slope * charges) - 1) * 100, "o-", color=STYLE[corner],
+        axis.plot(charges, peaks - (offset + slope * charges), "o-", color=STYLE[corner],
                   label=f"{corner}, {slope:.1f} mV/fC")
     axis.axvspan(0.4, 4, color="0.9", zorder=0)
-    axis.axhline(3, color="k", lw=0.8)
-    axis.axhline(-3, color="k", lw=0.8)
-    axis.set_xlabel("charge (fC)")
-    axis.set_ylabel("peak from the 0.4 to 4 fC line (%)")
+    axis.set_xlabel("charge (fC); shaded: fitted range")
+    axis.set_ylabel("peak from the straight line (mV)")
     axis.legend(fontsize=7)
     save(fig, "curve_linearity.png")
 
@@ -107,13 +105,14 @@ def wake():
     for corner in CORNERS:
         data = columns(run_folder("curve_wake", corner) / "wake.txt")
         time, shp, ready = data[:, 0], data[:, 1], data[:, 2]
-        final = np.interp(4.1e-6, time, shp)
+        final = np.interp(4.15e-6, time, shp)
         axis.plot((time - 0.5e-6) * 1e6, (shp - final) * 1e3, color=STYLE[corner], label=f"{corner}, shp")
         rise = time[np.argmax(ready > ready.max() / 2)]
         axis.axvline((rise - 0.5e-6) * 1e6, color=STYLE[corner], ls=":", lw=1)
-    axis.set_ylim(-20, 20)
-    axis.set_xlim(0, 5.5)
-    axis.set_xlabel("time after en (us); dotted: ready")
+    axis.axhspan(-3, 3, color="0.85", zorder=0)
+    axis.set_ylim(-60, 60)
+    axis.set_xlim(0, 4.5)
+    axis.set_xlabel("time after en (us); dotted: ready; shaded: 3 mV")
     axis.set_ylabel("shp from its settled level (mV)")
     axis.legend(fontsize=7)
     save(fig, "curve_wake.png")
