@@ -21,7 +21,7 @@ SERVO_TOLERANCE = 0.2
 CHANNEL = """.include {header}
 .include {netlist}
 .include {root}/circuits/channel.spice
-.param vddd={vddd} cdet={cdet} ileak=0 code={middle} vth=1.6 servo=0 strobe_on=0
+.param vddd={vddd} cdet={cdet} ileak=0 code={middle} vth=1.6 servo=0 strobe_on=0 qin=0
 .csparam supply_volts={{vddd}}
 
 vdd vdd 0 {{vdd}}
@@ -55,6 +55,7 @@ BLOCKS = """model block runs, small signal
 ven ens 0 {{vddd}}
 ren ens en 1k
 iin 0 in dc 0 ac 1
+iq 0 in pulse(0 {{qin / 5n}} 1u 0.5n 0.5n 4.5n 1)
 vvths vths 0 dc {{vth}} ac 0
 * threshold servo: with servo on the operating point moves vth until hit sits at mid-supply
 bvth vth 0 v = v(vths) + servo * (v(hit) - {{vddd / 2}})
@@ -102,6 +103,21 @@ foreach code 0 16 31
   echo "switch_$code = $&switch"
   echo "servo_error_$code = $&servo_error"
 end
+
+* peaks of 0.4 and 4 fC, the ends of the linear range
+alterparam code = {middle}
+alterparam servo = 0
+alterparam vth = 1.6
+alterparam qin = 0.4f
+reset
+save v(xch.shp)
+tran 0.2n 1.6u
+wrdata {dir}/charge_low.txt v(xch.shp)
+alterparam qin = 4f
+reset
+save v(xch.shp)
+tran 0.2n 1.6u
+wrdata {dir}/charge_high.txt v(xch.shp)
 .endc
 .end
 """
@@ -242,6 +258,16 @@ def shaper_transfer(parameters, s):
     return -k * s / ((1 + c1 * s + c2 * s * s) * (1 + tau * s))
 
 
+def linear_peak(transfer, step=0.25e-9, points=2 ** 16):
+    """Peak of the response to 1 fC in 5 ns, by the discrete Fourier transform of the transfer."""
+    frequency = np.fft.rfftfreq(points, step)
+    s = 2j * np.pi * np.maximum(frequency, 1.0)
+    time = np.arange(points) * step
+    current = np.where((time >= 1e-6) & (time < 1e-6 + 5e-9), 1e-15 / 5e-9, 0.0)
+    response = np.fft.irfft(np.fft.rfft(current) * transfer(s), points)
+    return measure_pulse(time, response, 1e-6, baseline_window=100e-9).amplitude
+
+
 def fit(transfer, frequency, response, guess):
     """Least squares of the relative complex error, on the logarithms of positive parameters."""
     s = 2j * np.pi * frequency
@@ -291,6 +317,15 @@ def main():
     (k, c1, c2, shaper_tau), shaper_error = fit(shaper_transfer, frequency[band], shp[band] / pre[band],
                                                 [2.7e-7, 1.9e-7, 6e-15, 4e-9])
 
+    # charge law: the peak is a straight line through the transient peaks at 0.4 and 4 fC, and the
+    # fitted transfer gives the shape, so each charge enters the model scaled to that line
+    low, high = (measure_pulse(*read_columns(directory / f"charge_{end}.txt", 2).T, 1e-6, baseline_window=100e-9)
+                 for end in ("low", "high"))
+    slope = (high.amplitude - low.amplitude) / (4 - 0.4)
+    offset = low.amplitude - 0.4 * slope
+    linear = linear_peak(lambda s: ladder_transimpedance((cf, line_ohm, line_f, amp_tau), s)
+                         * shaper_transfer((k, c1, c2, shaper_tau), s))
+
     # injector: shp from vinj_hi over shp from in is cinj s, at 0.3 to 3 MHz
     band = (frequency >= 0.3e6) & (frequency <= 3e6)
     cinj = np.mean((shp_injected[band] / shp[band]).imag / (2 * np.pi * frequency[band]))
@@ -319,6 +354,8 @@ def main():
         "offset_v": figures["switch_16"] - figures["baseline_v"],
         "step_v": step,
         "cinj_f": cinj,
+        "charge_scale": slope / linear,
+        "charge_offset_c": offset / linear * 1e-15,
     }
     params_file = directory / "params.txt"
     params_file.write_text(f"# channel model parameters, {os.environ.get('SIGNOFF_CORNER', '?')} corner, "
@@ -368,6 +405,9 @@ def main():
     report.append(f"preamp_fit_error_pct = {pre_error * 100:.2f}")
     report.append(f"shaper_fit_error_pct = {shaper_error * 100:.2f}")
     report.append(f"cinj_ff = {cinj * 1e15:.3f}")
+    report.append(f"linear_peak_mv = {linear * 1e3:.3f}")
+    report.append(f"line_slope_mv_fc = {slope * 1e3:.3f}")
+    report.append(f"line_offset_mv = {offset * 1e3:.3f}")
     report.append(f"spice_undershoot_pct = {spice_pulse.undershoot * 100:.2f}")
     report.append(f"model_undershoot_pct = {model_pulse.undershoot * 100:.2f}")
     report.append(f"enc_e = {figures['noise_v'] / (spice_peak / 1e-15) / ELECTRON:.1f}")

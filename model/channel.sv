@@ -28,8 +28,9 @@ module channel_model #(
     real shaper_k_s, shaper_c1_s, shaper_c2_s2, shaper_tau_s;
     real baseline_v, noise_v;
     real offset_v, step_v, cinj_f;
+    real charge_scale, charge_offset_c;
 
-    localparam int COUNT = 18;
+    localparam int COUNT = 20;
     localparam int SEGMENTS = 5;
 
     task automatic load_parameters(input string file);
@@ -66,6 +67,8 @@ module channel_model #(
                 "offset_v":      offset_v = value;
                 "step_v":        step_v = value;
                 "cinj_f":        cinj_f = value;
+                "charge_scale":  charge_scale = value;
+                "charge_offset_c": charge_offset_c = value;
                 default: $fatal(1, "channel_model: unknown parameter %s in %s", name, file);
             endcase
         end
@@ -151,8 +154,14 @@ module channel_model #(
     endtask
 
     // a charge into in steps the output of the ideal amplifier by -q / cf
+    // The peak follows a straight line in the charge, as the transistors' does, so each charge
+    // enters scaled to it: q' = scale q + offset, with the sign of q.
     task automatic charge(input real coulombs);
-        if (awake) x = x - coulombs / cf_f;
+        real scaled;
+        scaled = charge_scale * (coulombs < 0 ? -coulombs : coulombs) + charge_offset_c;
+        if (scaled < 0) scaled = 0.0;
+        if (coulombs < 0) scaled = -scaled;
+        if (awake) x = x - scaled / cf_f;
     endtask
 
     initial begin

@@ -76,9 +76,11 @@ def main():
     options = parser.parse_args()
 
     parameters = read_figures(Path(options.params).read_text(), ["baseline_v", "offset_v", "cinj_f", "noise_v"])
-    figures = read_figures(Path(options.figures).read_text(), ["model_peak_mv", "enc_e"])
-    gain = figures["model_peak_mv"] * 1e-3
-    zero = parameters["baseline_v"] + parameters["offset_v"]
+    figures = read_figures(Path(options.figures).read_text(), ["line_slope_mv_fc", "line_offset_mv", "enc_e"])
+
+    # the model's peak is the transistors' straight line in the charge, peak = offset + gain q
+    gain = figures["line_slope_mv_fc"] * 1e-3
+    zero = parameters["baseline_v"] + parameters["offset_v"] + figures["line_offset_mv"] * 1e-3
 
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,240 @@
+mitwake-pixelfront datasheet
+============================
+
+mitwake-pixelfront is the analog readout channel of one pixel of a hybrid
+photon-counting X-ray imaging chip, on the 1.8 V devices of SKY130. Holes from the
+detector bump are integrated by a P-cascode charge-sensitive preamplifier with a
+continuous PFET reset, shaped by a CR-RC shaper that peaks near 95 ns, and
+compared with a global threshold by a continuous-time comparator with a 5-bit
+trim. The channel is power pulsed: with ``en`` low it draws leakage only, and it
+counts again within 4 us of ``en``. A charge injector and a test-mode sequencer
+let a production tester fire a known charge N times and read back the count.
+
+.. image:: core_layout.png
+   :width: 40%
+
+The figure above is the drawn core (preamplifier, shaper and injector), 84.7 by
+144.4 um. The bias and the comparator are schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level or range
+     - function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.7 to 1.9 V
+     - analog supply and ground
+   * - ``en``
+     - input
+     - CMOS, 0 or ``vdd``
+     - channel awake when high, asleep when low
+   * - ``in``
+     - input
+     - about 1.3 V, set by the input device
+     - detector bump, holes (positive charge)
+   * - ``vth``
+     - input
+     - 0.75 to 1.3 V
+     - global threshold; a hit fires when ``shp`` exceeds it less the pixel's
+       trimmed offset
+   * - ``trim0`` to ``trim4``
+     - input
+     - CMOS
+     - trim code, ``trim4`` the most significant bit; 16 is the middle
+   * - ``strobe``
+     - input
+     - CMOS
+     - a rising edge injects Q = Cinj (``vinj_hi`` - ``vinj_lo``) as holes, a falling
+       edge the opposite charge
+   * - ``vinj_lo``, ``vinj_hi``
+     - input
+     - 0.2 to 1.2 V
+     - injection levels from the tester
+   * - ``hit``
+     - output
+     - CMOS
+     - high while the shaped pulse is above the threshold; held low until the channel
+       has settled after ``en``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply
+     - 1.7 to 1.9 V
+   * - junction temperature
+     - 0 to 70 C
+   * - detector capacitance
+     - 0 to 80 fF (ENC stated up to 160 fF)
+   * - detector leakage
+     - 0 to 1 nA, holes
+   * - signal charge
+     - 0.4 to 4 fC linear, holes
+
+Characteristics
+---------------
+
+The figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each row's
+detector capacitance and leakage, from ``signoff run`` in the CI run named in the
+last column. "Extracted" means the core's extracted layout with the bias and
+comparator as schematics; "model" means the real-number model with its parameters
+from block runs of the same corner.
+
+RESULTS
+
+Detector and leakage
+--------------------
+
+The noise grows with the detector capacitance at about 0.2 e/fF at tt (figure
+below, ``make curves``, extracted core, 1 nA, circuits of commit 5313132). The
+leakage shifts ``pre`` by about Rf times the leakage (14.6 MOhm at tt, about
+15 mV at 1 nA); the gain and peaking rows hold at 0 and 1 nA.
+
+.. image:: curve_enc.png
+   :width: 60%
+
+Pulse shape and linearity
+-------------------------
+
+The peak of ``shp`` is 72 to 92 mV/fC over the corners. The pulse is bipolar: the
+preamplifier's decay reaches ``shp`` uncancelled, so the output undershoots by 20
+to 38% about 1 us after the peak and rings back (figure below, ``make curves``,
+1 and 4 fC at 80 fF, extracted core). A second pulse that arrives during the
+undershoot is measured from a low baseline, so the count rate is limited (see
+Limitations). The peak is linear within 3% of a straight line from 0.4 to 4 fC at
+every corner. Below 0.4 fC the peak falls under the line by up to 1 mV, and above
+4 fC the shaper starts to compress (3 mV at 6 fC).
+
+.. image:: curve_pulse.png
+   :width: 60%
+
+.. image:: curve_linearity.png
+   :width: 60%
+
+Threshold and trim
+------------------
+
+A pixel fires when ``shp`` - ``vth`` exceeds the pixel's offset, set by the trim
+code. To set a threshold of Q fC at code 16, ``vth`` is the baseline of ``shp``
+plus Q times the gain. The trim step is about -2.9 mV a code at tt (a higher code
+lowers the switching level), about 230 e. The untrimmed spread of 30 mismatch
+samples at tt, input-referred, is given in the table; the code is chosen for each
+pixel from its untrimmed threshold and the step, and the spread after trim is
+about 80 e.
+
+Threshold scans on the model through the sequencer (``make scurves``, model
+parameters from block runs at tt) give s-curves whose width matches the
+transistor ENC (``doc/scurves.rst``).
+
+.. image:: curve_scurves.png
+   :width: 60%
+
+Power pulsing
+-------------
+
+With ``en`` low every branch is cut and ``pre`` and ``shp`` are parked at ``vdd``.
+After ``en`` rises the reference settles within 0.4 us, the park of ``pre`` and
+``shp`` is released and the fast reset across Cf opened by timers in the core,
+the held gates' bypasses are cut, and ``ready`` rises about 2.7 us after ``en``
+(tt). The comparator holds ``hit`` low until ``ready``, so a wake-up fires no hit.
+The first charge that arrives once the baseline is within 3 mV of its final
+value is counted at the settled gain within 3%. The figure below shows ``shp``
+after ``en`` at the three corners with 1 nA leakage (``make curves``, extracted
+core), with a 1 fC pulse 3.7 us after ``en``.
+
+.. image:: curve_wake.png
+   :width: 60%
+
+Test mode
+---------
+
+The sequencer (``rtl/sequencer.sv``) runs from the tester's clock (20 MHz, 50 ns
+period) and counts the hits of N injections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - tester clock
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``start``
+     - input
+     - a rising edge starts a run while idle; ignored while busy
+   * - ``n_strobes[7:0]``
+     - input
+     - strobes in a run, 0 to 255
+   * - ``hit``
+     - input
+     - from the comparator
+   * - ``shift``
+     - input
+     - shifts the count out while idle
+   * - ``strobe``
+     - output
+     - to the injector
+   * - ``busy``
+     - output
+     - high from ``start`` until the last strobe has ended
+   * - ``sdo``
+     - output
+     - most significant bit of the count
+
+A run is:
+
+1. Raise ``en`` and wait until the channel is ready (4 us).
+2. Set ``vinj_lo``, ``vinj_hi``, ``vth`` and ``n_strobes``, and pulse ``start``. The
+   count is cleared.
+3. The sequencer waits 80 clock periods, then fires ``n_strobes`` strobes, each
+   40 periods high and 40 low (4 us a strobe at 20 MHz).
+4. A hit during a strobe's high phase sets a flag, which is held clear while
+   ``strobe`` is low; the flag is synchronised by two flip-flops and counted once a
+   strobe, so a comparator that chatters counts once. The count saturates at 255.
+5. When ``busy`` falls, hold ``shift`` high for eight clock periods and read
+   ``sdo`` before each rising edge, most significant bit first.
+
+The flag is set by a rising edge of ``hit``, so a hit that is already high when
+the strobe rises is not counted. The falling strobe injects the opposite charge,
+and its pulse rings back above the baseline: at 2 fC in the model the comparator
+fires again in the low phase at a 0.5 fC threshold. The sequencer does not count
+these, but anything else that watches ``hit`` during the low phase does.
+
+SEQUENCER
+
+Model
+-----
+
+``model/channel.sv`` is a real-number SystemVerilog model of the channel. The
+preamplifier is an ideal amplifier with Cf and the reset as a line of five RC
+segments across it, followed by one pole; the shaper is ``-k s / ((1 + c1 s +
+c2 s^2) (1 + tau s))``; the wake-up follows the measured reference, release,
+settling and ``ready`` times; the comparator fires when ``shp`` plus a seeded noise
+term, correlated over the shaper's natural time, exceeds the trimmed threshold.
+The ``model`` bench fits these parameters at each corner to an ``.ac`` run of the
+extracted core, a wake-up transient, a ``.noise`` run and the comparator's
+switching levels at codes 0, 16 and 31, then compares the model's peak at 1 fC
+with a transient of the transistors. ``model/params_tt.txt`` holds the parameters
+at tt (``make model-params``).
+
+Limitations
+-----------
+
+The following are not met or not built, and are listed in ``signoff/pending``:
+
+PENDING

@@ -31,6 +31,9 @@ test mode, which a SystemVerilog sequencer runs.
 | trim_dac | `circuits/trim_dac.spice` | 5-bit binary current DAC on one side of the first-stage load |
 | channel | `circuits/channel.spice` | bias, core and comparator |
 | sequencer | `rtl/sequencer.sv` | test-mode logic: settle, N strobes, hit count, shift-out |
+| model | `model/channel.sv` | real-number model of the channel, its parameters fitted to block runs by `benches/model.py` |
+
+The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Results
 
@@ -124,6 +127,13 @@ device cells from the kit's generators in Magic. `make layout-png` renders it in
 
 ![core layout](doc/core_layout.png)
 
+`make model-params` fits the model at the typical corner and writes
+`model/params_tt.txt`, which the sequencer bench uses. `make scurves` scans the
+threshold on the model through the sequencer and fits the s-curves
+(`doc/scurves.rst`). `make curves` simulates the datasheet's curves outside CI
+(`datasheet/curves.toml`) and `make plots` draws them into `doc/` with matplotlib
+from `requirements.txt`.
+
 `make crossings` runs the shortest benches outside CI at the crossings of process,
 supply, temperature and passives that the specification's ranges allow
 (`crossings/channel.toml`); the last run is recorded in `doc/crossings.rst`.
@@ -158,16 +168,24 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `startup` | bias_startup | reference current within 2% of its final value, worst of an enable edge, a 1 us supply ramp counted from the ramp's end (from its start printed as `from_ramp_start_us`) and re-enables after sleeps of 0.2, 1, 3, 10 and 30 us from the awake state |
 | `core_pulse` | core_peaking (`signoff/core.toml`) | peaking and gain of a 1 fC pulse at the output of the extracted core alone, with its comparator load |
 | `shape` | undershoot, overshoot | over 5.5 us after a 1 or 4 fC pulse at 0 and 1 nA, the lowest point below the baseline and the highest above it once `shp` has come back, in percent of the peak |
+| `model` | model_agreement, model_wake_up | fits the model's parameters to an `.ac` run of the channel (preamplifier and shaper transfer, injector), a wake-up transient from sleep, a `.noise` run and the comparator's switching levels at codes 0, 16 and 31; runs the model in Icarus Verilog and compares its peak at 1 fC with a transient of the transistors (both through `pixelfront.pulse`); the model's wake-up as in `wakeup` |
+| `logic` | sequencer_bench, sequencer_reset | the self-checking bench of the sequencer around the model in Icarus Verilog (`tests/cases/sequencer_model_tb.sv`) and the reset test with every input unknown (`tests/cases/sequencer_reset_tb.sv`) |
+| `flow` | sequencer_setup, sequencer_hold, sequencer_route | the sequencer through the stock OpenROAD flow on sky130hd (`flow/sequencer/run.py`) at the slow and fast Liberty corners, then timed with a 5% derate |
 
 The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
-Icarus Verilog. The noise of the channel is an estimate from `.noise`, because
+Icarus Verilog. The peak finder (`pixelfront/pulse.py`) and the s-curve fit
+(`pixelfront/scurve.py`) are tested with pytest on pulses and error functions whose
+answer is known. The noise of the channel is an estimate from `.noise`, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Two planted faults are `[[fault]]` entries. `tests/faults/startup_sense_node.patch`
+Four planted faults are `[[fault]]` entries. `tests/faults/startup_sense_node.patch`
 moves the sleep discharge of the start-up sense node onto the wrong node of the
-bias, which `bias_startup` catches, and `tests/faults/body_contact.patch` leaves
-out the contact from each guard ring to its body pin in `layout/core.py`, which
-LVS catches.
+bias, which `bias_startup` catches. `tests/faults/wake_timer_cap.patch` draws the
+wake timer's capacitor at twice its area, so `ready` and with it the model's
+wake-up come late, which `model_wake_up` catches. `tests/faults/body_contact.patch`
+leaves out the contact from each guard ring to its body pin in `layout/core.py`,
+which LVS catches. `tests/faults/sequencer_hit_clear.patch` clears the sequencer's
+hit flag from `busy` instead of `strobe`, which the sequencer bench catches.
 
 The design review of the plan and of the first cut is kept in
 `doc/design_review.rst`, the design failures met on the way in
