@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from pixelfront.arrays import finite_vector
+
 
 @dataclass
 class Pulse:
@@ -36,8 +38,8 @@ def measure_pulse(time, voltage, arrival, baseline_window=None, return_fraction=
     sample is the last of the record, or is not the highest or lowest of the three, it is
     taken as it is.
     """
-    time = _samples("time", time)
-    voltage = _samples("voltage", voltage)
+    time = finite_vector("time", time)
+    voltage = finite_vector("voltage", voltage)
     if len(time) != len(voltage):
         raise ValueError(f"time has {len(time)} samples and voltage {len(voltage)}")
     if not math.isfinite(arrival):
@@ -95,19 +97,6 @@ def measure_pulse(time, voltage, arrival, baseline_window=None, return_fraction=
 
     return Pulse(baseline, float(amplitude), float(peak_time), float(peak_time - arrival),
                  float(undershoot), float(overshoot), return_time)
-
-
-def _samples(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds non-finite values")
-    return array
 
 
 def _vertex(time, voltage, i):

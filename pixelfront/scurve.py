@@ -6,6 +6,7 @@ import numpy as np
 from scipy.optimize import OptimizeWarning, curve_fit
 from scipy.special import erf, erfc
 
+from pixelfront.arrays import finite_vector
 from pixelfront.trim import ELECTRON
 
 EDGES = ("falling", "rising")
@@ -49,9 +50,9 @@ def fit_scurve(values, hits, trials, *, edge, max_evaluations=2000):
     """
     if edge not in EDGES:
         raise ValueError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
-    values = _column("values", values)
-    hits = _column("hits", hits)
-    trials = _column("trials", trials)
+    values = finite_vector("values", values)
+    hits = finite_vector("hits", hits)
+    trials = finite_vector("trials", trials)
     if not len(values) == len(hits) == len(trials):
         raise ValueError(f"values, hits and trials have {len(values)}, {len(hits)} and {len(trials)} points")
     if np.any(trials != np.round(trials)) or np.any(trials < 1):
@@ -134,14 +135,3 @@ def electrons(volts, gain):
     return volts / gain * 1e-15 / ELECTRON
 
 
-def _column(name, values):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds non-finite values")
-    return array
