@@ -40,7 +40,8 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - 0.75 to 1.3 V
+     - the baseline of ``shp`` (0.77 to 0.83 V) plus the threshold charge times the
+       gain
      - global threshold; a hit fires when ``shp`` exceeds it less the pixel's
        trimmed offset
    * - ``trim0`` to ``trim4``
@@ -54,7 +55,8 @@ Pins
        edge the opposite charge
    * - ``vinj_lo``, ``vinj_hi``
      - input
-     - 0.2 to 1.2 V
+     - 0.4 V and 0.4 V plus the charge over Cinj (6.2 fF at tt, 5.0 to 7.6 fF over
+       the corners)
      - injection levels from the tester
    * - ``hit``
      - output
@@ -91,15 +93,144 @@ last column. "Extracted" means the core's extracted layout with the bias and
 comparator as schematics; "model" means the real-number model with its parameters
 from block runs of the same corner.
 
-RESULTS
+All figures in this section are from the CI run of commit f52582f in a clean
+clone (``signoff run signoff/core.toml`` and ``signoff run signoff/channel.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - figure
+     - where
+     - source
+   * - ENC at 80 fF, 1 nA
+     - 250 e rms or less
+     - 125.4 to 152.5 e
+     - worst at ff_hot
+     - extracted
+   * - peaking time, 1 fC
+     - 70 to 130 ns
+     - 84.0 to 118.6 ns
+     - ff_hot, ss_cold
+     - extracted
+   * - peaking time of the core alone
+     - 70 to 130 ns
+     - 79.0 to 111.2 ns
+     - ff_hot, ss_cold
+     - extracted
+   * - gain at ``shp``, 1 fC
+     - 
+     - 68.6 to 85.6 mV/fC
+     - ss_cold, ff_hot
+     - extracted
+   * - linearity, 0.4 to 4 fC, 0 and 1 nA
+     - 3% or less
+     - 1.91%
+     - ff_hot, 0 nA
+     - extracted
+   * - wake-up, long and 2 us sleep, 0 and 1 nA
+     - 4 us or less
+     - 3.32 to 3.98 us
+     - worst at ss_cold, 1 nA
+     - extracted
+   * - hits during the wake-up
+     - none
+     - 0
+     - every corner
+     - extracted
+   * - first pulse after a wake-up against the settled gain
+     - 3% or less
+     - 0.34 to 2.88%
+     - worst at tt, 1 nA
+     - extracted
+   * - awake power
+     - 100 uW or less
+     - 59.5 uW
+     - tt
+     - extracted
+   * - sleep current
+     - 200 nA or less
+     - 28.7 nA
+     - ff_hot
+     - extracted
+   * - threshold dispersion after trim
+     - 120 e rms or less
+     - 82.8 e
+     - tt, 30 samples
+     - extracted
+   * - threshold dispersion before trim
+     - reported
+     - 823 e
+     - tt, 30 samples
+     - extracted
+   * - trim codes to spare, worst sample
+     - 0 or more
+     - 5.9
+     - tt, 30 samples
+     - extracted
+   * - ideal trim code, mean plus and minus 4 sigma
+     - -0.5 to 31.5
+     - 1.9 to 29.7
+     - tt, 30 samples
+     - extracted
+   * - counting errors, whole channel with the sequencer
+     - none
+     - 0
+     - every corner, 0 and 80 fF
+     - extracted
+   * - phase margin, preamplifier, 0 and 80 fF
+     - 60 deg or more
+     - 81.6 deg
+     - ss_cold, 0 fF
+     - extracted
+   * - phase margin, shaper
+     - 60 deg or more
+     - 87.7 deg
+     - ff_hot
+     - extracted
+   * - reference start-up, after any sleep
+     - 1 us or less
+     - 0.38 us
+     - ss_cold
+     - schematic (bias)
+   * - undershoot after the peak
+     - 5% or less
+     - 19.9 to 36.5%, not met
+     - ss_cold, 1 fC
+     - extracted
+   * - overshoot after the return
+     - 2% or less
+     - 11.2%, not met
+     - ff_hot, 1 fC
+     - extracted
+   * - model peak at 1 fC against the transistors
+     - 5% or less
+     - 0.86 to 1.47%
+     - worst at ff_hot
+     - model and extracted
+   * - model wake-up
+     - 4 us or less
+     - 3.25 to 3.86 us
+     - worst at ss_cold
+     - model
+   * - core area
+     - 5000 um2 (goal)
+     - 12,227 um2, not met
+     - 
+     - layout
+
+ENC and wake-up also have stretch goals of 150 e and 1.5 us, which are missed
+(152.5 e at ff_hot, 3.98 us at ss_cold).
 
 Detector and leakage
 --------------------
 
 The noise grows with the detector capacitance at about 0.2 e/fF at tt (figure
 below, ``make curves``, extracted core, 1 nA, circuits of commit 5313132). The
-leakage shifts ``pre`` by about Rf times the leakage (14.6 MOhm at tt, about
-15 mV at 1 nA); the gain and peaking rows hold at 0 and 1 nA.
+leakage shifts ``pre`` by about the reset's resistance times the leakage (14.5 MOhm
+small-signal at tt, from the model fit, so about 15 mV at 1 nA). The linearity
+and wake-up rows hold at 0 and 1 nA.
 
 .. image:: curve_enc.png
    :width: 60%
@@ -109,12 +240,13 @@ Pulse shape and linearity
 
 The peak of ``shp`` is 72 to 92 mV/fC over the corners. The pulse is bipolar: the
 preamplifier's decay reaches ``shp`` uncancelled, so the output undershoots by 20
-to 38% about 1 us after the peak and rings back (figure below, ``make curves``,
+to 36% about 1 us after the peak and rings back (figure below, ``make curves``,
 1 and 4 fC at 80 fF, extracted core). A second pulse that arrives during the
 undershoot is measured from a low baseline, so the count rate is limited (see
 Limitations). The peak is linear within 3% of a straight line from 0.4 to 4 fC at
-every corner. Below 0.4 fC the peak falls under the line by up to 1 mV, and above
-4 fC the shaper starts to compress (3 mV at 6 fC).
+every corner (the line's offset is -2 to -4 mV). At 0.2 fC the peak lies 1.5 to
+2.5 mV above the line, and above 4 fC the shaper compresses, by 11 to 17 mV (2 to
+3%) at 6 fC.
 
 .. image:: curve_pulse.png
    :width: 60%
@@ -144,7 +276,8 @@ Power pulsing
 -------------
 
 With ``en`` low every branch is cut and ``pre`` and ``shp`` are parked at ``vdd``.
-After ``en`` rises the reference settles within 0.4 us, the park of ``pre`` and
+After ``en`` rises the reference settles within 1 us (0.38 us at worst from the
+start-up bench), the park of ``pre`` and
 ``shp`` is released and the fast reset across Cf opened by timers in the core,
 the held gates' bypasses are cut, and ``ready`` rises about 2.7 us after ``en``
 (tt). The comparator holds ``hit`` low until ``ready``, so a wake-up fires no hit.
@@ -215,7 +348,13 @@ and its pulse rings back above the baseline: at 2 fC in the model the comparator
 fires again in the low phase at a 0.5 fC threshold. The sequencer does not count
 these, but anything else that watches ``hit`` during the low phase does.
 
-SEQUENCER
+The sequencer's self-checking bench around the model (``tests/cases/sequencer_model_tb.sv``)
+covers charges above, near and below the threshold, a chattering comparator,
+N of 0 and 255, saturation, the shift-out and a start during a run, with no
+failure; the reset test with every input unknown leaves no output unknown. The
+stock OpenROAD flow on sky130hd (``flow/sequencer/run.py``, 20 MHz) routes it with
+no DRC or antenna violation; with a 5% derate the worst setup slack is 36.8 ns
+(ss, 100 C, 1.6 V Liberty) and the worst hold slack 0.118 ns (ff, -40 C, 1.95 V).
 
 Model
 -----
@@ -237,4 +376,20 @@ Limitations
 
 The following are not met or not built, and are listed in ``signoff/pending``:
 
-PENDING
+- The pulse undershoots by 20 to 36% and rings back up to 11%, because the
+  preamplifier's decay and the reset line's delayed current reach ``shp``
+  uncancelled. At a threshold of 0.2 fC above the baseline a 4 fC pulse can count
+  twice, and pulses 0.5 us apart ride on the undershoot of the pulse before, so
+  the channel loses counts above about 1 Mcps.
+- At the two crossings of passives against transistors inside the specified
+  ranges (ss with passives low, ff with passives high), the wake-up takes 5.74
+  and 4.63 us and the first pulse is 6.6 and 5.7% off the settled gain
+  (``doc/crossings.rst``).
+- The wake-up meets 4 us at the nominal draw only; its phases are timed by small
+  devices in the core, and mismatch samples at tt reach 4.07 us.
+- The drawn core is 12,227 um2 against a goal of 5,000 um2.
+- Supply rejection is not characterised: the input device's source is on
+  ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.
+- The model's pulse peaks 7 to 13 ns earlier than the transistors' and
+  undershoots 5 to 8 points more; only its peak at 1 fC is held to the
+  transistors.

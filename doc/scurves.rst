@@ -6,27 +6,31 @@ Threshold scans
 threshold on the model through the sequencer in Icarus Verilog. Each point fires
 100 strobes of the injected charge at a fixed noise seed and reads the count back
 through ``sdo``, as a tester would. The hit fraction against ``vth`` is fitted
-with ``pixelfront.scurve.fit_scurve`` (falling edge), and the 50% point and the
-width are converted to electrons with the model's own gain.
+with ``pixelfront.scurve.fit_scurve`` (falling edge). The 50% point and the width
+are converted to electrons through the model's peak law, which is the straight
+line of the transistors' peaks at 0.4 and 4 fC (81.9 mV/fC and -2.8 mV at tt).
 
-Run of ``make scurves`` on the circuits of commit 5313132 (model parameters in
+Run of ``make scurves`` on the circuits of commit b481a3f (model parameters in
 ``model/params_tt.txt``), trim code 16, 17 thresholds over plus and minus four
 noise sigmas:
 
 =================  ==================  ===================  ===================
 injected charge    50% point           width                source
 =================  ==================  ===================  ===================
-1 fC (6242 e)      6188 e, +- 7 e      141 e, +- 7 e        model
-2 fC (12483 e)     12331 e, +- 7 e     138 e, +- 7 e        model
+1 fC (6242 e)      6182 e, +- 7 e      135 e, +- 7 e        model
+2 fC (12483 e)     12320 e, +- 7 e     135 e, +- 7 e        model
 =================  ==================  ===================  ===================
 
 The transistor ENC of the same run (``.noise`` over the gain of the 1 fC
-transient, extracted core at tt, no leakage) is 135.7 e, and the model's noise
-term is 137.1 e. The widths agree with both within their uncertainty. The 50%
-points sit 0.9 and 1.2% below the injected charge. The cause was not separated in
-this run; the strobes come every 4 us, with the opposite charge of each falling
-strobe 2 us after its pulse, and the model's pulse undershoots by 42%, so the tails
-of earlier strobes are the first suspect. The plot is ``doc/curve_scurves.png``.
+transient, extracted core at tt, no leakage) is 135.7 e. The model's noise term
+is 129.9 e through the slope of the peak law, and the widths are 4% larger,
+because the noise is correlated over about 80 ns and the comparator sees the
+largest of several values on the pulse top. The 50% points sit 1.0 and 1.3% below
+the injected charge. The strobes come every 4 us, and the model's ``shp`` is still
+about 2 mV below its baseline when each strobe rises, from the pulse of the strobe
+before and the opposite charge of its falling edge (read from the model's
+waveform in the sequencer bench), so each pulse starts from a lower level. The plot
+is ``doc/curve_scurves.png``.
 
 The scans do not yet cover the untrimmed spread of many pixels, which needs the
 mismatch samples of the trim search as model parameters.

@@ -37,7 +37,7 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of commit 4a95c74 in a clean clone with an
+Every figure below comes from the CI run of commit f52582f in a clean clone with an
 empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`).
 The core (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every
 bench that holds it simulates its extracted netlist with wiring capacitance. The bias
@@ -72,12 +72,17 @@ where it occurred.
 | undershoot after the peak (own row) | 5% or less | 36.5%, missed | ss_cold, 1 fC, 0 nA | extracted core |
 | overshoot after the return (own row) | 2% or less | 11.2%, missed | ff_hot, 1 fC, 0 nA | extracted core |
 | drawn core area (goal) | 5000 um2 or less | 12227 um2, missed | | layout |
-| model against transistors | 5% or less | not built yet | | |
-| sequencer bench, reset test, setup, hold, routing | | not built yet | | |
+| model's peak at 1 fC against the transistors | 5% or less | 1.47% (0.86 to 1.47) | ff_hot | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 3.86 us (3.25 to 3.86) | ss_cold | model |
+| sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
+| sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
+| sequencer setup slack, 5% derate | 0 ns or more | 36.8 ns | slow Liberty | routed, sky130hd |
+| sequencer hold slack, 5% derate | 0 ns or more | 0.118 ns | fast Liberty | routed, sky130hd |
+| sequencer route violations | 0 | 0 | | routed, sky130hd |
 
-The core passes DRC in KLayout and Magic and matches its schematic in LVS, and both
-planted faults are caught. Every row of the channel that is built is met on the
-extracted core except the undershoot and overshoot, which stay open with three
+The core passes DRC in KLayout and Magic and matches its schematic in LVS, and all
+four planted faults are caught. Every row of the channel is met on the extracted core
+except the undershoot and overshoot, which stay open with three
 recorded attempts at a pole-zero network; the wake-up at ss_cold and ff_hot has
 little margin (3.98 and 3.90 us against 4 us). The core's area is open with three
 recorded attempts. `doc/design_notes.rst` gives the causes, and `signoff/pending`,
@@ -86,18 +91,19 @@ CI (`doc/crossings.rst`) was repeated on the drawn core: the wake-up misses at t
 two crossings of passives against transistors (5.74 and 4.63 us), which is open in
 `signoff/pending`.
 
-The CI run at 4a95c74 took 11 min 45 s on 8 cores. The CPU time of each bench,
-summed over its runs, is taken from the run folders' file times, and each run is
-one single-threaded ngspice process (a trim sample runs its ngspice decks one after
-another).
+The CI run at f52582f took 18 min 36 s on 8 cores and 108 CPU minutes. The time of
+each bench below is summed over its runs from the run folders' file times, with
+every run one single-threaded process; the benches run side by side, so a time
+here includes waiting for a core and adds up to more than the CPU time.
 
-| bench | runs | CPU minutes |
+| bench | runs | minutes |
 |---|---|---|
-| `trim` | 30 | 42.8 |
-| `linearity` | 6 | 14.5 |
-| `channel` | 6 | 12.2 |
-| `wakeup` | 6 | 8.3 |
-| `noise` | 3 | 1.6 |
+| `channel` | 6 | 81.5 |
+| `trim` | 30 | 54.0 |
+| `linearity` | 6 | 16.6 |
+| `wakeup` | 6 | 9.8 |
+| `model` | 3 | 5.1 |
+| `noise`, `pulse`, `startup`, `flow`, `logic` and the rest | 38 | 8.6 |
 
 ## Use
 
