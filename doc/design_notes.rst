@@ -669,3 +669,15 @@ Model too slow for a threshold scan
    strobes takes about a minute on two processes. The model's peak at 1 fC moved
    from 77.23 mV (ten segments) to 77.59 mV (five), against 78.39 mV on the
    transistors at tt.
+
+Model 7.4% low at ss_cold
+   With its gain taken from the small-signal fit alone, the model's peak at 1 fC
+   was 63.6 mV against 68.6 mV on the transistors at ss_cold (``model`` bench in
+   a clean-clone CI run of commit 7034c68, before the charge law), while tt and ff_hot agreed within 1.5%. The
+   measured ``.ac`` transfer itself, transformed to the time domain, gives 63.3 mV,
+   so no small-signal fit can close the gap: the transistors' peak per femtocoulomb
+   grows with the charge (65.0 mV/fC at 0.2 fC, 71.1 at 4 fC at ss_cold). The
+   bench now also runs transients of 0.4 and 4 fC, the ends of the linear range,
+   and the model scales each charge so that its peak follows the straight line
+   through them, with the shape still from the fit. The check at 1 fC is then an
+   interpolation: 0.86 to 1.47% over the corners in the CI run at f52582f.
