@@ -66,15 +66,17 @@ def pulses():
     save(fig, "curve_pulse.png")
 
 
-def logged(bench, corner, names):
-    return read_figures((run_folder(bench, corner) / "run.log").read_text(), names)
+def logged_series(bench, corner, prefix, count):
+    """Figures prefix_0 .. prefix_(count - 1) printed by one run."""
+    names = [f"{prefix}_{index}" for index in range(count)]
+    values = read_figures((run_folder(bench, corner) / "run.log").read_text(), names)
+    return np.array([values[name] for name in names])
 
 
 def linearity():
     fig, axis = figure()
     for corner in CORNERS:
-        values = logged("curve_linearity", corner, [f"peak_{index}" for index in range(len(CHARGES_FC))])
-        peaks = np.array([values[f"peak_{index}"] for index in range(len(CHARGES_FC))])
+        peaks = logged_series("curve_linearity", corner, "peak", len(CHARGES_FC))
         charges = np.array(CHARGES_FC)
         fitted = (charges >= 0.4) & (charges <= 4)
         slope, offset = np.polyfit(charges[fitted], peaks[fitted], 1)
@@ -90,8 +92,7 @@ def linearity():
 def enc():
     fig, axis = figure()
     for corner in CORNERS:
-        values = logged("curve_enc", corner, [f"enc_{index}" for index in range(len(CDET_FF))])
-        axis.plot(CDET_FF, [values[f"enc_{index}"] for index in range(len(CDET_FF))], "o-", color=STYLE[corner],
+        axis.plot(CDET_FF, logged_series("curve_enc", corner, "enc", len(CDET_FF)), "o-", color=STYLE[corner],
                   label=corner)
     axis.axhline(250, color="k", lw=0.8)
     axis.set_xlabel("detector capacitance (fF)")
