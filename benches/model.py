@@ -300,6 +300,12 @@ def main():
     wake = read_figures(run_spice("wake", WAKE.format(**values)),
                         ["park_v", "ref_us", "release_us", "settle_us", "ready_us"])
 
+    # each wake-up time must have found its event inside the 7.5 us before the final average
+    if not 0 < wake["ref_us"] < wake["release_us"] < wake["settle_us"] < 7:
+        sys.exit(f"wake-up times out of order or not found: {wake}")
+    if not 0 < wake["ready_us"] < 7:
+        sys.exit(f"ready did not rise after en: {wake['ready_us']} us")
+
     transfer = read_columns(directory / "transfer.txt", 5)
     frequency = transfer[:, 0]
     pre = transfer[:, 1] + 1j * transfer[:, 2]

@@ -40,8 +40,8 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - the baseline of ``shp`` (0.77 to 0.83 V) plus the threshold charge times the
-       gain
+     - the baseline of ``shp`` (0.77 to 0.83 V over the corners, ``model`` bench in
+       the CI run at f52582f) plus the threshold charge times the gain
      - global threshold; a hit fires when ``shp`` exceeds it less the pixel's
        trimmed offset
    * - ``trim0`` to ``trim4``
@@ -56,7 +56,7 @@ Pins
    * - ``vinj_lo``, ``vinj_hi``
      - input
      - 0.4 V and 0.4 V plus the charge over Cinj (6.2 fF at tt, 5.0 to 7.6 fF over
-       the corners)
+       the corners, fitted by the ``model`` bench in the CI run at f52582f)
      - injection levels from the tester
    * - ``hit``
      - output
@@ -88,13 +88,11 @@ Characteristics
 
 The figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each row's
-detector capacitance and leakage, from ``signoff run`` in the CI run named in the
-last column. "Extracted" means the core's extracted layout with the bias and
-comparator as schematics; "model" means the real-number model with its parameters
-from block runs of the same corner.
-
-All figures in this section are from the CI run of commit f52582f in a clean
-clone (``signoff run signoff/core.toml`` and ``signoff run signoff/channel.toml``).
+detector capacitance and leakage. All of them are from the CI run of commit
+f52582f in a clean clone (``signoff run signoff/core.toml`` and ``signoff run
+signoff/channel.toml``). "Extracted" means the core's extracted layout with the
+bias and comparator as schematics; "model" means the real-number model with its
+parameters from block runs of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +227,8 @@ Detector and leakage
 The noise grows with the detector capacitance at about 0.2 e/fF at tt (figure
 below, ``make curves``, extracted core, 1 nA, circuits of commit 5313132). The
 leakage shifts ``pre`` by about the reset's resistance times the leakage (14.5 MOhm
-small-signal at tt, from the model fit, so about 15 mV at 1 nA). The linearity
+small-signal at tt, from the model fit in the CI run at f52582f, so about 15 mV
+at 1 nA). The linearity
 and wake-up rows hold at 0 and 1 nA.
 
 .. image:: curve_enc.png
@@ -238,15 +237,17 @@ and wake-up rows hold at 0 and 1 nA.
 Pulse shape and linearity
 -------------------------
 
-The peak of ``shp`` is 72 to 92 mV/fC over the corners. The pulse is bipolar: the
-preamplifier's decay reaches ``shp`` uncancelled, so the output undershoots by 20
-to 36% about 1 us after the peak and rings back (figure below, ``make curves``,
-1 and 4 fC at 80 fF, extracted core). A second pulse that arrives during the
-undershoot is measured from a low baseline, so the count rate is limited (see
-Limitations). The peak is linear within 3% of a straight line from 0.4 to 4 fC at
-every corner (the line's offset is -2 to -4 mV). At 0.2 fC the peak lies 1.5 to
-2.5 mV above the line, and above 4 fC the shaper compresses, by 11 to 17 mV (2 to
-3%) at 6 fC.
+The peak of ``shp`` at 1 fC is 68.6 to 85.6 mV over the corners, and the straight
+line through the peaks from 0.4 to 4 fC rises 72 to 92 mV/fC (``make curves``,
+extracted core, circuits of commit 5313132). The pulse is bipolar: the
+preamplifier's decay reaches ``shp`` uncancelled, so the output undershoots by 20 to
+36% about 1 us after the peak and rings back (``shape`` bench in the CI run at
+f52582f; figure below, ``make curves``, 1 and 4 fC at 80 fF, extracted core). A
+second pulse that arrives during the undershoot is measured from a low baseline, so
+the count rate is limited (see Limitations). The peak is linear within 3% of a
+straight line from 0.4 to 4 fC at every corner (the line's offset is -2 to -4 mV).
+At 0.2 fC the peak lies 1.5 to 2.5 mV above the line, and above 4 fC the shaper
+compresses, by 11 to 17 mV (2 to 3%) at 6 fC.
 
 .. image:: curve_pulse.png
    :width: 60%
@@ -260,7 +261,8 @@ Threshold and trim
 A pixel fires when ``shp`` - ``vth`` exceeds the pixel's offset, set by the trim
 code. To set a threshold of Q fC at code 16, ``vth`` is the baseline of ``shp``
 plus Q times the gain. The trim step is about -2.9 mV a code at tt (a higher code
-lowers the switching level), about 230 e. The untrimmed spread of 30 mismatch
+lowers the switching level), about 230 e (``model`` bench, extracted core, CI run
+at f52582f). The untrimmed spread of 30 mismatch
 samples at tt, input-referred, is given in the table; the code is chosen for each
 pixel from its untrimmed threshold and the step, and the spread after trim is
 about 80 e.
@@ -277,14 +279,16 @@ Power pulsing
 
 With ``en`` low every branch is cut and ``pre`` and ``shp`` are parked at ``vdd``.
 After ``en`` rises the reference settles within 1 us (0.38 us at worst from the
-start-up bench), the park of ``pre`` and
-``shp`` is released and the fast reset across Cf opened by timers in the core,
-the held gates' bypasses are cut, and ``ready`` rises about 2.7 us after ``en``
-(tt). The comparator holds ``hit`` low until ``ready``, so a wake-up fires no hit.
-The first charge that arrives once the baseline is within 3 mV of its final
-value is counted at the settled gain within 3%. The figure below shows ``shp``
-after ``en`` at the three corners with 1 nA leakage (``make curves``, extracted
-core), with a 1 fC pulse 3.7 us after ``en``.
+start-up bench), the park of ``pre`` and ``shp`` is released and the fast reset
+across Cf opened by timers in the core, the held gates' bypasses are cut, and
+``ready`` rises about 2.7 us after ``en`` at tt (``model`` bench's wake-up
+transient, extracted core, CI run at f52582f). The comparator holds ``hit`` low
+until ``ready``, so at the nominal draw a wake-up fires no hit (every corner, 0 and
+1 nA); over mismatch samples it can (Limitations). The first charge that arrives
+once the baseline is within 3 mV of its final value is counted at the settled gain
+within 3%. The figure below shows ``shp`` after ``en`` at the three corners with 1
+nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
+fC pulse 3.7 us after ``en``.
 
 .. image:: curve_wake.png
    :width: 60%
@@ -391,5 +395,12 @@ The following are not met or not built, and are listed in ``signoff/pending``:
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.
 - The model's pulse peaks 7 to 13 ns earlier than the transistors' and
-  undershoots 5 to 8 points more; only its peak at 1 fC is held to the
-  transistors.
+  undershoots 5 to 8 points more (``model`` bench, CI run at f52582f); only its
+  peak at 1 fC is held to the transistors.
+- The model's comparator has no delay or bandwidth. On a train of 1 fC pulses
+  0.5 us apart at a 0.5 fC threshold it fires on nine of ten at tt, while the
+  transistors fire once, although the pulses agree within 3 mV; with its noise
+  term it also gives several edges on a slow crossing (design notes).
+- In one of six mismatch samples at tt ``ready`` rises while ``shp`` is still
+  about 49 mV above its level, so a low threshold fires during the wake-up
+  (``model`` bench over six samples; design review, DC3).

@@ -681,3 +681,50 @@ Model 7.4% low at ss_cold
    and the model scales each charge so that its peak follows the straight line
    through them, with the shape still from the fit. The check at 1 fC is then an
    interpolation: 0.86 to 1.47% over the corners in the CI run at f52582f.
+
+Threshold servo settled on the comparator's slope
+   The model bench's first servo runs started ``vth`` at 1.6 V, and the operating
+   point settled with ``hit`` at 0.1 V, on the comparator's transition but far
+   from mid-supply, so ``servo_error`` was 0.76 to 0.85 V. The servo starts from
+   the ``shp`` baseline of the same deck, as in the trim search, and settles within
+   0.05 V.
+
+Injector transfer equal to the detector's
+   The injector's ``.ac`` run gave the same response as the detector's, because
+   ``alter`` was given before ``reset``, which reloads the circuit and drops it.
+   The sources are altered after the reset.
+
+Wake-timer fault with no device model
+   The first planted wake-timer fault drew the timer's source at l=24, which no
+   bin of the kit's ``pfet_01v8`` covers, so ngspice stopped instead of the row
+   failing. The fault now doubles the timer capacitor's area.
+
+Model shp held at the park until the release
+   The model held ``shp`` at its park level (``vdd``) until the time the
+   transistors' ``shp`` comes within 30 mV of its level, then jumped. In one of six
+   mismatch samples at tt (``signoff sim`` with six draws of the ``model`` bench,
+   circuits of d24e943) ``ready`` rose at 2.54 us, before that release at 2.88 us,
+   and the model fired a hit at ``ready`` from the park level. ``shp`` now comes
+   down exponentially from the park once the reference is up, through 30 mV at the
+   release and 3 mV at the settling time. With that sample's parameters the model
+   still fires at ``ready`` at a 0.2 fC threshold, because ``shp`` is about 49 mV
+   above its level then; this is the wake-up finding DC3 of the design review, and
+   it stays open.
+
+Model against the transistors as the chip uses it
+   Scratch benches of the model at tt (parameters of ``model/params_tt.txt``) and
+   one transistor train at tt (extracted core, scratch deck) gave:
+
+   - a wake-up and a 0.2 us sleep with no charge, at a 0.2 fC threshold: no hit;
+   - one pulse of 0.4, 1, 2 and 4 fC at 0.2 fC: 1, 1, 5 and 4 rising edges of
+     ``hit`` with noise, 1, 1, 1 and 2 without. The 4 fC pulse rings back over the
+     threshold, as DC1 finds on the transistors at ff_hot. The other edges are the
+     noise term crossing the threshold on the pulse's slow edges, because the
+     model's comparator has no delay or bandwidth;
+   - ten 1 fC pulses 0.5 us apart: peaks of 79, 48, 38, 44.5 and then 44 to 46 mV
+     from the first baseline, against 78, 50, 39, 41 and 43 mV on the transistors;
+     at a 0.5 fC threshold (38 mV) the model fires on nine of them, while DC2
+     finds one hit on the transistors at tt. The pulses agree, so the difference is
+     the comparator: the transistors' comparator does not fire on a few millivolts
+     of overdrive for a few tens of nanoseconds, and the model's fires on any.
+     The model's comparator is open in ``signoff/pending``.

@@ -10,9 +10,10 @@ with ``pixelfront.scurve.fit_scurve`` (falling edge). The 50% point and the widt
 are converted to electrons through the model's peak law, which is the straight
 line of the transistors' peaks at 0.4 and 4 fC (81.9 mV/fC and -2.8 mV at tt).
 
-Run of ``make scurves`` on the circuits of commit b481a3f (model parameters in
-``model/params_tt.txt``), trim code 16, 17 thresholds over plus and minus four
-noise sigmas:
+Run of ``make scurves`` with the model and scripts of commit 936238a and the
+parameters in ``model/params_tt.txt`` (fitted to the circuits of commit b481a3f,
+extracted core), trim code 16, 17 thresholds over plus and minus four noise
+sigmas:
 
 =================  ==================  ===================  ===================
 injected charge    50% point           width                source

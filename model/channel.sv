@@ -20,6 +20,8 @@ module channel_model #(
 );
 
     localparam real FEMTO = 1e-15;
+    localparam real RELEASE_V = 0.030;
+    localparam real SETTLED_V = 0.003;
     localparam real MIDDLE_CODE = 16.0;
 
     // parameters from the block runs
@@ -75,7 +77,8 @@ module channel_model #(
         $fclose(fd);
         if (found != COUNT) $fatal(1, "channel_model: %s holds %0d of the %0d parameters", file, found, COUNT);
         if (cf_f <= 0 || line_ohm <= 0 || line_f <= 0 || amp_tau_s <= 0 || shaper_c2_s2 <= 0 || shaper_tau_s <= 0
-            || release_us > settle_us)
+            || ref_us <= 0 || ref_us >= release_us || release_us >= settle_us || ready_us <= 0
+            || park_v - baseline_v <= RELEASE_V)
             $fatal(1, "channel_model: parameters in %s are out of range", file);
     endtask
 
@@ -193,11 +196,15 @@ module channel_model #(
         clear_state();
     end
 
+    // shp comes down from its park once the reference is up, reaching RELEASE_V from its level
+    // at the release and SETTLED_V at the settling time, each stretch exponential
     function automatic real wake_baseline(input real since_us);
-        real tau_us;
-        tau_us = (settle_us - release_us) / $ln(10.0);
-        if (since_us < release_us) return park_v;
-        return baseline_v + 0.030 * $exp(-(since_us - release_us) / tau_us);
+        real fall_us, tail_us;
+        if (since_us < ref_us) return park_v;
+        fall_us = (release_us - ref_us) / $ln((park_v - baseline_v) / RELEASE_V);
+        tail_us = (settle_us - release_us) / $ln(RELEASE_V / SETTLED_V);
+        if (since_us < release_us) return baseline_v + (park_v - baseline_v) * $exp(-(since_us - ref_us) / fall_us);
+        return baseline_v + RELEASE_V * $exp(-(since_us - release_us) / tail_us);
     endfunction
 
     // time steps
