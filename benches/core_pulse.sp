@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ven ens 0 {vddd}
 ren ens en 1k
 xbias vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
-xcore vdd 0 en in shp strobe lo hi ib_pre ib_cas ib_shp ib_fb ref_shp core
+xcore vdd 0 en in shp strobe lo hi ib_pre ib_cas ib_shp ib_fb core
 xdet in 0 detector
 
 * tester levels and column loads

@@ -17,7 +17,7 @@ vinj vinjs 0 {vinj_lo}
 rinj vinjs vinj 1k
 
 xbias vdd_bias 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
-xcore vdd_core 0 en in shp 0 vinj vinj ib_pre ib_cas ib_shp ib_fb ref_shp core
+xcore vdd_core 0 en in shp 0 vinj vinj ib_pre ib_cas ib_shp ib_fb core
 xcmp vdd_cmp 0 en ready shp vth 0 0 0 0 trim4 ib_cmp ib_dac hit comparator
 xdet in 0 detector
 chit hit 0 5f

@@ -8,7 +8,7 @@ vlo vinj_lo 0 0.4
 vhi vinj_hi 0 0.6
 
 xb vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
-xc vdd 0 en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb ref_shp core
+xc vdd 0 en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb core
 
 * comparator bias inputs
 xcmpload ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ven ens 0 {vddd}
 ren ens en 1k
 xb vdd 0 en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
-xc vdd 0 en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb ref_shp core
+xc vdd 0 en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb core
 
 * detector and injector levels
 cdet in 0 {cdet}

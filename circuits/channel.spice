@@ -1,6 +1,6 @@
 .subckt channel vdd vss en in vth trim0 trim1 trim2 trim3 trim4 strobe vinj_lo vinj_hi hit
 xbias vdd vss en ib_pre ib_cas ib_shp ib_cmp ib_dac ib_fb ref_shp ready bias
-xcore vdd vss en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb ref_shp core
+xcore vdd vss en in shp strobe vinj_lo vinj_hi ib_pre ib_cas ib_shp ib_fb core
 xcmp vdd vss en ready shp vth trim0 trim1 trim2 trim3 trim4 ib_cmp ib_dac hit comparator
 
 * estimated wire load, bias lines and shaper output across the pixel

@@ -1,4 +1,4 @@
-.subckt preamp vdd vss en in pre ib_pre ib_cas ib_fb
+.subckt preamp vdd vss en in pre ib_pre ib_cas ib_fb fbgate release
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,10 +54,14 @@ xvcasd3 vcasdiode2 vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.
 xvcascap vcas vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * feedback capacitor
-* three units of the injection capacitor, so the test charge follows Cf
+* six units of the injection capacitor, so the test charge follows Cf
+* about 40 fF against the reset line's 70 fF of channel, so the line returns pre without ring-back
 xcf1 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcf2 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcf3 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf4 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf5 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcf6 in pre sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * compensation
 * 35 fF on pre holds the margin with no detector, where the feedback factor is largest
@@ -85,17 +89,12 @@ xrepcap repgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reset device
 * the n-well is tied to vdd, not to in, since with the well on in the channel charge near pre pinches off on a large step and the gain rises 41 % from 0.4 to 4 fC
-* ten segments, so the simulation sees a distributed channel instead of half its charge lumped on each end
+* five segments, so the simulation sees a distributed channel instead of half its charge lumped on each end
 xrf1 in fbgate rf1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrf2 rf1 fbgate rf2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrf3 rf2 fbgate rf3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrf4 rf3 fbgate rf4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf5 rf4 fbgate rf5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf6 rf5 fbgate rf6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf7 rf6 fbgate rf7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf8 rf7 fbgate rf8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf9 rf8 fbgate rf9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrf10 rf9 fbgate pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrf5 rf4 fbgate pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sleep parking
 * the park opens on its own ramp, faster than the release ramp, rather than on en, to keep pre and in at vdd while the bias and the reset gate come up

@@ -24,6 +24,7 @@ NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_high_po_0p35"
 
 # routing grid, um
 CELL_GAP = 1.4        # nwell spacing of 1.27 between wells of different nets, and MIM bottom plates
@@ -74,7 +75,7 @@ def make_device_cells(devices):
         script += [
             f"load {cell_name}",
             f"set p [sky130::{device.model}_defaults]",
-            f"dict set p w {device.w}",
+            *([] if device.model == RES else [f"dict set p w {device.w}"]),
             f"dict set p l {device.l}",
             *([] if device.model == MIM else ["dict set p guard 0"]),
             f"sky130::{device.model}_draw $p",
@@ -160,13 +161,12 @@ class Drawing:
 # them keep their lines and spines clear of the nets that switch after the wake-up.
 
 # nets that switch after en rises, and the held gates and lines that must not feel them
-SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "preamp.release",
-             "preamp.parkramp", "shaper.timer", "shaper.timersrc", "shaper.timerb", "shaper.cut",
-             "shaper.loadon", "shaper.loadonb", "shaper.gosrc",
+SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release",
+             "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
-QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "preamp.fbgate", "preamp.vcas",
-         "preamp.inlevel", "shaper.loadgate", "shaper.fngate", "shaper.bc", "shaper.fg", "shaper.rep",
-         "ib_fb", "ib_cas", "ib_pre", "ib_shp", "ref_shp", "in", "pre"}
+QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
+         "preamp.inlevel", "shaper.fngate", "shaper.lssgate", "shaper.mg", "shaper.tg", "shaper.ref",
+         "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
 APART_TRACK = 1.2     # a switching span and a quiet one keep this much apart, across lines too
@@ -188,13 +188,16 @@ TAP_BAR = (0.125, 0.295)
 POLY_BOTTOM = 0.555
 TAP_INSET = 0.3       # from a segment's ends to its tap
 BODY_PAD = 0.9        # tap alone at a segment's left end, for its body pin when no device leaves room
-IN_SEGMENT = {"n": 0.2, "p": 0.25, "mim": CELL_GAP}   # source and drain pads of neighbours 0.5 um apart or more
+IN_SEGMENT = {"n": 0.2, "p": 0.25, "mim": CELL_GAP, "res": 1.0}   # source and drain pads of neighbours 0.5 um apart or more
+RES_GAP = 1.0         # between poly resistors and from them to their neighbours
 
 
 def well(device):
     """The well a device sits in: the substrate, an n-well on its body net, or none for a MIM."""
     if device.model == MIM:
         return "mim"
+    if device.model == RES:
+        return "res"
     return ("n", device.nets["b"]) if device.model == NMOS else ("p", device.nets["b"])
 
 
@@ -211,6 +214,8 @@ def segments(row):
 
 def gap(left, right):
     """Space between two segments: n-wells of different nets keep 1.27 um, an n-well keeps 0.34 um from n diffusion."""
+    if "res" in (left, right):
+        return RES_GAP
     if "mim" in (left, right):
         return CELL_GAP if left == right else 0.4
     if left[0] == "p" and right[0] == "p":
@@ -249,7 +254,7 @@ def place_row(drawing, cells, row, x0):
         previous = site
         start = x
         body_x = anchor = None
-        if site != "mim":
+        if site not in ("mim", "res"):
             # the body contact goes under the centre of a device long enough to keep it clear of
             # the source and drain drops, or on a stretch of tap of its own
             long = [device for device in devices if device.l >= 0.8]
@@ -259,13 +264,13 @@ def place_row(drawing, cells, row, x0):
                 x += BODY_PAD
         for index, device in enumerate(devices):
             if index > 0:
-                x += IN_SEGMENT[site if site == "mim" else site[0]]
+                x += IN_SEGMENT[site if site in ("mim", "res") else site[0]]
             cell = cells[device.cell_name]
             bbox = cell.dbbox()
-            if device.model == MIM:
+            if device.model in (MIM, RES):
                 origin = db.DVector(x - bbox.left, 0.6 - bbox.bottom)
                 drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
-                pins += mim_pins(drawing, cell, device, origin)
+                pins += (mim_pins if device.model == MIM else res_pins)(drawing, cell, device, origin)
                 top = 0.6 + bbox.height()
             else:
                 terminals = mos_terminals(drawing.layout, cell)
@@ -279,7 +284,7 @@ def place_row(drawing, cells, row, x0):
                     body_x = x + bbox.width() / 2
             x += bbox.width()
             height = max(height, top)
-        if site != "mim":
+        if site not in ("mim", "res"):
             # one implant over the segment's devices, so that neighbours' implants merge
             implant = "nsdm" if site[0] == "n" else "psdm"
             drawing.box(implant, implant_box.left, implant_box.bottom, implant_box.right, implant_box.top)
@@ -323,6 +328,16 @@ def mim_pins(drawing, cell, device, origin):
     drawing.via2(bottom_x, bottom_y)
     return [Pin(device.nets["top"], top_x, top_y, "up"),
             Pin(device.nets["bottom"], bottom_x, bottom_y, "down")]
+
+
+def res_pins(drawing, cell, device, origin):
+    """A poly resistor's two m1 end pads: the upper one to the channel above, the lower one below."""
+    pads = sorted((box.moved(origin) for box in boxes(drawing.layout, cell, "m1")), key=lambda box: box.center().y)
+    low, high = pads[0], pads[-1]
+    drawing.via1(high.center().x, high.top - 0.2)
+    drawing.via1(low.center().x, low.bottom + 0.2)
+    return [Pin(device.nets["r0"], high.center().x, high.top - 0.2, "up"),
+            Pin(device.nets["r1"], low.center().x, low.bottom + 0.2, "down")]
 
 
 def metal_extent(layout, cell):
@@ -705,8 +720,8 @@ def build(name, rows, ports, overlay=()):
 # prefixed with their block
 
 CORE_PORTS = ["vdd", "vss", "en", "in", "shp", "strobe", "vinj_lo", "vinj_hi",
-              "ib_pre", "ib_cas", "ib_shp", "ib_fb", "ref_shp"]
-SHARED = set(CORE_PORTS) | {"pre"}
+              "ib_pre", "ib_cas", "ib_shp", "ib_fb"]
+SHARED = set(CORE_PORTS) | {"pre", "fbgate", "release"}
 
 
 def local(block):
@@ -717,7 +732,8 @@ def rows_of(devices, width):
     """Fills rows left to right up to width, in the order given."""
     rows, row, used = [], [], 0.0
     for device in devices:
-        span = device.w + CELL_GAP if device.model == MIM else device.l + 1.0
+        span = (device.w + CELL_GAP if device.model == MIM else 1.27 + RES_GAP if device.model == RES
+                else device.l + 1.0)
         if row and used + span > width:
             rows.append(row)
             row, used = [], 0.0
@@ -741,164 +757,31 @@ def cut_driver(n, ramp, middle, cut, names):
     ]
 
 
-def preamp_devices():
-    n = local("preamp")
-    devices = [
-        mos("xenp", PMOS, 0.42, 0.15, n("enb"), n("en"), n("vdd"), n("vdd")),
-        mos("xenn", NMOS, 0.42, 0.15, n("enb"), n("en"), n("vss"), n("vss")),
-        mos("xin1", PMOS_LVT, 5, 0.5, n("fold"), n("in"), n("vdd"), n("vdd")),
-        mos("xin2", PMOS_LVT, 5, 0.5, n("fold"), n("in"), n("vdd"), n("vdd")),
-        mos("xcas", NMOS, 2, 0.5, n("pre"), n("vcas"), n("fold"), n("vss")),
-        mos("xreset", PMOS_LVT, 0.42, 0.35, n("in"), n("release"), n("pre"), n("vdd")),
-    ]
-    # reset device, ten segments in a line
-    chain = [n("in")] + [n(f"rf{index}") for index in range(1, 10)] + [n("pre")]
-    for index in range(10):
-        devices.append(mos(f"xrf{index + 1}", PMOS_LVT, 0.42, 4, chain[index], n("fbgate"), chain[index + 1], n("vdd")))
-    devices += [
-        mos("xpred", NMOS, 0.5, 4, n("ib_pre"), n("ib_pre"), n("vss"), n("vss")),
-        mos("xpreoff", NMOS, 0.42, 0.15, n("ib_pre"), n("enb"), n("vss"), n("vss")),
-    ]
-    devices += [mos(f"xsink_{index}", NMOS, 0.5, 4, n("fold"), n("sinkgate"), n("vss"), n("vss")) for index in range(17)]
-    devices += [
-        mos("xsinkr1", PMOS_LVT, 0.42, 20, n("sinkmid"), n("vss"), n("ib_pre"), n("vdd")),
-        mos("xsinkr2", PMOS_LVT, 0.42, 20, n("sinkgate"), n("vss"), n("sinkmid"), n("vdd")),
-        mos("xsinkby", PMOS_LVT, 0.42, 0.35, n("sinkgate"), n("bypasscut"), n("ib_pre"), n("ib_pre")),
-        mos("xsinkbyd", PMOS_LVT, 0.42, 0.35, n("sinkgate"), n("bypassb"), n("sinkgate"), n("ib_pre")),
-        mos("xcasd1", PMOS, 2, 2, n("casdmid"), n("ib_cas"), n("vdd"), n("vdd")),
-        mos("xcasd2", PMOS, 2, 0.5, n("ib_cas"), n("ib_cas"), n("casdmid"), n("vdd")),
-        mos("xcasoff", PMOS, 0.42, 0.15, n("ib_cas"), n("en"), n("vdd"), n("vdd")),
-    ]
-    for index in range(6):
-        devices += [
-            mos(f"xload1_{index}", PMOS, 2, 2, n("loadmid"), n("loadgate"), n("vdd"), n("vdd")),
-            mos(f"xload2_{index}", PMOS, 2, 0.5, n("pre"), n("loadgate"), n("loadmid"), n("vdd")),
-        ]
-    devices += [
-        mos("xloadr", PMOS, 0.42, 20, n("loadgate"), n("vss"), n("ib_cas"), n("ib_cas")),
-        mos("xloadby", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("bypasscut"), n("ib_cas"), n("ib_cas")),
-        mos("xloadbyd", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("bypassb"), n("loadgate"), n("ib_cas")),
-        mos("xvcas1", PMOS, 2, 2, n("vcasmid"), n("loadgate"), n("vdd"), n("vdd")),
-        mos("xvcas2", PMOS, 2, 0.5, n("vcas"), n("loadgate"), n("vcasmid"), n("vdd")),
-        mos("xvcasd1", NMOS, 0.42, 8, n("vcas"), n("vcas"), n("vcasdiode1"), n("vss")),
-        mos("xvcasd2", NMOS, 0.42, 8, n("vcasdiode1"), n("vcas"), n("vcasdiode2"), n("vss")),
-        mos("xvcasd3", NMOS, 0.42, 8, n("vcasdiode2"), n("vcas"), n("vss"), n("vss")),
-        mos("xfbd", NMOS, 1, 4, n("ib_fb"), n("ib_fb"), n("vss"), n("vss")),
-        mos("xfboff", NMOS, 0.42, 0.15, n("ib_fb"), n("enb"), n("vss"), n("vss")),
-        mos("xrepsw", PMOS, 1, 0.15, n("reptop"), n("enb"), n("vdd"), n("vdd")),
-    ]
-    for index in range(4):
-        devices += [
-            mos(f"xrepin1_{index}", PMOS_LVT, 0.42, 0.5, n("repmid"), n("inlevel"), n("reptop"), n("reptop")),
-            mos(f"xrepin2_{index}", PMOS_LVT, 0.42, 0.5, n("inlevel"), n("inlevel"), n("repmid"), n("reptop")),
-        ]
-    devices += [mos(f"xrepfb_{index}", PMOS_LVT, 0.42, 4, n("fbgate"), n("fbgate"), n("inlevel"), n("vdd")) for index in range(20)]
-    devices += [mos(f"xrepsink_{index}", NMOS, 1, 4, n("fbgate"), n("repgate"), n("vss"), n("vss")) for index in range(4)]
-    devices += [
-        mos("xfbpark", NMOS, 0.42, 0.15, n("fbgate"), n("enb"), n("vss"), n("vss")),
-        mos("xrepr", PMOS, 0.42, 20, n("repgate"), n("vss"), n("ib_fb"), n("ib_fb")),
-        mos("xrepby", PMOS_LVT, 0.42, 0.35, n("repgate"), n("bypasscut"), n("ib_fb"), n("ib_fb")),
-        mos("xrepbyd", PMOS_LVT, 0.42, 0.35, n("repgate"), n("bypassb"), n("repgate"), n("ib_fb")),
-        mos("xpark", PMOS, 0.42, 0.15, n("pre"), n("parkramp"), n("vdd"), n("vdd")),
-        mos("xparktimer", PMOS, 1, 4, n("parkramp"), n("ib_cas"), n("vdd"), n("vdd")),
-        mos("xparkoff", NMOS, 0.42, 0.15, n("parkramp"), n("enb"), n("vss"), n("vss")),
-        mos("xbypasstimer", PMOS, 0.42, 12, n("bypassramp"), n("ib_cas"), n("vdd"), n("vdd")),
-        *cut_driver(n, "bypassramp", "bypassb", "bypasscut",
-                    ["xbypassoff", "xbypasslatch", "xbypassinvp", "xbypassinvn", "xbypasscutp", "xbypasscutn"]),
-        mos("xtimer", PMOS, 1, 4, n("release"), n("ib_cas"), n("vdd"), n("vdd")),
-        mos("xtimeroff", NMOS, 0.42, 0.15, n("release"), n("enb"), n("vss"), n("vss")),
-    ]
+def netlist_devices(path, block):
+    """A block's devices as its netlist writes them, with its nets named as in local(); a device
+    with m=N becomes N devices, name_0 to name_N-1, since each is drawn on its own."""
+    n = local(block)
+    devices = []
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        at = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+        nets = [n(word) for word in words[1:at]]
+        model = words[at]
+        params = dict(word.split("=") for word in words[at + 1:])
+        count = int(params.get("m", "1"))
+        for index in range(count):
+            name = words[0] if count == 1 else f"{words[0]}_{index}"
+            if model == MIM:
+                devices.append(mim(name, float(params["w"]), float(params["l"]), *nets))
+            elif model == RES:
+                devices.append(Device(name, RES, 0.35, float(params["l"]), r0=nets[0], r1=nets[1], b=nets[2]))
+            elif model in (NMOS, PMOS, PMOS_LVT):
+                devices.append(mos(name, model, float(params["w"]), float(params["l"]), *nets))
+            else:
+                sys.exit(f"{path}: no drawing for {model}")
     return devices
-
-
-def preamp_capacitors():
-    n = local("preamp")
-    return [
-        *[mim(f"xcf{index}", 1.6, 1.6, n("in"), n("pre")) for index in (1, 2, 3)],
-        mim("xcomp", 4, 4, n("pre"), n("vss")),
-        mim("xsinkcap", 10, 10, n("sinkgate"), n("vss")),
-        mim("xvcascap", 8, 8, n("vcas"), n("vss")),
-        mim("xfbcap", 10, 10, n("fbgate"), n("vss")),
-        mim("xrepcap", 10, 10, n("repgate"), n("vss")),
-        mim("xparkcap", 5, 5, n("parkramp"), n("vss")),
-        mim("xbypasscap", 5.9, 5.9, n("bypassramp"), n("vss")),
-        mim("xtimercap", 9, 9, n("release"), n("vss")),
-    ]
-
-
-def shaper_devices():
-    n = local("shaper")
-    devices = [
-        mos("xinvp", PMOS, 0.42, 0.15, n("enb"), n("en"), n("vdd"), n("vdd")),
-        mos("xinvn", NMOS, 0.42, 0.15, n("enb"), n("en"), n("vss"), n("vss")),
-        mos("xparkp", PMOS, 0.42, 0.15, n("ib_shp"), n("en"), n("vdd"), n("vdd")),
-        mos("xparkn", NMOS, 0.42, 0.15, n("ib_fb"), n("enb"), n("vss"), n("vss")),
-        mos("xparks", PMOS, 0.42, 0.15, n("shp"), n("loadon"), n("vdd"), n("vdd")),
-        mos("xparkf", NMOS, 0.42, 0.15, n("fg"), n("enb"), n("vss"), n("vss")),
-        mos("xdshp1", PMOS, 1, 4, n("ib_shp"), n("ib_shp"), n("vdd"), n("vdd")),
-        mos("xdshp2", PMOS, 1, 4, n("ib_shp"), n("ib_shp"), n("vdd"), n("vdd")),
-        mos("xdfb", NMOS, 1, 4, n("ib_fb"), n("ib_fb"), n("vss"), n("vss")),
-        mos("xbc", PMOS, 1, 20, n("bc"), n("bc"), n("vdd"), n("vdd")),
-        mos("xbcn", NMOS, 1, 4, n("bc"), n("fngate"), n("vss"), n("vss")),
-        mos("xm1c", NMOS, 8, 2.4, n("loadline"), n("ref_shp"), n("sc"), n("vss")),
-    ]
-    for side in ("a", "b"):
-        chain = [n("sc")] + [n(f"deg{side}{index}") for index in range(1, 4)] + [n("vss")]
-        for index in range(4):
-            devices.append(mos(f"xdeg{side}{index + 1}", NMOS, 0.42, 5, chain[index], n("en"), chain[index + 1], n("vss")))
-    devices.append(mos("xlinec", PMOS, 1.6, 1, n("loadline"), n("bc"), n("linemid"), n("vdd")))
-    devices += [mos(f"xlined{index}", PMOS, 1, 4, n("linemid"), n("loadline"), n("vdd"), n("vdd")) for index in range(1, 5)]
-    devices += [
-        mos("xlinepark", PMOS, 0.42, 0.15, n("loadline"), n("en"), n("vdd"), n("vdd")),
-        mos("xlgr", PMOS, 0.42, 20, n("loadgate"), n("vss"), n("loadline"), n("loadline")),
-        mos("xlgby", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("cut"), n("loadline"), n("loadline")),
-        mos("xlgbyd", PMOS_LVT, 0.42, 0.35, n("loadgate"), n("timerb"), n("loadgate"), n("loadline")),
-        mos("xfgr", PMOS, 0.42, 20, n("fngate"), n("vss"), n("ib_fb"), n("ib_fb")),
-        mos("xfgby", PMOS_LVT, 0.42, 0.35, n("fngate"), n("cut"), n("ib_fb"), n("ib_fb")),
-        mos("xfgbyd", PMOS_LVT, 0.42, 0.35, n("fngate"), n("timerb"), n("fngate"), n("ib_fb")),
-        mos("xgosrc", PMOS, 0.42, 4, n("gosrc"), n("ib_shp"), n("vdd"), n("vdd")),
-        mos("xgo", PMOS, 0.42, 0.15, n("loadon"), n("loadline"), n("gosrc"), n("vdd")),
-        mos("xgooff", NMOS, 0.42, 0.15, n("loadon"), n("enb"), n("vss"), n("vss")),
-        mos("xgolatch", PMOS, 0.42, 0.5, n("loadon"), n("loadonb"), n("vdd"), n("vdd")),
-        mos("xgoinvp", PMOS, 0.42, 1, n("loadonb"), n("loadon"), n("vdd"), n("vdd")),
-        mos("xgoinvn", NMOS, 0.42, 1, n("loadonb"), n("loadon"), n("vss"), n("vss")),
-        mos("xtimer", PMOS, 0.42, 12, n("timersrc"), n("ib_shp"), n("vdd"), n("vdd")),
-        mos("xtimergo", PMOS, 2, 0.15, n("timer"), n("loadline"), n("timersrc"), n("vdd")),
-        *cut_driver(n, "timer", "timerb", "cut",
-                    ["xtimeroff", "xtimerlatch", "xtimerinvp", "xtimerinvn", "xcutp", "xcutn"]),
-    ]
-    devices += [mos(f"xl{index}", PMOS, 1, 4, n("ld"), n("loadgate"), n("vdd"), n("vdd")) for index in range(1, 11)]
-    devices.append(mos("xlc", PMOS, 4, 1, n("shp"), n("bc"), n("ld"), n("vdd")))
-    # input units and their replica side by side
-    devices += [mos(f"xm1u{index}", NMOS, 0.42, 0.5, n("shp"), n("g"), n("s"), n("vss")) for index in range(1, 11)]
-    devices += [mos(f"xm1r{index}", NMOS, 0.42, 0.5, n("rep"), n("rep"), n("s"), n("vss")) for index in (1, 2)]
-    devices += [
-        mos("xdeg", NMOS, 0.42, 4, n("s"), n("en"), n("vss"), n("vss")),
-        mos("xf", PMOS_LVT, 0.42, 4, n("g"), n("fg"), n("shp"), n("shp")),
-        mos("xrp1", PMOS, 1, 4, n("rep"), n("loadgate"), n("vdd"), n("vdd")),
-        mos("xrp2", PMOS, 1, 4, n("rep"), n("loadgate"), n("vdd"), n("vdd")),
-    ]
-    devices += [mos(f"xfr{index}", PMOS_LVT, 0.42, 4, n("fg"), n("fg"), n("rep"), n("rep")) for index in range(1, 5)]
-    devices += [
-        mos("xfrn1", NMOS, 0.42, 14, n("fg"), n("fngate"), n("fn"), n("vss")),
-        mos("xfrn2", NMOS, 0.42, 14, n("fn"), n("fngate"), n("vss"), n("vss")),
-        mos("xcln", NMOS, 0.55, 4, n("vss"), n("shp"), n("vss"), n("vss")),
-        mos("xclp", PMOS_LVT, 0.55, 4, n("vdd"), n("shp"), n("vdd"), n("vdd")),
-    ]
-    return devices
-
-
-def shaper_capacitors():
-    n = local("shaper")
-    return [
-        *[mim(f"xc1{unit}", 2.5, 2.5, n("pre"), n("g")) for unit in "abc"],
-        mim("xc2", 2.5, 2.5, n("shp"), n("g")),
-        mim("xcc", 5.5, 5.5, n("shp"), n("fg")),
-        mim("xcbc", 5, 5, n("bc"), n("vdd")),
-        mim("xlgcap", 8, 8, n("loadgate"), n("vdd")),
-        mim("xfgcap", 7, 7, n("fngate"), n("vss")),
-        mim("xtimercap", 7, 7, n("timer"), n("vss")),
-    ]
 
 
 def injector_devices():
@@ -937,32 +820,38 @@ def pick(devices, names):
 
 
 def core_rows():
-    """The signal path first and close together, then bias, timers and the large capacitors.
+    """The signal path first and close together, then the poly of the level shift, bias, timers
+    and the large capacitors.
 
     Cinj and the units of Cf sit side by side, as do the units of C1 and C2. The reset
-    segments sit inside their replica's segments, and the shaper's input units and their
-    replica have a dummy at each end. The injector's switches and inverters are placed with
-    the bias devices, away from in."""
-    preamp = preamp_devices() + preamp_capacitors()
-    shaper = shaper_devices() + shaper_capacitors()
+    segments and the copy's segments sit in one array inside their replica's segments, so the
+    three follow one gradient and one gate line. The shaper's input units alternate between
+    its two sides. The injector's switches and inverters are placed with the bias devices,
+    away from in."""
+    preamp = netlist_devices("circuits/preamp.spice", "preamp")
+    shaper = netlist_devices("circuits/shaper.spice", "shaper")
     injector = injector_devices() + injector_capacitors()
     replica = pick(preamp, ["xrepfb"])
-    dummies = [mos(f"xm1dummy{index}", NMOS, 0.42, 0.5, "vss", "vss", "vss", "vss") for index in (1, 2)]
+    segments_array = (replica[:10] + pick(preamp, [f"xrf{index}" for index in range(1, 6)])
+                      + pick(shaper, [f"xpz{side}{index}" for side in "ab" for index in range(1, 6)])
+                      + replica[10:])
     preamp_signal = (pick(injector, ["xcinj"])
-                     + pick(preamp, ["xcf1", "xcf2", "xcf3", "xin1", "xin2", "xreset"])
-                     + replica[:10] + pick(preamp, [f"xrf{index}" for index in range(1, 11)]) + replica[10:]
+                     + pick(preamp, [f"xcf{index}" for index in range(1, 7)] + ["xin1", "xin2", "xreset"])
+                     + segments_array
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
-    shaper_signal = (dummies[:1] + pick(shaper, [f"xm1u{index}" for index in range(1, 11)] + ["xm1r1", "xm1r2"]) + dummies[1:]
-                     + pick(shaper, ["xc1a", "xc1b", "xc1c", "xc2", "xf", "xcln", "xclp", "xparks", "xlc", "xdeg"]
-                            + [f"xfr{index}" for index in range(1, 5)] + ["xparkf"]
-                            + [f"xl{index}" for index in range(1, 11)] + ["xfrn1", "xfrn2"]))
+    pair = pick(shaper, [f"xm{side}{index}" for index in range(1, 7) for side in (1, 2)])
+    shaper_signal = (pair
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2"]
+                            + [f"xf{index}" for index in range(1, 4)]
+                            + ["xcl", "xrt", "xtrim", "xsg", "xsref", "xsrefd", "xstg", "xstgd"]
+                            + [f"xmo{index}" for index in range(1, 6)] + [f"xmd{index}" for index in range(1, 5)]))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
-    # the signal rows; the shaper's feedback coupling capacitor lies over the shaper's own rows
-    coupling = pick(shaper, ["xcc"])
+    # the signal rows
     held = [device for device in preamp + shaper if device.model == MIM and device.w >= 4]
     rest = [device for device in preamp + shaper if device not in held] + injector
-    shaper_rows = rows_of(shaper_signal, ROW_WIDTH)
-    signal = shaper_rows + rows_of(preamp_signal, ROW_WIDTH)
+    poly = [device for device in rest if device.model == RES]
+    rest = [device for device in rest if device.model != RES]
+    signal = rows_of(shaper_signal, ROW_WIDTH) + rows_of(preamp_signal, ROW_WIDTH)
     # the devices on the nets that switch after the wake-up go in rows of their own at the top,
     # so that only their own pins come near the held gates
     # the extraction takes a MIM's top plate for the layer over whatever runs under it, so the
@@ -971,9 +860,9 @@ def core_rows():
     ramps = [device for device in held if device.nets["top"] in SWITCHING]
     switching = [device for device in rest if any(net in SWITCHING for net in device.nets.values())] + ramps
     quiet = rows_of([device for device in rest if device not in switching], ROW_WIDTH)
-    rows = signal + quiet + rows_of(switching, ROW_WIDTH)
-    overlay = ([(device, len(signal), len(signal) + len(quiet)) for device in held if device not in ramps]
-               + [(device, 0, len(shaper_rows)) for device in coupling])
+    rows = signal + rows_of(poly, ROW_WIDTH) + quiet + rows_of(switching, ROW_WIDTH)
+    first_quiet = len(rows) - len(quiet) - len(rows_of(switching, ROW_WIDTH))
+    overlay = [(device, first_quiet, first_quiet + len(quiet)) for device in held if device not in ramps]
     return rows, overlay
 
 
