@@ -57,7 +57,7 @@ xm25 md ref tl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xm26 md ref tl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a resistive tail: the sources sit a few nUt under vdd, and a channel in deep triode turns that
 * drop into the pair's current; its gate is enb, so the pair is off in sleep
-xrt tl enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrt tl enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror, the output side one unit stronger, so the trim device always sources about 0.5 uA
 xmd1 md md vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,14 +103,14 @@ xfgbyd fngate timerb fngate ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * integrating load
-xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* small: the drawn core's wiring on shp is about 70 fF of the load
+xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * feedback
 * three reset segments on the reset gate, so the decay follows Rf Cf over process and temperature
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf1 shpx fbgate f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xf2 f1 fbgate f2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xf3 f2 fbgate g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xf2 f1 fbgate g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * level shift
 * the feedback returns at the level of g, about half a volt over shp: a follower drops shp by a
@@ -134,6 +134,10 @@ xys9 y fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xys10 y fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xys11 y fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xys12 y fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* across the upper bars, so the divider passes shp's pulse at the same third as it does its
+* level: without it the wiring on shpx, about 60 fF on the drawn core, holds the feedback back by
+* about 40 ns and the pulse undershoots 8 to 10 % at 4 fC
+xcc y shpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xls1a shpx ls1q1 vss sky130_fd_pr__res_high_po_0p35 l=25
 xls1b ls1q1 ls1q2 vss sky130_fd_pr__res_high_po_0p35 l=25
 xls1c ls1q2 ls1q3 vss sky130_fd_pr__res_high_po_0p35 l=25

@@ -842,8 +842,8 @@ def core_rows():
     pair = pick(shaper, [f"xm{side}{index}" for index in range(1, 7) for side in (1, 2)])
     shaper_signal = (pair
                      + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2"]
-                            + [f"xf{index}" for index in range(1, 4)]
-                            + ["xcl", "xrt", "xtrim", "xsg", "xsref", "xsrefd", "xstg", "xstgd"]
+                            + [f"xf{index}" for index in range(1, 3)]
+                            + ["xcl", "xcc", "xrt", "xtrim", "xsg", "xsref", "xsrefd", "xstg", "xstgd"]
                             + [f"xmo{index}" for index in range(1, 6)] + [f"xmd{index}" for index in range(1, 5)]))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
     # the signal rows
