@@ -253,9 +253,10 @@ def ladder_transimpedance(parameters, s):
 
 
 def shaper_transfer(parameters, s):
-    """shp / pre = -k s / ((1 + c1 s + c2 s^2) (1 + tau s))."""
-    k, c1, c2, tau = parameters
-    return -k * s / ((1 + c1 * s + c2 * s * s) * (1 + tau * s))
+    """shp / pre = -(k s + k0) / ((1 + c1 s + c2 s^2) (1 + tau s)): C1 and the copy of the feedback
+    take pre's step and its decay into g, so the decay's pole is cancelled by the zero at k0 / k."""
+    k, k0, c1, c2, tau = parameters
+    return -(k * s + k0) / ((1 + c1 * s + c2 * s * s) * (1 + tau * s))
 
 
 def linear_peak(transfer, step=0.25e-9, points=2 ** 16):
@@ -320,8 +321,8 @@ def main():
 
     # shaper from shp over pre, 100 kHz to 10 MHz
     band = (frequency >= 100e3) & (frequency <= 10e6)
-    (k, c1, c2, shaper_tau), shaper_error = fit(shaper_transfer, frequency[band], shp[band] / pre[band],
-                                                [2.7e-7, 1.9e-7, 6e-15, 4e-9])
+    (k, k0, c1, c2, shaper_tau), shaper_error = fit(shaper_transfer, frequency[band], shp[band] / pre[band],
+                                                    [1e-6, 3.0, 1.9e-7, 6e-15, 4e-9])
 
     # charge law: the peak is a straight line through the transient peaks at 0.4 and 4 fC, and the
     # fitted transfer gives the shape, so each charge enters the model scaled to that line
@@ -330,7 +331,7 @@ def main():
     slope = (high.amplitude - low.amplitude) / (4 - 0.4)
     offset = low.amplitude - 0.4 * slope
     linear = linear_peak(lambda s: ladder_transimpedance((cf, line_ohm, line_f, amp_tau), s)
-                         * shaper_transfer((k, c1, c2, shaper_tau), s))
+                         * shaper_transfer((k, k0, c1, c2, shaper_tau), s))
 
     # injector: shp from vinj_hi over shp from in is cinj s, at 0.3 to 3 MHz
     band = (frequency >= 0.3e6) & (frequency <= 3e6)
@@ -352,6 +353,7 @@ def main():
         "line_f": line_f,
         "amp_tau_s": amp_tau,
         "shaper_k_s": k,
+        "shaper_k0": k0,
         "shaper_c1_s": c1,
         "shaper_c2_s2": c2,
         "shaper_tau_s": shaper_tau,

@@ -69,6 +69,9 @@ if found = 0
   echo "no unity crossing of the loop gain"
   quit 1
 end
+* cph unwraps from 1 kHz, where the loop's phase may already sit a whole turn away, so the
+* margin is taken back into -180 to 180 degrees
+let margin = margin - 360*floor((margin + 180)/360)
 let crossingmhz = crossing/1e6
 echo "phase_margin_deg = $&margin"
 echo "unity_gain_mhz = $&crossingmhz"

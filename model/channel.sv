@@ -27,12 +27,12 @@ module channel_model #(
     // parameters from the block runs
     real ref_us, release_us, settle_us, ready_us, park_v;
     real cf_f, line_ohm, line_f, amp_tau_s;
-    real shaper_k_s, shaper_c1_s, shaper_c2_s2, shaper_tau_s;
+    real shaper_k_s, shaper_k0, shaper_c1_s, shaper_c2_s2, shaper_tau_s;
     real baseline_v, noise_v;
     real offset_v, step_v, cinj_f;
     real charge_scale, charge_offset_c;
 
-    localparam int COUNT = 20;
+    localparam int COUNT = 21;
     localparam int SEGMENTS = 5;
 
     task automatic load_parameters(input string file);
@@ -61,6 +61,7 @@ module channel_model #(
                 "line_f":        line_f = value;
                 "amp_tau_s":     amp_tau_s = value;
                 "shaper_k_s":    shaper_k_s = value;
+                "shaper_k0":     shaper_k0 = value;
                 "shaper_c1_s":   shaper_c1_s = value;
                 "shaper_c2_s2":  shaper_c2_s2 = value;
                 "shaper_tau_s":  shaper_tau_s = value;
@@ -93,7 +94,8 @@ module channel_model #(
     //   cf dx/dt = -i - u1 / r,   c du[j]/dt = (u[j-1] - 2 u[j] + u[j+1]) / r,   u0 = 0, u5 = x
     //   amp_tau dpre/dt = x - pre
     // shaper
-    //   c2 y'' + c1 y' + y = pre,   shaper_tau dz/dt = -k y' - z,   shp = baseline + z
+    //   c2 y'' + c1 y' + y = pre,   shaper_tau dz/dt = -k y' - k0 y - z,   shp = baseline + z
+    //   (k y' from C1, k0 y from the copy of the feedback, whose zero cancels the reset's decay)
     // Five segments fit the circuit's ten within a few percent up to 10 MHz, at half the cost.
     real u1, u2, u3, u4, x, pre, y, dy, z;
     real noise;
@@ -113,7 +115,7 @@ module channel_model #(
         rpre = (ax - apre) / amp_tau_s;
         ry = ady;
         rdy = (apre - ay - shaper_c1_s * ady) / shaper_c2_s2;
-        rz = (-shaper_k_s * ady - az) / shaper_tau_s;
+        rz = (-shaper_k_s * ady - shaper_k0 * ay - az) / shaper_tau_s;
     endtask
 
     // fourth-order Runge-Kutta step
