@@ -84,19 +84,17 @@ xmgcap mg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * own gate, taking up whatever current the stage needs there; held on caps to vdd once cut
 * rises, with leakage included in pre's level at that moment
 * the trim device is a single preamplifier input unit, so its gate sits at pre's level too
-xtrim shp tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
-xtgcap tg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrefcap ref vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtrim shp tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtgcap tg vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrefcap ref vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * each switch sits in a well tied to the node it samples, so no junction pulls the held node
 * away from it and the awake operating point is the sampled one
 xsg g cut pre pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsref ref cut pre pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstg tg cut shpx shpx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* dummies driven from the opposite phase take back the charge each switch leaves on its node;
-* half the switch's channel, since the switch leaves about half of its charge on each side;
-* on cutb, one inverter after cut, so they turn on only once their switch has opened
-xsrefd ref cutb ref pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstgd tg cutb tg shpx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsref ref cut pre pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstg tg cut shpx shpx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dummies driven from the opposite phase take back the charge each switch leaves on its node
+xsrefd ref timerb ref pre sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstgd tg timerb tg shpx sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * load gate filter
 xfgr fngate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -139,7 +137,7 @@ xys12 y fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * across the upper bars, so the divider passes shp's pulse at the same third as it does its
 * level: without it the wiring on shpx, about 60 fF on the drawn core, holds the feedback back by
 * about 40 ns and the pulse undershoots 8 to 10 % at 4 fC
-xcc y shpx sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcc y shpx sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xls1a shpx ls1q1 vss sky130_fd_pr__res_high_po_0p35 l=25
 xls1b ls1q1 ls1q2 vss sky130_fd_pr__res_high_po_0p35 l=25
 xls1c ls1q2 ls1q3 vss sky130_fd_pr__res_high_po_0p35 l=25
@@ -208,7 +206,5 @@ xtimerinvp timerb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.
 xtimerinvn timerb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcutp cut timerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcutn cut timerb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcutbp cutb cut vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcutbn cutb cut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends shaper

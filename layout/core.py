@@ -162,7 +162,7 @@ class Drawing:
 
 # nets that switch after en rises, and the held gates and lines that must not feel them
 SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release",
-             "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut", "shaper.cutb",
+             "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
          "preamp.inlevel", "shaper.fngate", "shaper.lssgate", "shaper.mg", "shaper.tg", "shaper.ref",
