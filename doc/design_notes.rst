@@ -728,3 +728,145 @@ Model against the transistors as the chip uses it
      the comparator: the transistors' comparator does not fire on a few millivolts
      of overdrive for a few tens of nanoseconds, and the model's fires on any.
      The model's comparator is open in ``signoff/pending``.
+
+Third drawing of the core: one pulse, one count
+-----------------------------------------------
+
+Figures here come from scratch runs while designing: ``signoff sim`` of the
+project's benches at one corner or three, on the schematic of the core unless an
+entry names the drawn (extracted) core. The CI run that the README's results name
+gives the figures of the landed circuits.
+
+Reset line and Cf
+   The drawn core's reset line (ten segments, about 140 fF of channel against a
+   Cf of three units) rang ``pre`` back past its baseline at ff_hot (DC1). Cf is
+   six units and the line five segments, so the line's channel is about 1.4 times
+   Cf. ``pre`` no longer crosses its baseline (``shape`` prints
+   ``pre_return_pct``, 0.001% or less at tt).
+
+Choice of the decay cancellation
+   The two ways left open were compared on the project's benches. The AC-coupled
+   shaper of the second drawing with the new preamplifier (C1 of five units,
+   schematic, three corners) met ``single_count`` but undershot by 16 to 28%, lost
+   21 to 40% of the height in the 0.5 us train, gave 2 hits of 10 at ss_cold, and
+   its gain rose 13 to 15% from 0.4 to 4 fC, because with the decay uncancelled
+   the peak depends on the reset line, whose resistance changes with the swing of
+   ``pre``. The copy with a DC path cancels the decay whatever the line does,
+   since it carries the same voltage, so it was taken: an exact copy of the
+   feedback (C1 of twelve Cf units, two strings of five reset segments on the
+   reset gate) from ``pre`` into ``g``.
+
+Single input device: 6.1 to 12.6% gain error and 416 e
+   The first copy shaper had one p-type input stage at the preamplifier input's
+   current density. ``g`` swung 16 mV at 4 fC, and the device's exponential law
+   gave 6.1% (tt) and 12.6% (ss_cold) of linearity error; with the feedback
+   segments replaced by an ideal resistor it was still 5.6%, so the input stage
+   was the cause. Its ENC was 416 e at tt, 293 e of it from the bias reaching
+   ``g`` through the unfiltered gate of the level shift's lift. The input is a
+   p-type lvt pair with a resistive tail, whose error is of third order (0.7 to
+   1.4% on the schematic), and the lift's gate has a filter.
+
+Baseline spread of 1 V over eight samples
+   With the copy carrying DC, any offset between ``g`` and ``pre`` reaches
+   ``shp`` about six times over (through the copy, the feedback and the level
+   shift's divider). Eight mismatch samples of the first copy shaper at tt put the
+   ``shp`` baseline anywhere from 0.10 to 1.11 V. The shaper now samples during
+   the wake-up: while ``cut`` is low, ``g`` is tied to ``pre``, ``ref`` (the
+   pair's other input) takes ``pre``'s level, and a trim device on ``shp`` closes
+   a loop through the level shift onto its own gate; all three are held once
+   ``cut`` rises. Each switch sits in a well tied to the node it samples, so the
+   awake operating point, from which most benches start, holds the sampled levels
+   too.
+
+Mirror pole: 9.8% undershoot
+   The pair's n-type mirror of l=4 put about 200 fF on its diode node, a pole near
+   12 MHz inside the loop; ``g`` overshot after the peak and the copy
+   over-cancelled (9.8% at 4 fC, tt, after a wake-up). At l=1 the undershoot fell
+   to 4.8%, but the mirror then gave 107 e of the 207 e. The mirror's output
+   gate is held behind a filter, so it carries the pair's DC only and neither the
+   diode's noise nor its pole reaches ``shp``.
+
+Filters that were not filters
+   The filter devices of the new held gates had their gates on ``vss`` with
+   sources near 1 V, so they were on and gave 45 to 67 e. Their gates are on their
+   sources (off, far above a gigaohm).
+
+Level shift by a follower: 63% undershoot
+   A p-type follower with the whole swing on eight feedback segments replaced the
+   divider's poly for a scratch run. The eight segments' channel, about 12 times
+   C2, made the feedback a delayed line, and the pulse undershot by 63% and rang
+   back 5%. The divider stays, its bars drawn as 25 um poly pieces.
+
+Drawn core: peaking 135 to 165 ns
+   The first drawing of the new core put about 70 fF of wiring on ``shp`` and
+   50 fF on ``g``. The integrating MIM went from 30 to 4 um2, the pair's tail
+   from w=1.5 to w=2, and the feedback from three segments to two with C2 of
+   2 x 2 um; the core alone peaks at 90 to 106 ns.
+
+Drawn core: 8 to 10% undershoot at 4 fC
+   About 60 fF of wiring on ``shpx`` with the divider's resistance held the
+   feedback back by tens of nanoseconds. A 4 x 4 um MIM across the upper bars
+   makes the divider pass the pulse at the same third as its level: 1% at tt.
+
+Drawn core: a 4 x 4 um capacitor across the bars costs linearity
+   With the 4 x 4 um capacitor the extracted core's gain rose 3.9 to 4.1% from
+   0.4 to 4 fC at tt and ff_hot; at 3 x 3 um the linearity error is 0.8 to 1.6%
+   and the 4 fC undershoot 2.0 to 3.5% (scratch runs at 39ab187, extracted).
+
+Drawn core: the woken state is not the awake operating point
+   The benches that start awake begin from the operating point, where the
+   trim's gate follows ``shpx`` through its well junction and ``g`` is not tied
+   to ``pre``. After a real wake-up the trim holds what the sample left, with the
+   switches' charge on the held gates. The two states leave ``g`` 2 to 5 mV
+   apart, and the copy's segments, in weak inversion, conduct about 3% more or
+   less per millivolt of their level, so the first pulse after a wake-up is 3.1%
+   (tt) and 6.0% (ss_cold) off the awake gain, and at ff_hot the woken baseline
+   sits about 35 mV under the awake one, so a 1 fC pulse misses the 0.5 fC
+   threshold that the wakeup bench sets from the awake baseline (scratch runs at
+   39ab187, extracted). Attempts recorded:
+
+   1. dummies one inverter after the cut, switches twice the dummies' length,
+      10 x 10 um hold capacitors and a trim device of w=0.7: ``g`` ended within
+      0.5 mV of ``pre`` after the wake-up at all three corners, but at the
+      operating point it sat 6 mV off, the linearity error rose to 4.0 to 4.2%
+      and the woken pulse missed the threshold at every corner;
+   2. no tie of ``g`` to ``pre`` during the sample, so that the sample and the
+      operating point hold the same constraints: the two states agreed within
+      2 mV at tt and ff_hot, but at ss_cold the stage left its park low, the
+      level shift's follower turned off under about 0.6 V, and the trim loop
+      stayed open (``g`` 26 mV off ``pre`` at 9 us);
+   3. the divider driven from ``shp`` with no follower, and ``g`` tied to
+      ``pre`` only until the preamplifier's bypass cut: the states agreed within
+      2 mV at every corner, but the linearity error was 4.2 to 6.0%, and at
+      ss_cold the woken pulse still missed the threshold.
+
+   The landed circuit is the first drawn sizing with the 3 x 3 um capacitor; the
+   wake-up rows it misses are open in ``signoff/pending``. Benches that wake the
+   channel before their pulses, or a trim that needs no hold, would remove the
+   difference.
+
+Baseline against leakage: about 18 mV at 1 nA
+   With the copy carrying no current, ``g`` sits at ``pre``'s level, leakage
+   included, and the level shift's divider (a DC gain of three from ``shpx`` to
+   ``shp``) turns the 1 nA shift of ``pre`` (7.6 mV at tt) into 17 to 21 mV at
+   ``shp`` (project row ``baseline_leakage``, 3 mV). Attempts recorded:
+
+   1. a servo amplifier switched onto a held trim gate during the wake-up: its
+      operating point was ill-defined, the off switch leaked at ff_hot, and the
+      loop wound up and acquired slowly;
+   2. an always-connected servo with a trickle tail: a linear baseline restorer
+      of about 7 us, leaving 1.5 mV of tail per 1 fC, and sub-nanoampere
+      trickles of l=20 stacks gave no operating point at ss_cold;
+   3. a fixed shift tracking the bias, with no servo: the shift is k ileak R2
+      by construction, about 15 mV expected;
+   4. the sampled trim above: meets the shape and train rows, 16 to 21 mV here.
+
+   Meeting 3 mV needs ``shp`` freed from ``pre``'s level: a divider whose lower
+   end is a held node carries each pulse's current and walks, a divider with DC
+   gain one still passes the 7.6 mV, and a reset of 3 MOhm or less
+   would raise the reset line's own noise from about 90 e to about 150 e. The
+   row stays open with its best figure.
+
+Bias output no longer used
+   The new shaper takes no reference from the bias, so ``ref_shp`` left the
+   core's ports; the bias still drives it onto the column's wire.

@@ -167,14 +167,14 @@ AR5).
        second pulse 500 ns later at 55% of the first. The preamplifier's decay
        reaches ``shp`` uncancelled.
      - high
-     - Open. A pole-zero copy made of the reset device's own segments, in
-       series with a 2.4 pF MIM, cut the undershoot to 2.0 to 5.8%, but three
-       ways of precharging the capacitor broke the wake-up, so it is not in the
-       landed circuits. The precharge can end no earlier than about 2.4 us after
-       ``en``, because the leakage shift and the release tail of ``pre`` are
-       held on the capacitor (design notes, pole-zero network).
+     - An exact copy of the feedback (C1 of twelve Cf units and two strings of
+       five reset segments on the reset gate) carries the decay into ``g`` with
+       a DC path, onto a p-type input pair whose offset, and the level shift's,
+       a trim device takes up during the wake-up and holds (design review of
+       the drawn core, AR7; design notes, third drawing of the core). The
+       series-capacitor attempts stay recorded in the design notes.
      - ``shape``; project rows ``undershoot`` and ``overshoot`` at 1 and 4 fC,
-       0 and 1 nA, open in ``signoff/pending``
+       0 and 1 nA, every corner, extracted core
    * - FC4
      - No estimated wire loads on the core's nets. With 5 to 8 fF on each, the
        ss_cold peaking moves from 126.4 to 134.4 ns.
@@ -260,3 +260,78 @@ Review of the revised plan
      - Step checked against the spread and gain of the mismatch run of the
        revised circuits.
      - ``trim_range`` and ``trim_code_reach``
+
+Review of the drawn core
+------------------------
+
+A review of the drawn core's netlists and waveforms as a photon counter (part four)
+and of the plan's answer to it (part five). The fixes are those of the third drawing
+of the core; the design notes keep the failures met on the way, and the figures of
+the landed circuits are those of the CI run that the README's results name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DC1
+     - One photon, two counts: at ff_hot a 4 fC pulse takes ``pre`` down
+       211 mV, ``pre`` returns 31 mV past its baseline and ``shp`` rings back
+       24.6 mV above its own, so ``hit`` rises twice at a threshold 20 mV over
+       the baseline. The reset line's channel is about seven times Cf.
+     - high
+     - Cf of six units and a reset line of five segments, so the line's channel
+       is about 1.4 times Cf; the decay is then cancelled in the shaper (FC3).
+     - project row ``single_count`` (one rising edge of ``hit`` for one pulse of
+       0.4, 1, 2 and 4 fC, threshold 0.2 fC over the baseline, 0 and 1 nA, every
+       corner); ``pre_return_pct`` printed by ``shape``
+   * - DC2
+     - Counts lost at 2 Mcps: ten 1 fC pulses 0.5 us apart at the 0.5 fC
+       threshold give 1 or 2 hits, each pulse riding on the undershoot of the
+       one before.
+     - high
+     - The decay cancelled by the exact copy of the feedback with a DC path
+       (FC3, AR7).
+     - project rows ``rate_hits`` (ten of ten) and ``rate_height_loss`` (5% or
+       less), 0 and 1 nA, every corner
+   * - AR6
+     - A chain that blocks DC returns the main lobe's area as a slow
+       undershoot: 7 to 15 pF of MIM for the train rows, and about 40 mV of
+       baseline walk at a steady 2 Mcps whatever the time constant.
+     - high
+     - No series capacitor and no restorer: the copy has a DC path. The
+       AC-coupled shaper with the new preamplifier was run for the record
+       (design notes, choice of the decay cancellation) and lost 21 to 40% of
+       the height in the train.
+     - ``rate_height_loss``
+   * - AR7
+     - An exact copy with a DC path has no level to land on: an offset between
+       ``g`` and ``pre`` drives current through the copy into the feedback,
+       and the leakage moves ``shp`` by 18 to 25 mV.
+     - high
+     - ``g`` sits at ``pre``'s level on a p-type lvt pair; during the wake-up
+       ``g`` and the pair's other input are tied to ``pre`` and a trim device
+       on ``shp`` takes up the stage's offsets, held when the wake-up's filter
+       timer cuts. Eight mismatch samples of the unsampled stage had put the
+       baseline anywhere from 0.10 to 1.11 V. The leakage shift stays: with
+       the copy carrying no current ``shp`` follows ``pre``'s level through
+       the level shift's divider, 16 to 21 mV at 1 nA.
+     - project row ``baseline_leakage`` (3 mV), open in ``signoff/pending``
+       with its attempts; ``supply_shift_mv`` printed by ``baseline``; 4 fC in
+       ``linearity`` at ss_cold (1.7 V)
+   * - AR8
+     - The line's ring-back starts when its channel passes about 1.8 times Cf;
+       the larger Cf and the copy slow the shaper and cost noise, and the
+       plan's noise payback was wrong.
+     - high
+     - Cf of about 40 fF with a five-segment line; ENC budget 200 e and awake
+       power budget 75 uW; the peaking centred on the extracted core with the
+       copy's capacitance included.
+     - ``pre_return_pct`` printed by ``shape``; ``enc``, ``peaking``,
+       ``core_peaking``, ``awake_power``; ``preamp_stability`` and
+       ``shaper_stability``
+
