@@ -22,9 +22,9 @@ test mode, which a SystemVerilog sequencer runs.
 
 | block | file | function |
 |---|---|---|
-| bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs, the shaper's baseline reference `ref_shp` (divider cut in sleep, buffered for a column) and the wake timer that raises `ready` |
-| preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf, continuous PFET reset, sleep park and fast reset |
-| shaper | `circuits/shaper.spice` | C1 into a degenerated NMOS stage, C2 and a PFET feedback, load current set from `ref_shp` |
+| bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs, a buffered reference `ref_shp` for a column (divider cut in sleep; the third core no longer takes it) and the wake timer that raises `ready` |
+| preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf of six units, continuous PFET reset of five segments, sleep park and fast reset |
+| shaper | `circuits/shaper.spice` | an exact copy of the preamplifier's feedback (C1 of twelve Cf units and two strings of reset segments) into a p-type input pair, C2 and reset segments as feedback through a level shift, a trim device sampled during the wake-up |
 | injector | `circuits/injector.spice` | Cinj switched between two levels by equal-area transmission gates |
 | core | `circuits/core.spice` | preamp, shaper and injector |
 | comparator | `circuits/comparator.spice` | two-stage comparator with output inverter, `hit` held low until `ready` |
