@@ -4,7 +4,9 @@ mitwake-pixelfront datasheet
 mitwake-pixelfront is the analog readout channel of one pixel of a hybrid
 photon-counting X-ray imaging chip, on the 1.8 V devices of SKY130. Holes from the
 detector bump are integrated by a P-cascode charge-sensitive preamplifier with a
-continuous PFET reset, shaped by a CR-RC shaper that peaks near 95 ns, and
+continuous PFET reset, shaped by a CR-RC shaper that peaks near 95 ns and cancels
+the preamplifier's decay with an exact copy of its feedback, so that a pulse returns
+to its baseline without undershoot and a 2 Mcps train keeps its height, and
 compared with a global threshold by a continuous-time comparator with a 5-bit
 trim. The channel is power pulsed: with ``en`` low it draws leakage only, and it
 counts again within 4 us of ``en``. A charge injector and a test-mode sequencer
@@ -13,8 +15,8 @@ let a production tester fire a known charge N times and read back the count.
 .. image:: core_layout.png
    :width: 40%
 
-The figure above is the drawn core (preamplifier, shaper and injector), 84.7 by
-144.4 um. The bias and the comparator are schematics.
+The figure above is the drawn core (preamplifier, shaper and injector), 83.9 by
+219.0 um (``make layout`` at c68f641). The bias and the comparator are schematics.
 
 Pins
 ----

@@ -79,7 +79,7 @@ module channel_model #(
         if (found != COUNT) $fatal(1, "channel_model: %s holds %0d of the %0d parameters", file, found, COUNT);
         if (cf_f <= 0 || line_ohm <= 0 || line_f <= 0 || amp_tau_s <= 0 || shaper_c2_s2 <= 0 || shaper_tau_s <= 0
             || ref_us <= 0 || ref_us >= release_us || release_us >= settle_us || ready_us <= 0
-            || park_v - baseline_v <= RELEASE_V)
+            || $abs(park_v - baseline_v) <= RELEASE_V)
             $fatal(1, "channel_model: parameters in %s are out of range", file);
     endtask
 
@@ -198,15 +198,17 @@ module channel_model #(
         clear_state();
     end
 
-    // shp comes down from its park once the reference is up, reaching RELEASE_V from its level
-    // at the release and SETTLED_V at the settling time, each stretch exponential
+    // shp comes from its sleep level to its own once the reference is up, reaching RELEASE_V from
+    // its level at the release and SETTLED_V at the settling time, each stretch exponential; the
+    // sleep level lies above the level or below it, as the corner leaves the unparked output
     function automatic real wake_baseline(input real since_us);
-        real fall_us, tail_us;
+        real fall_us, tail_us, side;
         if (since_us < ref_us) return park_v;
-        fall_us = (release_us - ref_us) / $ln((park_v - baseline_v) / RELEASE_V);
+        side = (park_v > baseline_v) ? 1.0 : -1.0;
+        fall_us = (release_us - ref_us) / $ln($abs(park_v - baseline_v) / RELEASE_V);
         tail_us = (settle_us - release_us) / $ln(RELEASE_V / SETTLED_V);
         if (since_us < release_us) return baseline_v + (park_v - baseline_v) * $exp(-(since_us - ref_us) / fall_us);
-        return baseline_v + RELEASE_V * $exp(-(since_us - release_us) / tail_us);
+        return baseline_v + side * RELEASE_V * $exp(-(since_us - release_us) / tail_us);
     endfunction
 
     // time steps
