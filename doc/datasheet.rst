@@ -91,10 +91,11 @@ Characteristics
 The figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each row's
 detector capacitance and leakage. All of them are from the CI run of commit
-f52582f in a clean clone (``signoff run signoff/core.toml`` and ``signoff run
+9e47774 in a clean clone (``signoff run signoff/core.toml`` and ``signoff run
 signoff/channel.toml``). "Extracted" means the core's extracted layout with the
 bias and comparator as schematics; "model" means the real-number model with its
-parameters from block runs of the same corner.
+parameters from block runs of the same corner. The gain comes from the ``pulse``
+bench of that run.
 
 .. list-table::
    :header-rows: 1
@@ -106,72 +107,82 @@ parameters from block runs of the same corner.
      - source
    * - ENC at 80 fF, 1 nA
      - 250 e rms or less
-     - 125.4 to 152.5 e
+     - 172.9 to 185.1 e
      - worst at ff_hot
      - extracted
    * - peaking time, 1 fC
      - 70 to 130 ns
-     - 84.0 to 118.6 ns
-     - ff_hot, ss_cold
+     - 97.2 to 114 ns
+     - worst at ss_cold
      - extracted
    * - peaking time of the core alone
      - 70 to 130 ns
-     - 79.0 to 111.2 ns
-     - ff_hot, ss_cold
+     - 92.0 ns at the worst corner
+     - 
      - extracted
    * - gain at ``shp``, 1 fC
-     - 
-     - 68.6 to 85.6 mV/fC
+     - 60 to 100 mV/fC (budget)
+     - 70.5 to 86.9 mV/fC
      - ss_cold, ff_hot
      - extracted
    * - linearity, 0.4 to 4 fC, 0 and 1 nA
      - 3% or less
-     - 1.91%
-     - ff_hot, 0 nA
+     - 0.46 to 1.62%
+     - worst at tt, 1 nA
+     - extracted
+   * - undershoot after the peak, 1 and 4 fC
+     - 5% or less
+     - 3.51%
+     - tt, 4 fC
+     - extracted
+   * - overshoot after the return
+     - 2% or less
+     - 0.82%
+     - ff_hot, 4 fC
+     - extracted
+   * - rising edges of ``hit`` from one pulse of 0.4 to 4 fC, 0.2 fC threshold
+     - exactly 1
+     - 1
+     - every corner, 0 and 1 nA
+     - extracted
+   * - hits from ten 1 fC pulses 0.5 us apart, 0.5 fC threshold
+     - 10
+     - 10
+     - every corner, 0 and 1 nA
+     - extracted
+   * - height lost in that train
+     - 5% or less
+     - 1.24%
+     - tt
+     - extracted
+   * - baseline at 1 nA against 0 nA
+     - 3 mV or less
+     - 17.2 to 20.8 mV, not met
+     - ff_hot
      - extracted
    * - wake-up, long and 2 us sleep, 0 and 1 nA
      - 4 us or less
-     - 3.32 to 3.98 us
-     - worst at ss_cold, 1 nA
-     - extracted
-   * - hits during the wake-up
-     - none
-     - 0
-     - every corner
+     - 2.42 to 3.95 us; no value at ff_hot, 0 nA, not met
+     - ss_cold, 1 nA
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 0.34 to 2.88%
-     - worst at tt, 1 nA
+     - 2.43 to 6.04%, not met
+     - ss_cold, 0 nA
      - extracted
    * - awake power
      - 100 uW or less
-     - 59.5 uW
+     - 69.3 uW
      - tt
      - extracted
    * - sleep current
      - 200 nA or less
-     - 28.7 nA
+     - 31.4 nA
      - ff_hot
      - extracted
-   * - threshold dispersion after trim
-     - 120 e rms or less
-     - 82.8 e
-     - tt, 30 samples
-     - extracted
-   * - threshold dispersion before trim
-     - reported
-     - 823 e
-     - tt, 30 samples
-     - extracted
-   * - trim codes to spare, worst sample
-     - 0 or more
-     - 5.9
-     - tt, 30 samples
-     - extracted
-   * - ideal trim code, mean plus and minus 4 sigma
-     - -0.5 to 31.5
-     - 1.9 to 29.7
+   * - threshold dispersion after trim, trim range
+     - 120 e rms, 0 codes to spare
+     - no value: 5 of 30 samples leave the threshold servo unsettled at code 0, not met
      - tt, 30 samples
      - extracted
    * - counting errors, whole channel with the sequencer
@@ -181,47 +192,39 @@ parameters from block runs of the same corner.
      - extracted
    * - phase margin, preamplifier, 0 and 80 fF
      - 60 deg or more
-     - 81.6 deg
+     - 81.0 deg
      - ss_cold, 0 fF
      - extracted
    * - phase margin, shaper
      - 60 deg or more
-     - 87.7 deg
-     - ff_hot
+     - 97.0 deg
+     - tt
      - extracted
    * - reference start-up, after any sleep
      - 1 us or less
      - 0.38 us
      - ss_cold
      - schematic (bias)
-   * - undershoot after the peak
-     - 5% or less
-     - 19.9 to 36.5%, not met
-     - ss_cold, 1 fC
-     - extracted
-   * - overshoot after the return
-     - 2% or less
-     - 11.2%, not met
-     - ff_hot, 1 fC
-     - extracted
    * - model peak at 1 fC against the transistors
      - 5% or less
-     - 0.86 to 1.47%
-     - worst at ff_hot
+     - 0.28 to 0.64%
+     - worst at tt
      - model and extracted
    * - model wake-up
      - 4 us or less
-     - 3.25 to 3.86 us
+     - 2.32 to 3.77 us
      - worst at ss_cold
      - model
    * - core area
      - 5000 um2 (goal)
-     - 12,227 um2, not met
+     - 18,377 um2, not met
      - 
      - layout
 
-ENC and wake-up also have stretch goals of 150 e and 1.5 us, which are missed
-(152.5 e at ff_hot, 3.98 us at ss_cold).
+ENC and wake-up also have stretch goals of 150 e and 1.5 us, which are missed.
+The curves in the two sections below were made with the circuits of the second
+drawing of the core (commit 5313132) and are not yet made again for this one;
+the text gives this core's figures where the CI run has them.
 
 Detector and leakage
 --------------------
@@ -239,17 +242,15 @@ and wake-up rows hold at 0 and 1 nA.
 Pulse shape and linearity
 -------------------------
 
-The peak of ``shp`` at 1 fC is 68.6 to 85.6 mV over the corners, and the straight
-line through the peaks from 0.4 to 4 fC rises 72 to 92 mV/fC (``make curves``,
-extracted core, circuits of commit 5313132). The pulse is bipolar: the
-preamplifier's decay reaches ``shp`` uncancelled, so the output undershoots by 20 to
-36% about 1 us after the peak and rings back (``shape`` bench in the CI run at
-f52582f; figure below, ``make curves``, 1 and 4 fC at 80 fF, extracted core). A
-second pulse that arrives during the undershoot is measured from a low baseline, so
-the count rate is limited (see Limitations). The peak is linear within 3% of a
-straight line from 0.4 to 4 fC at every corner (the line's offset is -2 to -4 mV).
-At 0.2 fC the peak lies 1.5 to 2.5 mV above the line, and above 4 fC the shaper
-compresses, by 11 to 17 mV (2 to 3%) at 6 fC.
+The shaper cancels the preamplifier's decay with an exact copy of its feedback (C1
+of twelve Cf units with two strings of the reset's segments), so the pulse returns
+to its baseline with 3.5% undershoot or less and 0.8% overshoot or less at 1 and
+4 fC, one pulse of 0.4 to 4 fC gives one rising edge of ``hit`` at a threshold
+0.2 fC over the baseline, and ten 1 fC pulses 0.5 us apart all count, none more
+than 1.24% below the first (CI run at 9e47774, extracted core). The gain is 70.5
+to 86.9 mV/fC and linear within 1.62% from 0.4 to 4 fC. The figures below are of
+the second drawing (bipolar pulse, undershoot 20 to 36%) and are kept until they
+are made again.
 
 .. image:: curve_pulse.png
    :width: 60%
@@ -382,23 +383,31 @@ Limitations
 
 The following are not met or not built, and are listed in ``signoff/pending``:
 
-- The pulse undershoots by 20 to 36% and rings back up to 11%, because the
-  preamplifier's decay and the reset line's delayed current reach ``shp``
-  uncancelled. At a threshold of 0.2 fC above the baseline a 4 fC pulse can count
-  twice, and pulses 0.5 us apart ride on the undershoot of the pulse before, so
-  the channel loses counts above about 1 Mcps.
+- The ``shp`` baseline of a pixel with 1 nA of leakage sits 17 to 21 mV from that
+  of a pixel with none, because the shaper's input follows ``pre``'s level and the
+  level shift multiplies its shift by three; a global threshold sees it as a
+  leakage-dependent offset.
+- The first pulse after a wake-up is 2.4 to 6.0% off the gain of the awake
+  operating point, and at ff_hot with no leakage the woken baseline sits about
+  35 mV under the awake one: the shaper's trim is sampled during the wake-up and
+  held, and the held state differs from the operating point by a few millivolts at
+  the shaper's input. Over 30 mismatch samples at tt, five leave the threshold
+  servo of the trim bench unsettled at code 0, so the trim is not characterised
+  over mismatch for this core.
+- The crossings of passives against transistors below were run on the second
+  drawing of the core and are not repeated on this one.
 - At the two crossings of passives against transistors inside the specified
   ranges (ss with passives low, ff with passives high), the wake-up takes 5.74
   and 4.63 us and the first pulse is 6.6 and 5.7% off the settled gain
   (``doc/crossings.rst``).
 - The wake-up meets 4 us at the nominal draw only; its phases are timed by small
   devices in the core, and mismatch samples at tt reach 4.07 us.
-- The drawn core is 12,227 um2 against a goal of 5,000 um2.
+- The drawn core is 18,377 um2 against a goal of 5,000 um2.
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.
-- The model's pulse peaks 7 to 13 ns earlier than the transistors' and
-  undershoots 5 to 8 points more (``model`` bench, CI run at f52582f); only its
-  peak at 1 fC is held to the transistors.
+- Only the model's peak at 1 fC is held to the transistors; its pulse shape
+  follows the fitted transfer of the new shaper, with the copy's zero, and its
+  wake-up takes the woken baseline from runs that start awake.
 - The model's comparator has no delay or bandwidth. On a train of 1 fC pulses
   0.5 us apart at a 0.5 fC threshold it fires on nine of ten at tt, while the
   transistors fire once, although the pulses agree within 3 mV; with its noise

@@ -37,73 +37,75 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of commit f52582f in a clean clone with an
-empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`).
-The core (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every
-bench that holds it simulates its extracted netlist with wiring capacitance. The bias
-block and the comparator are still schematic with estimated wire loads. signoff's own
-row lines say "on the schematic" for the channel's rows, because not every cell of
-that configuration is drawn, but the run folders' netlists hold the extracted core.
-The worst value over the corners and the `at` conditions of each row is given, with
+Every figure below comes from the CI run of commit 9e47774 in a clean clone with an
+empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`;
+both end `SIGNOFF OPEN`, with every failing item in `signoff/pending`). The core
+(preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
+holds it simulates its extracted netlist with wiring capacitance. The bias block and
+the comparator are still schematic with estimated wire loads. signoff's own row lines
+say "on the schematic" for the channel's rows, because not every cell of that
+configuration is drawn, but the run folders' netlists hold the extracted core. The
+worst value over the corners and the `at` conditions of each row is given, with
 where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 152.5 e (125.4 to 152.5) | ff_hot | extracted core |
-| ENC, stretch | 150 e or less | 152.5 e, missed | ff_hot | extracted core |
-| peaking time, 1 fC | 70 to 130 ns | 84.0 to 118.6 ns | ff_hot, ss_cold | extracted core |
-| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 79.0 to 111.2 ns | ff_hot, ss_cold | extracted core |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.91% | ff_hot, 0 nA | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.98 us (3.32 to 3.98) | ss_cold, 1 nA | extracted core |
-| wake-up, stretch | 1.5 us or less | 3.98 us, missed | ss_cold, 1 nA | extracted core |
-| hits during wake-up (own row) | 0 | 0 | every corner | extracted core |
-| post-wake gain error (own row) | 3% or less | 2.88% (0.34 to 2.88) | tt, 1 nA | extracted core |
-| awake power | 100 uW or less | 59.5 uW | tt | extracted core |
-| sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
-| threshold dispersion after trim | 120 e or less | 82.8 e sigma | tt, 30 samples | extracted core |
-| threshold dispersion before trim | reported | 823 e sigma | tt, 30 samples | extracted core |
-| trim range | 0 codes or more to spare | 5.9 codes | tt, worst of 30 samples | extracted core |
-| ideal trim code, mean plus and minus 4 sigma (own row) | inside -0.5 to 31.5 | 1.9 to 29.7 | tt, 30 samples | extracted core |
-| whole channel counting, typical | 0 count errors | 0 | tt, 0 and 80 fF | extracted core |
-| whole channel counting, every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.6 deg | ss_cold, 0 fF | extracted core |
-| shaper phase margin | 60 deg or more | 87.7 deg | ff_hot | extracted core |
+| ENC at 80 fF, 1 nA | 250 e or less | 185.1 e (172.9 to 185.1) | ff_hot | extracted core |
+| ENC, stretch | 150 e or less | 185.1 e, missed | ff_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 97.2 to 114 ns | ss_cold | extracted core |
+| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 92.0 ns at the worst corner | | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.62% (0.46 to 1.62) | tt, 1 nA | extracted core |
+| undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 3.51% | tt, 4 fC, 0 nA | extracted core |
+| overshoot after the return (own row) | 2% or less | 0.82% | ff_hot, 4 fC, 1 nA | extracted core |
+| one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 | every corner, 0 and 1 nA | extracted core |
+| ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | every corner, 0 and 1 nA | extracted core |
+| height lost in that train (own row) | 5% or less | 1.24% | tt, 0 nA | extracted core |
+| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (17.2 to 20.8), missed | ff_hot | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 2.42 to 3.95 us; not measured at ff_hot, 0 nA, missed | ss_cold, 1 nA | extracted core |
+| hits during wake-up (own row) | 0 | 0 where measured; not measured at ff_hot, 0 nA | | extracted core |
+| post-wake gain error (own row) | 3% or less | 6.04% (2.43 to 6.04), missed | ss_cold, 0 nA | extracted core |
+| awake power | 100 uW or less | 69.3 uW | tt | extracted core |
+| sleep current | 200 nA or less | 31.4 nA | ff_hot | extracted core |
+| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: 5 of 30 samples leave the threshold servo unsettled at code 0, missed | tt, 30 samples | extracted core |
+| whole channel counting, typical and every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.0 deg | ss_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 97.0 deg | tt | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
-| undershoot after the peak (own row) | 5% or less | 36.5%, missed | ss_cold, 1 fC, 0 nA | extracted core |
-| overshoot after the return (own row) | 2% or less | 11.2%, missed | ff_hot, 1 fC, 0 nA | extracted core |
-| drawn core area (goal) | 5000 um2 or less | 12227 um2, missed | | layout |
-| model's peak at 1 fC against the transistors | 5% or less | 1.47% (0.86 to 1.47) | ff_hot | model and extracted core |
-| model's wake-up (own row) | 4 us or less | 3.86 us (3.25 to 3.86) | ss_cold | model |
+| drawn core area (goal) | 5000 um2 or less | 18377 um2, missed | | layout |
+| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64) | tt | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 3.77 us (2.32 to 3.77) | ss_cold | model |
 | sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | sequencer setup slack, 5% derate | 0 ns or more | 36.8 ns | slow Liberty | routed, sky130hd |
 | sequencer hold slack, 5% derate | 0 ns or more | 0.118 ns | fast Liberty | routed, sky130hd |
 | sequencer route violations | 0 | 0 | | routed, sky130hd |
 
-The core passes DRC in KLayout and Magic and matches its schematic in LVS, and all
-four planted faults are caught. Every row of the channel is met on the extracted core
-except the undershoot and overshoot, which stay open with three
-recorded attempts at a pole-zero network; the wake-up at ss_cold and ff_hot has
-little margin (3.98 and 3.90 us against 4 us). The core's area is open with three
-recorded attempts. `doc/design_notes.rst` gives the causes, and `signoff/pending`,
-which CI prints, lists every item not met or not built. The crossings run outside
-CI (`doc/crossings.rst`) was repeated on the drawn core: the wake-up misses at the
-two crossings of passives against transistors (5.74 and 4.63 us), which is open in
-`signoff/pending`.
+The third drawing of the core cancels the preamplifier's decay with an exact copy of
+its feedback, so one pulse counts once and a 2 Mcps train keeps its height at every
+corner. The core passes DRC in KLayout and Magic and matches its schematic in LVS,
+and all four planted faults are caught. Open, with their causes and attempts in
+`doc/design_notes.rst`: the baseline's shift with leakage, the wake-up rows and the
+trim over mismatch, all three from the shaper's sampled trim, whose held state after a
+real wake-up is not the operating point from which the awake benches start; and the
+core's area. `signoff/pending`, which CI prints, lists every item not met or not
+built. The crossings run outside CI (`doc/crossings.rst`) has not been repeated on
+this core.
 
-The CI run at f52582f took 18 min 36 s on 8 cores and 108 CPU minutes. The time of
+The CI run at 9e47774 took 14 min 6 s on 8 cores and 94 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
 every run one single-threaded process; the benches run side by side, so a time
 here includes waiting for a core and adds up to more than the CPU time.
 
 | bench | runs | minutes |
 |---|---|---|
-| `channel` | 6 | 81.5 |
-| `trim` | 30 | 54.0 |
-| `linearity` | 6 | 16.6 |
-| `wakeup` | 6 | 9.8 |
-| `model` | 3 | 5.1 |
-| `noise`, `pulse`, `startup`, `flow`, `logic` and the rest | 38 | 8.6 |
+| `channel` | 6 | 65.1 |
+| `trim` | 30 | 42.5 |
+| `linearity` | 6 | 14.6 |
+| `wakeup` | 6 | 7.6 |
+| `model` | 3 | 3.6 |
+| `noise` | 3 | 1.9 |
+| `pulse` | 3 | 1.6 |
+| `startup`, `flow`, `baseline`, `single_count`, `rate`, `logic`, `shape` and the rest | 43 | 6.2 |
 
 ## Use
 
