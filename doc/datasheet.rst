@@ -231,9 +231,9 @@ Detector and leakage
 
 The noise grows with the detector capacitance at about 0.2 e/fF at tt (figure
 below, ``make curves``, extracted core, 1 nA, circuits of commit 5313132). The
-leakage shifts ``pre`` by about the reset's resistance times the leakage (14.5 MOhm
-small-signal at tt, from the model fit in the CI run at f52582f, so about 15 mV
-at 1 nA). The linearity
+leakage shifts ``pre`` by about the reset's resistance times the leakage (7.3 MOhm
+small-signal at tt, from the model fit of ``make model-params`` at 39ab187; 7.6 mV
+at 1 nA at tt in the ``shape`` bench). The linearity
 and wake-up rows hold at 0 and 1 nA.
 
 .. image:: curve_enc.png
