@@ -42,8 +42,9 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - the baseline of ``shp`` (0.77 to 0.83 V over the corners, ``model`` bench in
-       the CI run at f52582f) plus the threshold charge times the gain
+     - the baseline of ``shp`` (0.80 to 1.05 V over the corners, ``baseline`` bench
+       in the CI run at 9e47774, extracted core) plus the threshold charge times
+       the gain
      - global threshold; a hit fires when ``shp`` exceeds it less the pixel's
        trimmed offset
    * - ``trim0`` to ``trim4``
@@ -57,8 +58,8 @@ Pins
        edge the opposite charge
    * - ``vinj_lo``, ``vinj_hi``
      - input
-     - 0.4 V and 0.4 V plus the charge over Cinj (6.2 fF at tt, 5.0 to 7.6 fF over
-       the corners, fitted by the ``model`` bench in the CI run at f52582f)
+     - 0.4 V and 0.4 V plus the charge over Cinj (6.6 fF at tt, fitted by
+       ``make model-params`` at 39ab187, extracted core)
      - injection levels from the tester
    * - ``hit``
      - output
@@ -263,12 +264,14 @@ Threshold and trim
 
 A pixel fires when ``shp`` - ``vth`` exceeds the pixel's offset, set by the trim
 code. To set a threshold of Q fC at code 16, ``vth`` is the baseline of ``shp``
-plus Q times the gain. The trim step is about -2.9 mV a code at tt (a higher code
-lowers the switching level), about 230 e (``model`` bench, extracted core, CI run
-at f52582f). The untrimmed spread of 30 mismatch
-samples at tt, input-referred, is given in the table; the code is chosen for each
-pixel from its untrimmed threshold and the step, and the spread after trim is
-about 80 e.
+plus Q times the gain. The trim step is about -2.8 mV a code at tt (a higher code
+lowers the switching level; ``make model-params`` at 39ab187, extracted core). The
+baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V than at
+1.7 V (``baseline`` bench, CI run at 9e47774, extracted core), so ``vth`` is best
+taken from the same supply. The trim over mismatch is not characterised for this
+core: in the CI run at 9e47774, 5 of 30 mismatch samples at tt leave the trim
+bench's threshold servo unsettled at code 0 (Limitations). The s-curves below were
+made with the model of the second drawing of the core.
 
 Threshold scans on the model through the sequencer (``make scurves``, model
 parameters from block runs at tt) give s-curves whose width matches the
@@ -280,16 +283,19 @@ transistor ENC (``doc/scurves.rst``).
 Power pulsing
 -------------
 
-With ``en`` low every branch is cut and ``pre`` and ``shp`` are parked at ``vdd``.
+With ``en`` low every branch is cut and ``pre`` is parked at ``vdd``; ``shp`` is
+not parked and sits wherever its cut branches leave it (0.19 V at ss_cold, 1.65 V
+at tt, model block runs).
 After ``en`` rises the reference settles within 1 us (0.38 us at worst from the
 start-up bench), the park of ``pre`` and ``shp`` is released and the fast reset
 across Cf opened by timers in the core, the held gates' bypasses are cut, and
-``ready`` rises about 2.7 us after ``en`` at tt (``model`` bench's wake-up
-transient, extracted core, CI run at f52582f). The comparator holds ``hit`` low
+``ready`` rises about 2.7 us after ``en`` at tt (``make model-params`` at 39ab187,
+wake-up transient, extracted core). During the wake-up the shaper's trim and
+reference are sampled and then held. The comparator holds ``hit`` low
 until ``ready``, so at the nominal draw a wake-up fires no hit (every corner, 0 and
 1 nA); over mismatch samples it can (Limitations). The first charge that arrives
-once the baseline is within 3 mV of its final value is counted at the settled gain
-within 3%. The figure below shows ``shp`` after ``en`` at the three corners with 1
+after the wake-up is 2.4 to 6.0% off the gain of the awake operating point (CI run
+at 9e47774, extracted core; 3% is the row, open in Limitations). The figure below shows ``shp`` after ``en`` at the three corners with 1
 nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
 fC pulse 3.7 us after ``en``.
 
