@@ -319,7 +319,7 @@ the landed circuits are those of the CI run that the README's results name.
        timer cuts. Eight mismatch samples of the unsampled stage had put the
        baseline anywhere from 0.10 to 1.11 V. The leakage shift stays: with
        the copy carrying no current ``shp`` follows ``pre``'s level through
-       the level shift's divider, 16 to 21 mV at 1 nA.
+       the level shift's divider, 17.2 to 20.8 mV at 1 nA (CI run at 9e47774).
      - project row ``baseline_leakage`` (3 mV), open in ``signoff/pending``
        with its attempts; ``supply_shift_mv`` printed by ``baseline``; 4 fC in
        ``linearity`` at ss_cold (1.7 V)
