@@ -20,11 +20,15 @@ DECK = """trim search {label}
 .include {root}/circuits/channel.spice
 .include {root}/benches/detector.spice
 .include {root}/benches/pixel.spice
+.include {root}/benches/held.spice
 .param vddd={vddd} cdet=80f ileak=0 qin=1f tq=1u code={middle} vinj_lo=0.4 vinj_hi=0.4 vth=1.6 servo=0
+.param awake=1
 .csparam supply_volts={{vddd}}
 
 vdd vdd 0 {{vdd}}
-ven ens 0 {{vddd}}
+* awake=0 wakes the channel from sleep at 0.2 us; awake=1 starts awake, from the levels the
+* wake-up left on the held gates (benches/held.spice)
+ven ens 0 pwl(0 {{awake * vddd}} 0.2u {{awake * vddd}} 0.205u {{vddd}})
 vvth vth_set 0 {{vth}}
 xp vdd 0 ens vth hit pixel
 
@@ -35,9 +39,54 @@ bvth vth 0 v = v(vth_set) + servo * (v(hit) - {{vddd / 2}})
 
 .control
 set num_threads=1
+save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+
+* the sample's levels: the held gates forced at their own sleep levels, then a wake-up from
+* sleep, whose held levels start every awake run below
+alterparam awake = 0
+op
+let h_tg = v(xp.xch.xcore.xshp_tg)
+alterparam h_tg = $&h_tg
+let h_ref = v(xp.xch.xcore.xshp_ref)
+alterparam h_ref = $&h_ref
+let h_mg = v(xp.xch.xcore.xshp_mg)
+alterparam h_mg = $&h_mg
+let h_lss = v(xp.xch.xcore.xshp_lssgate)
+alterparam h_lss = $&h_lss
+let h_fn = v(xp.xch.xcore.xshp_fngate)
+alterparam h_fn = $&h_fn
+let h_sink = v(xp.xch.xcore.xpre_sinkgate)
+alterparam h_sink = $&h_sink
+let h_load = v(xp.xch.xcore.xpre_loadgate)
+alterparam h_load = $&h_load
+let h_rep = v(xp.xch.xcore.xpre_repgate)
+alterparam h_rep = $&h_rep
+destroy all
+alterparam tq = 1
+reset
+tran 2n 8u
+meas tran h_tg find v(xp.xch.xcore.xshp_tg) at=7.9u
+alterparam h_tg = $&h_tg
+meas tran h_ref find v(xp.xch.xcore.xshp_ref) at=7.9u
+alterparam h_ref = $&h_ref
+meas tran h_mg find v(xp.xch.xcore.xshp_mg) at=7.9u
+alterparam h_mg = $&h_mg
+meas tran h_lss find v(xp.xch.xcore.xshp_lssgate) at=7.9u
+alterparam h_lss = $&h_lss
+meas tran h_fn find v(xp.xch.xcore.xshp_fngate) at=7.9u
+alterparam h_fn = $&h_fn
+meas tran h_sink find v(xp.xch.xcore.xpre_sinkgate) at=7.9u
+alterparam h_sink = $&h_sink
+meas tran h_load find v(xp.xch.xcore.xpre_loadgate) at=7.9u
+alterparam h_load = $&h_load
+meas tran h_rep find v(xp.xch.xcore.xpre_repgate) at=7.9u
+alterparam h_rep = $&h_rep
+destroy all
 
 * baseline and gain from a 1 fC pulse
-save v(xp.xch.shp)
+alterparam awake = 1
+alterparam tq = 1u
+reset
 tran 0.2n 2.5u
 meas tran base find v(xp.xch.shp) at=0.99u
 meas tran top max v(xp.xch.shp) from=1u to=2.5u
@@ -47,15 +96,17 @@ echo "baseline_v = $&base"
 set base = $&base
 destroy all
 
-* switching level at each code
+* switching level at each code, from the operating point that a transient finds with the held
+* gates forced (an op analysis would leave them where the switches' junctions put them)
 foreach code {codes}
   alterparam code = $code
   alterparam servo = 1
   alterparam vth = $base
   reset
-  op
-  let switch = v(vth)
-  let servo_error = abs(v(hit) - supply_volts / 2)
+  tran 1n 2n
+  meas tran switch find v(vth) at=0
+  meas tran hit_level find v(hit) at=0
+  let servo_error = abs(hit_level - supply_volts / 2)
   echo "switch_$code = $&switch"
   echo "servo_error_$code = $&servo_error"
   destroy all

@@ -5,10 +5,12 @@ wake-up from sleep until a 1 fC pulse fires the comparator at the 0.5 fC level
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
 .include $ROOT/benches/pixel.spice
+.include $ROOT/benches/held.spice
 
 * enable
-* awake=1 starts from the awake operating point, awake=0 from the sleep one; a short sleep
-* from the awake state drops en at sleep_at for sleep_for
+* awake=1 starts awake, from the levels that the long-sleep wake-up leaves on the held gates
+* (benches/held.spice); awake=0 from the sleep operating point; a short sleep from the awake
+* state drops en at sleep_at for sleep_for
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 {awake * vddd} {enable_at} {awake * vddd} {enable_at + 5n} {vddd}
 + {sleep_at} {vddd} {sleep_at + 5n} 0 {sleep_at + sleep_for} 0 {sleep_at + sleep_for + 5n} {vddd})
@@ -17,17 +19,91 @@ xp vdd 0 ens vth hit pixel charge_period={charge_period}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(hit) v(xp.xch.ready)
+save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 set charge = $&charge
 set enable_at = $&enable_at
-let half = supply_volts / 2
-let failed = 0
+set failed = 0
 
-* threshold at 0.5 fC from the awake gain, then a short sleep from the awake state with no charge
+* the held gates forced at their own sleep levels, so the first run starts from the true
+* sleep state (benches/held.spice)
+alterparam awake = 0
+op
+let h_tg = v(xp.xch.xcore.xshp_tg)
+alterparam h_tg = $&h_tg
+let h_ref = v(xp.xch.xcore.xshp_ref)
+alterparam h_ref = $&h_ref
+let h_mg = v(xp.xch.xcore.xshp_mg)
+alterparam h_mg = $&h_mg
+let h_lss = v(xp.xch.xcore.xshp_lssgate)
+alterparam h_lss = $&h_lss
+let h_fn = v(xp.xch.xcore.xshp_fngate)
+alterparam h_fn = $&h_fn
+let h_sink = v(xp.xch.xcore.xpre_sinkgate)
+alterparam h_sink = $&h_sink
+let h_load = v(xp.xch.xcore.xpre_loadgate)
+alterparam h_load = $&h_load
+let h_rep = v(xp.xch.xcore.xpre_repgate)
+alterparam h_rep = $&h_rep
+destroy all
+
+* long sleep: baseline settling and ready after the enable edge, no charge
+alterparam tq = 1
+alterparam sleep_at = 1
+reset
+let half = supply_volts / 2
+let failed = $failed
+tran 1n 8u
+meas tran final avg v(xp.xch.shp) from=7.5u to=8u
+let outside = abs(v(xp.xch.shp) - final) gt 3m
+let settled = vecmax(outside * time)
+if settled lt $enable_at
+  let settled = $enable_at
+end
+let ready_at = 0
+meas tran ready_at when v(xp.xch.ready)=half rise=1 td=$enable_at
+if ready_at le $enable_at
+  echo "ready never rose after the enable edge"
+  let failed = 1
+  let ready_at = 8u
+end
+* the levels this wake-up leaves on the held gates start every awake run below
+meas tran h_tg find v(xp.xch.xcore.xshp_tg) at=7.9u
+alterparam h_tg = $&h_tg
+meas tran h_ref find v(xp.xch.xcore.xshp_ref) at=7.9u
+alterparam h_ref = $&h_ref
+meas tran h_mg find v(xp.xch.xcore.xshp_mg) at=7.9u
+alterparam h_mg = $&h_mg
+meas tran h_lss find v(xp.xch.xcore.xshp_lssgate) at=7.9u
+alterparam h_lss = $&h_lss
+meas tran h_fn find v(xp.xch.xcore.xshp_fngate) at=7.9u
+alterparam h_fn = $&h_fn
+meas tran h_sink find v(xp.xch.xcore.xpre_sinkgate) at=7.9u
+alterparam h_sink = $&h_sink
+meas tran h_load find v(xp.xch.xcore.xpre_loadgate) at=7.9u
+alterparam h_load = $&h_load
+meas tran h_rep find v(xp.xch.xcore.xpre_repgate) at=7.9u
+alterparam h_rep = $&h_rep
+let long_tq = max(settled, ready_at)
+let long_delay = long_tq - $enable_at
+let long_baseline_us = (settled - $enable_at) * 1e6
+let long_ready_us = (ready_at - $enable_at) * 1e6
+set long_tq = $&long_tq
+set long_delay = $&long_delay
+set final = $&final
+set failed = $&failed
+set long_baseline_us = $&long_baseline_us
+set long_ready_us = $&long_ready_us
+destroy all
+
+* threshold at 0.5 fC from the gain of the woken channel, then a short sleep from the awake state
+* with no charge
+alterparam awake = 1
 alterparam tq = 0.3u
 alterparam sleep_at = $&short_sleep_at
 alterparam sleep_for = $&short_sleep_for
 reset
+let half = supply_volts / 2
+let failed = $failed
 let short_enable = short_sleep_at + short_sleep_for
 let stop = short_enable + 6u
 tran 1n $&stop
@@ -61,39 +137,8 @@ set short_ready_us = $&short_ready_us
 set failed = $&failed
 destroy all
 
-* long sleep: baseline settling and ready after the enable edge, no charge
 alterparam awake = 0
-alterparam tq = 1
 alterparam sleep_at = 1
-reset
-let half = supply_volts / 2
-let failed = $failed
-tran 1n 8u
-meas tran final avg v(xp.xch.shp) from=7.5u to=8u
-let outside = abs(v(xp.xch.shp) - final) gt 3m
-let settled = vecmax(outside * time)
-if settled lt $enable_at
-  let settled = $enable_at
-end
-let ready_at = 0
-meas tran ready_at when v(xp.xch.ready)=half rise=1 td=$enable_at
-if ready_at le $enable_at
-  echo "ready never rose after the enable edge"
-  let failed = 1
-  let ready_at = 8u
-end
-let long_tq = max(settled, ready_at)
-let long_delay = long_tq - $enable_at
-let long_baseline_us = (settled - $enable_at) * 1e6
-let long_ready_us = (ready_at - $enable_at) * 1e6
-set long_tq = $&long_tq
-set long_delay = $&long_delay
-set final = $&final
-set failed = $&failed
-set long_baseline_us = $&long_baseline_us
-set long_ready_us = $&long_ready_us
-destroy all
-
 * long sleep: charge sent once the baseline has settled and ready is high
 alterparam tq = $long_tq
 alterparam vth = $threshold
@@ -124,7 +169,8 @@ set failed = $&failed
 destroy all
 
 * short sleep from the awake state: charge sent once the baseline has settled and ready is high
-* the settled gain to compare against comes from an awake pulse at 0.3 us in the same run, with
+* the settled gain to compare against comes from an awake pulse at 0.3 us in the same run (from
+* the woken levels of the held gates), with
 * the comparator firing as it does after the wake-up, because its kickback moves the peak
 alterparam awake = 1
 alterparam sleep_at = $&short_sleep_at

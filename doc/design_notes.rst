@@ -845,6 +845,44 @@ Drawn core: the woken state is not the awake operating point
    channel before their pulses, or a trim that needs no hold, would remove the
    difference.
 
+Awake runs from the woken state
+   The solver's operating point is not a state the channel reaches: it has none of
+   the wake-up's ties (``g`` to ``pre`` during the sample) and leaves each held gate
+   where its switch's junction puts it. At tt with no leakage it puts the ``shp``
+   baseline at 951.8 mV and the 1 fC gain at 78.9 mV/fC (``pulse`` bench), against
+   926.5 mV and 80.4 mV/fC after a wake-up (scratch runs on the extracted core,
+   circuits of 7855579). The ``wakeup`` and ``trim`` benches now start their awake
+   runs from the woken state: a first run wakes the channel from sleep, reads the
+   levels of the eight held gates (``benches/held.spice``) and sets them as
+   ``.ic``, which holds them while the operating point is found and frees them at
+   the start of the transient, as the hold does. A run of the same deck at tt
+   reproduced the woken baseline within 0.1 mV and the gain within 0.02%. The
+   first wake-up starts with the held gates forced at their own sleep levels,
+   since the wake-up's outcome depends on where they start (1.3 mV on the trim's
+   gate from a start at 0.9 V instead of 1.8 V).
+
+   With the reference of the ``wakeup`` bench taken from the woken state, its
+   threshold at 0.5 fC fires after every wake-up: 2.37 to 3.92 us at the three
+   corners, no hit before the charge, and the first pulse 2.0 to 3.54% over the
+   settled gain, the worst at tt with no leakage, where the baseline is still
+   rising by up to 3 mV (3.7% of the pulse) after it has come within 3 mV of its
+   level (scratch runs on the extracted core).
+
+Woken baseline spread
+   From the woken state, the ``trim`` bench at tt gives 7 of 30 mismatch samples
+   with no switching level within the trim DAC's reach, and the other 23 spread
+   from -41,000 to +25,000 e before trim (scratch run on the extracted core). In
+   sample 1 the woken ``shp`` sits at 0.66 V during the sample and falls to 0.18 V,
+   below the follower's threshold, once the sample is cut; the loop stays open
+   there. Cause: the sample closes the trim loop through the trim device's own
+   gate, so it leaves ``shpx`` at that device's gate level; once cut, ``g`` and
+   ``shpx`` return to ``pre``'s level and ``shp`` moves three times the distance
+   between the two, so the trim device's threshold mismatch, about 10 mV at
+   w=0.42 l=0.5, and the pair's offset referred to its gate reach ``shp`` three
+   times over. The sample has to end in the state the channel keeps once cut:
+   ``shpx`` held at ``pre``'s level during the sample, and the trim loop closed
+   through a node that moves one for one with ``shp``.
+
 Baseline against leakage: about 18 mV at 1 nA
    With the copy carrying no current, ``g`` sits at ``pre``'s level, leakage
    included, and the level shift's divider (a DC gain of three from ``shpx`` to
