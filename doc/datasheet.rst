@@ -163,13 +163,13 @@ bench of that run.
      - extracted
    * - wake-up, long and 2 us sleep, 0 and 1 nA
      - 4 us or less
-     - 2.42 to 3.95 us; no value at ff_hot, 0 nA, not met
+     - 2.37 to 3.92 us
      - ss_cold, 1 nA
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 2.43 to 6.04%, not met
-     - ss_cold, 0 nA
+     - 2.0 to 3.54%, not met
+     - tt, 0 nA
      - extracted
    * - awake power
      - 100 uW or less
@@ -183,7 +183,7 @@ bench of that run.
      - extracted
    * - threshold dispersion after trim, trim range
      - 120 e rms, 0 codes to spare
-     - no value: 5 of 30 samples leave the threshold servo unsettled at code 0, not met
+     - no value: from their woken state, 7 of 30 samples have no switching level within the trim's reach, not met
      - tt, 30 samples
      - extracted
    * - counting errors, whole channel with the sequencer
@@ -269,8 +269,9 @@ lowers the switching level; ``make model-params`` at 39ab187, extracted core). T
 baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V than at
 1.7 V (``baseline`` bench, CI run at 9e47774, extracted core), so ``vth`` is best
 taken from the same supply. The trim over mismatch is not characterised for this
-core: in the CI run at 9e47774, 5 of 30 mismatch samples at tt leave the trim
-bench's threshold servo unsettled at code 0 (Limitations). The s-curves below were
+core: from the woken state, 7 of 30 mismatch samples at tt have no switching level
+within the trim's reach, and the rest spread from -41,000 to +25,000 e before trim
+(scratch run of the ``trim`` bench at eccaaff, extracted core; Limitations). The s-curves below were
 made with the model of the second drawing of the core.
 
 Threshold scans on the model through the sequencer (``make scurves``, model
@@ -294,8 +295,9 @@ wake-up transient, extracted core). During the wake-up the shaper's trim and
 reference are sampled and then held. The comparator holds ``hit`` low
 until ``ready``, so at the nominal draw a wake-up fires no hit (every corner, 0 and
 1 nA); over mismatch samples it can (Limitations). The first charge that arrives
-after the wake-up is 2.4 to 6.0% off the gain of the awake operating point (CI run
-at 9e47774, extracted core; 3% is the row, open in Limitations). The figure below shows ``shp`` after ``en`` at the three corners with 1
+after the wake-up is 2.0 to 3.54% over the settled gain of the woken channel, and a
+1 fC pulse crosses the 0.5 fC threshold 2.37 to 3.92 us after ``en`` (scratch runs of the ``wakeup`` bench at eccaaff, extracted core;
+3% is the row, open in Limitations). The figure below shows ``shp`` after ``en`` at the three corners with 1
 nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
 fC pulse 3.7 us after ``en``.
 
@@ -393,13 +395,15 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   of a pixel with none, because the shaper's input follows ``pre``'s level and the
   level shift multiplies its shift by three; a global threshold sees it as a
   leakage-dependent offset.
-- The first pulse after a wake-up is 2.4 to 6.0% off the gain of the awake
-  operating point, and at ff_hot with no leakage the woken baseline sits about
-  35 mV under the awake one: the shaper's trim is sampled during the wake-up and
-  held, and the held state differs from the operating point by a few millivolts at
-  the shaper's input. Over 30 mismatch samples at tt, five leave the threshold
-  servo of the trim bench unsettled at code 0, so the trim is not characterised
-  over mismatch for this core.
+- The first pulse after a wake-up is up to 3.54% over the settled gain (tt, no
+  leakage), because the baseline is still rising by up to 3 mV when the charge
+  arrives. The shaper's trim is sampled during the wake-up and held; over 30
+  mismatch samples at tt its held levels leave the woken baseline anywhere over
+  several hundred millivolts, and 7 samples have no switching level within the
+  trim's reach, so the trim is not characterised over mismatch for this core.
+  The figures other than the wake-up and the trim come from benches that start
+  from the solver's operating point, whose baseline at tt sits 25 mV above the
+  woken one, with a 2% lower gain.
 - The crossings of passives against transistors below were run on the second
   drawing of the core and are not repeated on this one.
 - At the two crossings of passives against transistors inside the specified

@@ -879,9 +879,39 @@ Woken baseline spread
    ``shpx`` return to ``pre``'s level and ``shp`` moves three times the distance
    between the two, so the trim device's threshold mismatch, about 10 mV at
    w=0.42 l=0.5, and the pair's offset referred to its gate reach ``shp`` three
-   times over. The sample has to end in the state the channel keeps once cut:
-   ``shpx`` held at ``pre``'s level during the sample, and the trim loop closed
-   through a node that moves one for one with ``shp``.
+   times over.
+
+   Attempts at a sample that ends in the state the channel keeps once cut (scratch
+   runs of the ``wakeup`` bench and of the ``trim`` bench over its 30 samples, at
+   tt, on the extracted core, each variant drawn by ``layout/core.py``; DRC and LVS
+   were run clean on the first and the third):
+
+   1. an n-type trim device (w=2 l=1) closed through ``y``, ``shpx`` tied to
+      ``pre`` while sampling and the mirror one unit weaker: the woken baseline
+      fell to 0.85 V and the gain to 65 mV/fC, the sample put ``shp`` over the
+      threshold so ``hit`` rose during the wake-up, and the baselines still spread
+      from 0.65 to 1.03 V, since the tie carried the level shift's current into
+      ``pre`` and moved it by about 5 mV, which ``ref`` sampled;
+   2. the trim device diode-connected on ``shp`` and the feedback opened while
+      sampling (a series switch), then long and narrow (w=0.42 l=20) so that
+      its held gate's switch charge, 26 mV at w=2 l=1, moves its current less:
+      during the sample ``g``, ``ref`` and ``pre`` agreed within 0.1 mV, but the
+      baselines spread from 0.71 to 1.04 V and then 0.75 to 1.34 V, and at tt
+      the wake-up took 3.74 to 4.06 us;
+   3. the filters' bypasses cut about 0.7 us before the sample, by a second
+      inverter on the timer, so the sample takes up their switches' charge: the
+      spread stayed (0.67 to 1.33 V), the nominal first pulse was 5.2 to 5.8% off
+      and ``hit`` rose during the wake-up. In the worst sample, once cut, ``ref``
+      fell 17 mV under ``pre`` and the mirror's held gate kept drifting after its
+      cut (0.794 V at the cut, 0.767 V 5 us later), so the held levels themselves,
+      not the sample's loop, set the spread.
+
+   The landed circuit keeps the first sizing; the rows it misses stand in
+   ``signoff/pending``. What the runs point to: held levels that the pair and the
+   mirror, both in weak inversion, turn into current, where every millivolt on
+   ``ref`` is a millivolt on ``g`` and about 5.4 mV on ``shp``. A trim with no held
+   level inside the loop (an offset held as charge on a series capacitor at the
+   pair's input, or a slow servo on the baseline) is the next step.
 
 Baseline against leakage: about 18 mV at 1 nA
    With the copy carrying no current, ``g`` sits at ``pre``'s level, leakage

@@ -61,12 +61,12 @@ where it occurred.
 | ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | every corner, 0 and 1 nA | extracted core |
 | height lost in that train (own row) | 5% or less | 1.24% | tt, 0 nA | extracted core |
 | baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (17.2 to 20.8), missed | ff_hot | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 2.42 to 3.95 us; not measured at ff_hot, 0 nA, missed | ss_cold, 1 nA | extracted core |
-| hits during wake-up (own row) | 0 | 0 where measured; not measured at ff_hot, 0 nA | | extracted core |
-| post-wake gain error (own row) | 3% or less | 6.04% (2.43 to 6.04), missed | ss_cold, 0 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.92 us (2.37 to 3.92), scratch runs at eccaaff | ss_cold, 1 nA | extracted core |
+| hits during wake-up (own row) | 0 | 0, scratch runs at eccaaff | | extracted core |
+| post-wake gain error (own row) | 3% or less | 3.54% (2.0 to 3.54), missed, scratch runs at eccaaff | tt, 0 nA | extracted core |
 | awake power | 100 uW or less | 69.3 uW | tt | extracted core |
 | sleep current | 200 nA or less | 31.4 nA | ff_hot | extracted core |
-| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: 5 of 30 samples leave the threshold servo unsettled at code 0, missed | tt, 30 samples | extracted core |
+| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed, scratch run at eccaaff | tt, 30 samples | extracted core |
 | whole channel counting, typical and every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
 | preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.0 deg | ss_cold, 0 fF | extracted core |
 | shaper phase margin | 60 deg or more | 97.0 deg | tt | extracted core |
@@ -84,9 +84,10 @@ The third drawing of the core cancels the preamplifier's decay with an exact cop
 its feedback, so one pulse counts once and a 2 Mcps train keeps its height at every
 corner. The core passes DRC in KLayout and Magic and matches its schematic in LVS,
 and all four planted faults are caught. Open, with their causes and attempts in
-`doc/design_notes.rst`: the baseline's shift with leakage, the wake-up rows and the
-trim over mismatch, all three from the shaper's sampled trim, whose held state after a
-real wake-up is not the operating point from which the awake benches start; and the
+`doc/design_notes.rst`: the baseline's shift with leakage, the first pulse after a
+wake-up and the trim over mismatch, all three from the shaper's sampled trim, whose
+held levels set the woken baseline; the benches other than `wakeup` and `trim`, which
+still start from the solver's operating point rather than the woken state; and the
 core's area. `signoff/pending`, which CI prints, lists every item not met or not
 built. The crossings run outside CI (`doc/crossings.rst`) has not been repeated on
 this core.
@@ -166,10 +167,10 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `noise` | enc | `.noise` at `shp` from 1 kHz to 10 GHz over the gain of a 1 fC transient in the same deck, with and without the shot noise of the leakage |
 | `pulse` | peaking | time from the start of the 1 fC current pulse to the peak of `shp`, with amplitude and baseline |
 | `linearity` | linearity | peaks at 0.4, 1, 1.5, 2, 3 and 4 fC against their least-squares line |
-| `wakeup` | wake_up, wake_hits, wake_gain_error | from the enable edge to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value and `ready` is high, threshold at 0.5 fC, worst of a long sleep (the operating point with `en` low) and a 2 us sleep from the awake state; also the rising edges of `hit` before the charge, and the pulse's peak against the settled gain |
+| `wakeup` | wake_up, wake_hits, wake_gain_error | from the enable edge to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value and `ready` is high, threshold at 0.5 fC, worst of a long sleep (the operating point with `en` low) and a 2 us sleep from the awake state; its awake runs start from the levels the long-sleep wake-up leaves on the held gates (`benches/held.spice`); also the rising edges of `hit` before the charge, and the pulse's peak against the settled gain |
 | `power` | awake_power | supply power of the settled awake channel, each block on its own supply sense |
 | `sleep` | sleep_current | average supply current with `en` low, from a transient |
-| `trim` | threshold_dispersion, trim_range | per mismatch sample: gain, switching level at codes 0, 16 and 31, code chosen from them, threshold at that code |
+| `trim` | threshold_dispersion, trim_range | per mismatch sample, from the levels its own wake-up leaves on the held gates: gain, switching level at codes 0, 16 and 31, code chosen from them, threshold at that code |
 | `channel` | function_typical, function_corners | whole channel and sequencer in test mode from sleep, three strobes at 2 fC and three at 0.1 fC |
 | `preamp_loop` | preamp_stability | return ratio of the preamplifier loop from two AC current injections |
 | `shaper_loop` | shaper_stability | return ratio of the shaper loop from two AC current injections |
