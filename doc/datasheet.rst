@@ -168,7 +168,7 @@ bench of that run.
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 2.0 to 3.54%, not met
+     - 2.14 to 3.54%, not met
      - tt, 0 nA
      - extracted
    * - awake power
@@ -271,7 +271,7 @@ baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V than
 taken from the same supply. The trim over mismatch is not characterised for this
 core: from the woken state, 7 of 30 mismatch samples at tt have no switching level
 within the trim's reach, and the rest spread from -41,000 to +25,000 e before trim
-(scratch run of the ``trim`` bench at eccaaff, extracted core; Limitations). The s-curves below were
+(CI run at ca8fc99, extracted core; Limitations). The s-curves below were
 made with the model of the second drawing of the core.
 
 Threshold scans on the model through the sequencer (``make scurves``, model
@@ -295,8 +295,8 @@ wake-up transient, extracted core). During the wake-up the shaper's trim and
 reference are sampled and then held. The comparator holds ``hit`` low
 until ``ready``, so at the nominal draw a wake-up fires no hit (every corner, 0 and
 1 nA); over mismatch samples it can (Limitations). The first charge that arrives
-after the wake-up is 2.0 to 3.54% over the settled gain of the woken channel, and a
-1 fC pulse crosses the 0.5 fC threshold 2.37 to 3.92 us after ``en`` (scratch runs of the ``wakeup`` bench at eccaaff, extracted core;
+after the wake-up is 2.14 to 3.54% over the settled gain of the woken channel, and a
+1 fC pulse crosses the 0.5 fC threshold 2.37 to 3.92 us after ``en`` (CI run at ca8fc99, extracted core;
 3% is the row, open in Limitations). The figure below shows ``shp`` after ``en`` at the three corners with 1
 nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
 fC pulse 3.7 us after ``en``.

@@ -863,7 +863,7 @@ Awake runs from the woken state
 
    With the reference of the ``wakeup`` bench taken from the woken state, its
    threshold at 0.5 fC fires after every wake-up: 2.37 to 3.92 us at the three
-   corners, no hit before the charge, and the first pulse 2.0 to 3.54% over the
+   corners, no hit before the charge, and the first pulse 2.1 to 3.54% over the
    settled gain, the worst at tt with no leakage, where the baseline is still
    rising by up to 3 mV (3.7% of the pulse) after it has come within 3 mV of its
    level (scratch runs on the extracted core).

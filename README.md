@@ -38,7 +38,9 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from the CI run of commit 9e47774 in a clean clone with an
-empty HOME (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`;
+empty HOME, except the wake-up and trim rows, which name the CI run at ca8fc99 (same
+circuits and layout, with the `wakeup` and `trim` benches starting from the woken
+state) (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`;
 both end `SIGNOFF OPEN`, with every failing item in `signoff/pending`). The core
 (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
 holds it simulates its extracted netlist with wiring capacitance. The bias block and
@@ -61,12 +63,12 @@ where it occurred.
 | ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | every corner, 0 and 1 nA | extracted core |
 | height lost in that train (own row) | 5% or less | 1.24% | tt, 0 nA | extracted core |
 | baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (17.2 to 20.8), missed | ff_hot | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.92 us (2.37 to 3.92), scratch runs at eccaaff | ss_cold, 1 nA | extracted core |
-| hits during wake-up (own row) | 0 | 0, scratch runs at eccaaff | | extracted core |
-| post-wake gain error (own row) | 3% or less | 3.54% (2.0 to 3.54), missed, scratch runs at eccaaff | tt, 0 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.92 us (2.37 to 3.92), CI run at ca8fc99 | ss_cold, 1 nA | extracted core |
+| hits during wake-up (own row) | 0 | 0, CI run at ca8fc99 | | extracted core |
+| post-wake gain error (own row) | 3% or less | 3.54% (2.14 to 3.54), missed, CI run at ca8fc99 | tt, 0 nA | extracted core |
 | awake power | 100 uW or less | 69.3 uW | tt | extracted core |
 | sleep current | 200 nA or less | 31.4 nA | ff_hot | extracted core |
-| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed, scratch run at eccaaff | tt, 30 samples | extracted core |
+| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed, CI run at ca8fc99 | tt, 30 samples | extracted core |
 | whole channel counting, typical and every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
 | preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.0 deg | ss_cold, 0 fF | extracted core |
 | shaper phase margin | 60 deg or more | 97.0 deg | tt | extracted core |
@@ -92,21 +94,21 @@ core's area. `signoff/pending`, which CI prints, lists every item not met or not
 built. The crossings run outside CI (`doc/crossings.rst`) has not been repeated on
 this core.
 
-The CI run at 9e47774 took 14 min 6 s on 8 cores and 94 CPU minutes. The time of
+The CI run at ca8fc99 took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
 every run one single-threaded process; the benches run side by side, so a time
 here includes waiting for a core and adds up to more than the CPU time.
 
 | bench | runs | minutes |
 |---|---|---|
-| `channel` | 6 | 65.1 |
-| `trim` | 30 | 42.5 |
-| `linearity` | 6 | 14.6 |
-| `wakeup` | 6 | 7.6 |
-| `model` | 3 | 3.6 |
-| `noise` | 3 | 1.9 |
-| `pulse` | 3 | 1.6 |
-| `startup`, `flow`, `baseline`, `single_count`, `rate`, `logic`, `shape` and the rest | 43 | 6.2 |
+| `channel` | 6 | 67.9 |
+| `trim` | 30 | 52.4 |
+| `linearity` | 6 | 11.7 |
+| `wakeup` | 6 | 6.6 |
+| `model` | 3 | 3.5 |
+| `noise` | 3 | 1.4 |
+| `pulse` | 3 | 1.3 |
+| `startup`, `flow`, `baseline`, `single_count`, `rate`, `logic`, `shape` and the rest | 43 | 5.9 |
 
 ## Use
 
