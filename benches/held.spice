@@ -7,9 +7,10 @@
 * state). A bench that starts awake first wakes the channel from sleep, reads these levels and
 * sets them here; .ic holds them while the operating point is found and frees them at the
 * start of the transient, as the hold does. The node names are the extracted core's.
+* Each level is named h_ and its node's name, so a deck can set them all in one loop.
 * The defaults are only the starting guess of that first wake-up run, whose sample overwrites them.
-.param h_tg=1.28 h_ref=1.28 h_mg=0.77 h_lss=0.68 h_fn=0.64 h_sink=0.83 h_load=0.70 h_rep=0.64
-.ic v(xp.xch.xcore.xshp_tg)={h_tg} v(xp.xch.xcore.xshp_ref)={h_ref} v(xp.xch.xcore.xshp_mg)={h_mg}
-+ v(xp.xch.xcore.xshp_lssgate)={h_lss} v(xp.xch.xcore.xshp_fngate)={h_fn}
-+ v(xp.xch.xcore.xpre_sinkgate)={h_sink} v(xp.xch.xcore.xpre_loadgate)={h_load}
-+ v(xp.xch.xcore.xpre_repgate)={h_rep}
+.param h_xshp_tg=1.28 h_xshp_ref=1.28 h_xshp_mg=0.77 h_xshp_lssgate=0.68 h_xshp_fngate=0.64 h_xpre_sinkgate=0.83 h_xpre_loadgate=0.70 h_xpre_repgate=0.64
+.ic v(xp.xch.xcore.xshp_tg)={h_xshp_tg} v(xp.xch.xcore.xshp_ref)={h_xshp_ref} v(xp.xch.xcore.xshp_mg)={h_xshp_mg}
++ v(xp.xch.xcore.xshp_lssgate)={h_xshp_lssgate} v(xp.xch.xcore.xshp_fngate)={h_xshp_fngate}
++ v(xp.xch.xcore.xpre_sinkgate)={h_xpre_sinkgate} v(xp.xch.xcore.xpre_loadgate)={h_xpre_loadgate}
++ v(xp.xch.xcore.xpre_repgate)={h_xpre_repgate}

@@ -45,42 +45,18 @@ save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref
 * sleep, whose held levels start every awake run below
 alterparam awake = 0
 op
-let h_tg = v(xp.xch.xcore.xshp_tg)
-alterparam h_tg = $&h_tg
-let h_ref = v(xp.xch.xcore.xshp_ref)
-alterparam h_ref = $&h_ref
-let h_mg = v(xp.xch.xcore.xshp_mg)
-alterparam h_mg = $&h_mg
-let h_lss = v(xp.xch.xcore.xshp_lssgate)
-alterparam h_lss = $&h_lss
-let h_fn = v(xp.xch.xcore.xshp_fngate)
-alterparam h_fn = $&h_fn
-let h_sink = v(xp.xch.xcore.xpre_sinkgate)
-alterparam h_sink = $&h_sink
-let h_load = v(xp.xch.xcore.xpre_loadgate)
-alterparam h_load = $&h_load
-let h_rep = v(xp.xch.xcore.xpre_repgate)
-alterparam h_rep = $&h_rep
+foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
+  let level = v(xp.xch.xcore.$node)
+  alterparam h_$node = $&level
+end
 destroy all
 alterparam tq = 1
 reset
 tran 2n 8u
-meas tran h_tg find v(xp.xch.xcore.xshp_tg) at=7.9u
-alterparam h_tg = $&h_tg
-meas tran h_ref find v(xp.xch.xcore.xshp_ref) at=7.9u
-alterparam h_ref = $&h_ref
-meas tran h_mg find v(xp.xch.xcore.xshp_mg) at=7.9u
-alterparam h_mg = $&h_mg
-meas tran h_lss find v(xp.xch.xcore.xshp_lssgate) at=7.9u
-alterparam h_lss = $&h_lss
-meas tran h_fn find v(xp.xch.xcore.xshp_fngate) at=7.9u
-alterparam h_fn = $&h_fn
-meas tran h_sink find v(xp.xch.xcore.xpre_sinkgate) at=7.9u
-alterparam h_sink = $&h_sink
-meas tran h_load find v(xp.xch.xcore.xpre_loadgate) at=7.9u
-alterparam h_load = $&h_load
-meas tran h_rep find v(xp.xch.xcore.xpre_repgate) at=7.9u
-alterparam h_rep = $&h_rep
+foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
+  meas tran level find v(xp.xch.xcore.$node) at=7.9u
+  alterparam h_$node = $&level
+end
 destroy all
 
 * baseline and gain from a 1 fC pulse
