@@ -17,6 +17,8 @@ BENCHES = [
      "plusargs": [f"+params={PARAMS}"], "figure": "failures", "minutes": 10},
     {"name": "reset", "sources": ["rtl/sequencer.sv", "tests/cases/sequencer_reset_tb.sv"],
      "plusargs": [], "figure": "reset_unknowns", "minutes": 1},
+    {"name": "reset_count", "sources": ["rtl/sequencer.sv", "tests/cases/sequencer_reset_count_tb.sv"],
+     "plusargs": [], "figure": "reset_count_errors", "minutes": 1},
 ]
 
 

@@ -211,10 +211,17 @@ Sequencer counting at twice the clock rate in the whole-channel bench
    bridges use one threshold at mid-supply.
 
 Hit flag unknown after reset in Icarus
-   The flag is cleared asynchronously while ``strobe`` is low and clocked only by
-   ``hit``, so with reset already low at time zero it never saw a clearing edge and
-   the first strobe's hit was lost in simulation. The benches give the sequencer a
-   reset edge, as a tester does.
+   The flag was cleared asynchronously by ``rst_n & strobe`` and clocked only by
+   ``hit``. With ``rst_n`` low from time zero that clear never had a falling edge,
+   so the flag stayed unknown through the reset, and the first strobe's hit was
+   lost: two of three strobes counted, in Icarus and against the transistor
+   channel's hits alike. The benches had hidden it by giving the sequencer a reset
+   edge. The clear is now the ``strobe`` register itself, which the reset clears
+   on its own edge or at the first clock of the reset, so the flag is clear while
+   the reset is held. ``sequencer_reset_count_tb.sv`` holds ``rst_n`` low from
+   time zero and checks the first run's count (project row
+   ``sequencer_reset_count``); the routed sequencer keeps 36.7 ns of setup and
+   0.138 ns of hold slack with no violation (``flow`` bench run outside CI).
 
 Comparison operators in ngspice ``let`` lines
    A ``>`` in a ``let`` line is taken as output redirection. The benches use the

@@ -335,3 +335,22 @@ the landed circuits are those of the CI run that the README's results name.
        ``core_peaking``, ``awake_power``; ``preamp_stability`` and
        ``shaper_stability``
 
+
+Findings on the landed channel
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LF1
+     - With ``rst_n`` low from time zero the hit flag's clear had no edge, so the
+       first run counted two of three strobes.
+     - low
+     - The flag cleared by the ``strobe`` register.
+     - project row ``sequencer_reset_count``

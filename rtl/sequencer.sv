@@ -33,7 +33,9 @@ module sequencer #(
     // The flag is clocked by the comparator itself so a pulse shorter than a clock
     // period is kept. It stays set for the rest of the strobe, so a comparator that
     // chatters near threshold counts once, and it is held clear between strobes.
-    wire hit_clear_n = rst_n & strobe;
+    // The clear is the strobe register itself, which the reset clears, so the flag's
+    // clear falls with the reset even when rst_n is low from time zero and has no edge.
+    wire hit_clear_n = strobe;
 
     always_ff @(posedge hit or negedge hit_clear_n) begin
         if (!hit_clear_n) hit_flag <= 1'b0;
