@@ -34,8 +34,9 @@ Pins
      - analog supply and ground
    * - ``en``
      - input
-     - CMOS, 0 or ``vdd``
-     - channel awake when high, asleep when low
+     - CMOS, 0 or ``vdd``; low while the supply comes up
+     - channel awake when high, asleep when low; the channel counts after ``en``
+       rises with the supply settled
    * - ``in``
      - input
      - about 1.3 V, set by the input device
@@ -43,9 +44,9 @@ Pins
    * - ``vth``
      - input
      - the baseline of ``shp`` (0.80 to 1.05 V over the corners, ``baseline`` bench
-       in the CI run at 9e47774, extracted core) plus the threshold charge times
-       the gain
-     - global threshold; a hit fires when ``shp`` exceeds it less the pixel's
+       in the CI run at 9e47774, extracted core) plus the static switching level
+       above it; the threshold in charge comes from a threshold scan
+     - global threshold; ``hit`` is high while ``shp`` exceeds it less the pixel's
        trimmed offset
    * - ``trim0`` to ``trim4``
      - input
@@ -263,12 +264,23 @@ Threshold and trim
 ------------------
 
 A pixel fires when ``shp`` - ``vth`` exceeds the pixel's offset, set by the trim
-code. To set a threshold of Q fC at code 16, ``vth`` is the baseline of ``shp``
-plus Q times the gain. The trim step is about -2.8 mV a code at tt (a higher code
-lowers the switching level; ``make model-params`` at 39ab187, extracted core). The
-baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V than at
-1.7 V (``baseline`` bench, CI run at 9e47774, extracted core), so ``vth`` is best
-taken from the same supply. The trim over mismatch is not characterised for this
+code. With ``vth`` at the baseline of ``shp`` plus Q times the gain, the
+comparator's static switching level sits Q fC above the baseline at code 16. A
+shaped pulse fires only once its peak exceeds ``vth`` by several millivolts,
+because the comparator needs that overdrive for the tens of nanoseconds that the
+peak lasts. The least charge that fires therefore lies above Q, and a pulse whose
+peak is only a little above ``vth`` does not fire. The threshold in charge comes
+from a threshold scan on the transistors, not from this sum. The trim step is
+about -2.8 mV a code at tt (a higher code lowers the switching level; ``make
+model-params`` at 39ab187, extracted core).
+
+The baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V
+than at 1.7 V (``baseline`` bench, CI run at 9e47774, extracted core), so ``vth``
+is best taken from the same supply. It also follows the temperature: at tt it is
+1014.7 mV at 0 C and 845.0 mV at 70 C, -2.42 mV per degree, about 13,000 e of
+threshold over the range (``pulse`` bench at the corners tt_0c and tt_70c of
+``crossings/channel.toml``, solver's operating point, extracted core at 1a68aca).
+``vth`` must therefore be set at the operating temperature. The trim over mismatch is not characterised for this
 core: from the woken state, 7 of 30 mismatch samples at tt have no switching level
 within the trim's reach, and the rest spread from -41,000 to +25,000 e before trim
 (CI run at ca8fc99, extracted core; Limitations). The s-curves below were
@@ -283,6 +295,11 @@ transistor ENC (``doc/scurves.rst``).
 
 Power pulsing
 -------------
+
+``en`` must be low while the supply comes up. The wake-up sequence starts from
+the sleep state, so a channel powered up with ``en`` already high can settle away
+from its woken level and then does not count a 1 fC pulse; with ``en`` low through
+the supply's ramp, a wake-up after it counts.
 
 With ``en`` low every branch is cut and ``pre`` is parked at ``vdd``; ``shp`` is
 not parked and sits wherever its cut branches leave it (0.19 V at ss_cold, 1.65 V
@@ -404,14 +421,19 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   The figures other than the wake-up and the trim come from benches that start
   from the solver's operating point, whose baseline at tt sits 25 mV above the
   woken one, with a 2% lower gain.
-- The crossings of passives against transistors below were run on the second
-  drawing of the core and are not repeated on this one.
-- At the two crossings of passives against transistors inside the specified
-  ranges (ss with passives low, ff with passives high), the wake-up takes 5.74
-  and 4.63 us and the first pulse is 6.6 and 5.7% off the settled gain
-  (``doc/crossings.rst``).
-- The wake-up meets 4 us at the nominal draw only; its phases are timed by small
-  devices in the core, and mismatch samples at tt reach 4.07 us.
+- The channel fails over mismatch. Of six mismatch samples of the ``wakeup``
+  bench at tt with 1 nA, two wake with ``shp`` at 0.17 and 0.20 V and never
+  count, even at a 0.5 fC threshold set from their own baseline and gain, and
+  fire ``hit`` once during the wake-up; the other four count 3.27 to 3.87 us
+  after ``en`` (``wake_up_samples`` in ``crossings/channel.toml``, extracted core
+  at 1a68aca).
+- At ss, 1.7 V, 0 C with resistors and capacitors low the same samples fail the
+  same way: two wake with ``shp`` at 0.11 and 0.12 V and a gain of 13 mV/fC, no
+  charge fires the comparator, and ``hit`` fires once during the wake-up; a
+  third fires ``hit`` once during the wake-up and then counts. The nominal draw
+  there wakes in 3.02 us (same run). The other crossings of ``doc/crossings.rst``
+  are figures of the first and second drawings of the core and are not rerun on
+  this one.
 - The drawn core is 18,377 um2 against a goal of 5,000 um2.
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.

@@ -91,8 +91,11 @@ wake-up and the trim over mismatch, all three from the shaper's sampled trim, wh
 held levels set the woken baseline; the benches other than `wakeup` and `trim`, which
 still start from the solver's operating point rather than the woken state; and the
 core's area. `signoff/pending`, which CI prints, lists every item not met or not
-built. The crossings run outside CI (`doc/crossings.rst`) has not been repeated on
-this core.
+built. Over mismatch the channel fails: two of six samples at tt with 1 nA wake
+with `shp` near 0.2 V and never count, and fire `hit` once during the wake-up, and
+at ss, 1.7 V, 0 C with resistors and capacitors low two samples fail the same way
+(`wake_up_samples` in `crossings/channel.toml`). The crossings of
+`doc/crossings.rst` are figures of the first and second drawings of the core.
 
 The CI run at ca8fc99 took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
