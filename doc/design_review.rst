@@ -354,3 +354,15 @@ Findings on the landed channel
      - low
      - The flag cleared by the ``strobe`` register.
      - project row ``sequencer_reset_count``
+   * - LF2
+     - At ss, 1.7 V, 70 C with passives high the shaper's output sits at 0.6 V and
+       its loop slows: wake-up 5.0 to 5.5 us, peaking 132 ns, ENC 261 e.
+     - high
+     - Open: a shaper whose operating point stands on its devices (design notes).
+     - ``wakeup``, ``pulse``, ``noise`` at ``ss_hot_rc_high`` in ``make crossings``
+   * - LF3
+     - The held trim gate leaks through its off switch, so the woken baseline
+       drifts up to 21 mV over a 1 ms exposure.
+     - high
+     - Open: no held level in the signal path (design notes).
+     - project row ``baseline_drift``

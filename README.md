@@ -37,11 +37,13 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of commit 9e47774 in a clean clone with an
-empty HOME, except the wake-up and trim rows, which name the CI run at ca8fc99 (same
-circuits and layout, with the `wakeup` and `trim` benches starting from the woken
-state) (`signoff run signoff/core.toml` and `signoff run signoff/channel.toml`;
-both end `SIGNOFF OPEN`, with every failing item in `signoff/pending`). The core
+Every figure below comes from `signoff run signoff/channel.toml` and `signoff run
+signoff/core.toml` at commit 5a3d44f (circuits and layout of 1a68aca), at the five
+corners of the specification's ranges: tt; ss at 1.7 V at 0 C (ss_cold, passives
+high) and 70 C (ss_hot, passives low); ff at 1.9 V at 0 C (ff_cold, passives high)
+and 70 C (ff_hot, passives low). The model rows, which that run did not reach, name
+the CI run at 9e47774 (three corners, same circuits). Both configurations end
+`SIGNOFF OPEN`, with every failing item in `signoff/pending`. The core
 (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
 holds it simulates its extracted netlist with wiring capacitance. The bias block and
 the comparator are still schematic with estimated wire loads. signoff's own row lines
@@ -52,44 +54,50 @@ where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA | 250 e or less | 185.1 e (172.9 to 185.1) | ff_hot | extracted core |
-| ENC, stretch | 150 e or less | 185.1 e, missed | ff_hot | extracted core |
-| peaking time, 1 fC | 70 to 130 ns | 97.2 to 114 ns | ss_cold | extracted core |
-| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | 92.0 ns at the worst corner | | extracted core |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.62% (0.46 to 1.62) | tt, 1 nA | extracted core |
+| ENC at 80 fF, 1 nA, from the woken state | 250 e or less | 211.1 e (164.8 to 211.1) | ss_hot | extracted core |
+| ENC, stretch | 150 e or less | 211.1 e, missed | ss_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 97.2 to 123.2 ns | ff_cold | extracted core |
+| peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | met at every corner | | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 0.46 to 1.62% at four corners; 120 and 3,032% at ss_hot, missed | ss_hot | extracted core |
 | undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 3.51% | tt, 4 fC, 0 nA | extracted core |
 | overshoot after the return (own row) | 2% or less | 0.82% | ff_hot, 4 fC, 1 nA | extracted core |
-| one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 | every corner, 0 and 1 nA | extracted core |
-| ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | every corner, 0 and 1 nA | extracted core |
+| one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 at four corners; 1 at ss_hot, missed | ss_hot | extracted core |
+| ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 at four corners; 0 at ss_hot, missed | ss_hot | extracted core |
 | height lost in that train (own row) | 5% or less | 1.24% | tt, 0 nA | extracted core |
-| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (17.2 to 20.8), missed | ff_hot | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.92 us (2.37 to 3.92), CI run at ca8fc99 | ss_cold, 1 nA | extracted core |
-| hits during wake-up (own row) | 0 | 0, CI run at ca8fc99 | | extracted core |
-| post-wake gain error (own row) | 3% or less | 3.54% (2.14 to 3.54), missed, CI run at ca8fc99 | tt, 0 nA | extracted core |
+| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 43.1 mV (17.2 to 43.1), missed | ss_hot | extracted core |
+| baseline from 4 us to 1 ms after a wake-up (own row) | 3 mV or less | 21.3 mV (0.02 to 21.3), missed | ff_cold, 1 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 2.37 to 3.92 us at tt, ss_cold and ff_hot; 4.19 us at ff_cold and no count at ss_hot, missed | ff_cold, ss_hot | extracted core |
+| hits during wake-up (own row) | 0 | 0 at four corners; 1 at ss_hot, missed | ss_hot | extracted core |
+| post-wake gain error (own row) | 3% or less | 3.54% (2.03 to 3.54), missed; no value at ss_hot | tt, 0 nA | extracted core |
 | awake power | 100 uW or less | 69.3 uW | tt | extracted core |
 | sleep current | 200 nA or less | 31.4 nA | ff_hot | extracted core |
-| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed, CI run at ca8fc99 | tt, 30 samples | extracted core |
-| whole channel counting, typical and every corner | 0 count errors | 0 | all corners, 0 and 80 fF | extracted core |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 81.0 deg | ss_cold, 0 fF | extracted core |
-| shaper phase margin | 60 deg or more | 97.0 deg | tt | extracted core |
+| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed | tt, 30 samples | extracted core |
+| whole channel counting, typical and every corner | 0 count errors | 0 at four corners; 3 at ss_hot, missed | ss_hot | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 80.9 deg | ff_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 97.0 deg at four corners; no unity-gain crossing at ss_hot, missed | ss_hot | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
 | drawn core area (goal) | 5000 um2 or less | 18377 um2, missed | | layout |
-| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64) | tt | model and extracted core |
-| model's wake-up (own row) | 4 us or less | 3.77 us (2.32 to 3.77) | ss_cold | model |
+| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64), CI run at 9e47774 | tt | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 3.77 us (2.32 to 3.77), CI run at 9e47774 | ss_cold | model |
 | sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
-| sequencer setup slack, 5% derate | 0 ns or more | 36.8 ns | slow Liberty | routed, sky130hd |
-| sequencer hold slack, 5% derate | 0 ns or more | 0.118 ns | fast Liberty | routed, sky130hd |
+| first run after a reset held from time zero (own row) | 0 errors | 0 | | Icarus Verilog |
+| sequencer setup slack, 5% derate | 0 ns or more | 36.7 ns | slow Liberty | routed, sky130hd |
+| sequencer hold slack, 5% derate | 0 ns or more | 0.138 ns | fast Liberty | routed, sky130hd |
 | sequencer route violations | 0 | 0 | | routed, sky130hd |
 
 The third drawing of the core cancels the preamplifier's decay with an exact copy of
 its feedback, so one pulse counts once and a 2 Mcps train keeps its height at every
-corner. The core passes DRC in KLayout and Magic and matches its schematic in LVS,
-and all four planted faults are caught. Open, with their causes and attempts in
-`doc/design_notes.rst`: the baseline's shift with leakage, the first pulse after a
-wake-up and the trim over mismatch, all three from the shaper's sampled trim, whose
-held levels set the woken baseline; the benches other than `wakeup` and `trim`, which
-still start from the solver's operating point rather than the woken state; and the
+corner where the shaper's DC loop closes. The core passes DRC in KLayout and Magic
+and matches its schematic in LVS, and all four planted faults are caught. At ss_hot
+the shaper's output sits at 0.29 V, under its level shift's follower, so its DC
+loop is open and the channel does not count; at ss, 1.7 V, 70 C with passives high
+(`make crossings`) it counts but wakes in 5.0 to 5.5 us, peaks at 132 ns and gives
+261 e. The shaper's trim, sampled during the wake-up and held on a capacitor, leaks
+through its off switch, so the baseline drifts by up to 21 mV over a 1 ms exposure.
+Open, with their causes and attempts in `doc/design_notes.rst`: these, the
+baseline's shift with leakage, the first pulse after a wake-up and the trim over
+mismatch, the benches that still start from the solver's operating point, and the
 core's area. `signoff/pending`, which CI prints, lists every item not met or not
 built. Over mismatch the channel fails: two of six samples at tt with 1 nA wake
 with `shp` near 0.2 V and never count, and fire `hit` once during the wake-up, and
@@ -97,7 +105,7 @@ at ss, 1.7 V, 0 C with resistors and capacitors low two samples fail the same wa
 (`wake_up_samples` in `crossings/channel.toml`). The crossings of
 `doc/crossings.rst` are figures of the first and second drawings of the core.
 
-The CI run at ca8fc99 took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
+The CI run at ca8fc99, at three corners, took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
 every run one single-threaded process; the benches run side by side, so a time
 here includes waiting for a core and adds up to more than the CPU time.
@@ -169,10 +177,11 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 
 | bench | row | what it measures |
 |---|---|---|
-| `noise` | enc | `.noise` at `shp` from 1 kHz to 10 GHz over the gain of a 1 fC transient in the same deck, with and without the shot noise of the leakage |
+| `noise` | enc | `.noise` at `shp` from 1 kHz to 10 GHz over the gain of a 1 fC transient in the same deck, with and without the shot noise of the leakage, from the woken state: a wake-up from sleep sets the held gates' levels, the transient starts from them, and `.noise` ties each held gate to its level through 1 GH |
 | `pulse` | peaking | time from the start of the 1 fC current pulse to the peak of `shp`, with amplitude and baseline |
 | `linearity` | linearity | peaks at 0.4, 1, 1.5, 2, 3 and 4 fC against their least-squares line |
 | `wakeup` | wake_up, wake_hits, wake_gain_error | from the enable edge to the hit of a 1 fC pulse sent once `shp` is within 3 mV of its final value and `ready` is high, threshold at 0.5 fC, worst of a long sleep (the operating point with `en` low) and a 2 us sleep from the awake state; its awake runs start from the levels the long-sleep wake-up leaves on the held gates (`benches/held.spice`); also the rising edges of `hit` before the charge, and the pulse's peak against the settled gain |
+| `drift` | baseline_drift | `shp` averaged over 0.5 us ending 4 us after `en` against its average at the end of a 1 ms exposure, after a wake-up from sleep with no charge and the comparator held off |
 | `power` | awake_power | supply power of the settled awake channel, each block on its own supply sense |
 | `sleep` | sleep_current | average supply current with `en` low, from a transient |
 | `trim` | threshold_dispersion, trim_range | per mismatch sample, from the levels its own wake-up leaves on the held gates: gain, switching level at codes 0, 16 and 31, code chosen from them, threshold at that code |
@@ -183,7 +192,7 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `core_pulse` | core_peaking (`signoff/core.toml`) | peaking and gain of a 1 fC pulse at the output of the extracted core alone, with its comparator load |
 | `shape` | undershoot, overshoot | over 5.5 us after a 1 or 4 fC pulse at 0 and 1 nA, the lowest point below the baseline and the highest above it once `shp` has come back, in percent of the peak |
 | `model` | model_agreement, model_wake_up | fits the model's parameters to an `.ac` run of the channel (preamplifier and shaper transfer, injector), a wake-up transient from sleep, a `.noise` run and the comparator's switching levels at codes 0, 16 and 31; runs the model in Icarus Verilog and compares its peak at 1 fC with a transient of the transistors (both through `pixelfront.pulse`); the model's wake-up as in `wakeup` |
-| `logic` | sequencer_bench, sequencer_reset | the self-checking bench of the sequencer around the model in Icarus Verilog (`tests/cases/sequencer_model_tb.sv`) and the reset test with every input unknown (`tests/cases/sequencer_reset_tb.sv`) |
+| `logic` | sequencer_bench, sequencer_reset, sequencer_reset_count | the self-checking bench of the sequencer around the model in Icarus Verilog (`tests/cases/sequencer_model_tb.sv`), the reset test with every input unknown (`tests/cases/sequencer_reset_tb.sv`), and the count of the first run after a reset held low from time zero (`tests/cases/sequencer_reset_count_tb.sv`) |
 | `flow` | sequencer_setup, sequencer_hold, sequencer_route | the sequencer through the stock OpenROAD flow on sky130hd (`flow/sequencer/run.py`) at the slow and fast Liberty corners, then timed with a 5% derate |
 
 The sequencer runs inside the whole-channel bench through ngspice's `d_cosim` with
