@@ -43,8 +43,9 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - the baseline of ``shp`` (0.80 to 1.05 V over the corners, ``baseline`` bench
-       in the CI run at 9e47774, extracted core) plus the static switching level
+     - the baseline of ``shp`` (0.80 to 1.29 V over the corners where the loop
+       closes and 0.29 V at ss_hot, ``pulse`` bench at 5a3d44f, solver's operating
+       point, extracted core) plus the static switching level
        above it; the threshold in charge comes from a threshold scan
      - global threshold; ``hit`` is high while ``shp`` exceeds it less the pixel's
        trimmed offset
@@ -90,14 +91,18 @@ Operating conditions
 Characteristics
 ---------------
 
-The figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
-0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each row's
-detector capacitance and leakage. All of them are from the CI run of commit
-9e47774 in a clean clone (``signoff run signoff/core.toml`` and ``signoff run
-signoff/channel.toml``). "Extracted" means the core's extracted layout with the
-bias and comparator as schematics; "model" means the real-number model with its
-parameters from block runs of the same corner. The gain comes from the ``pulse``
-bench of that run.
+The figures are the worst over the five corners tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, 0 C, passives high), ss_hot (ss, 1.7 V, 70 C, passives low), ff_cold (ff,
+1.9 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each
+row's detector capacitance and leakage. They come from ``signoff run
+signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 5a3d44f
+(circuits and layout of 1a68aca), except the model rows, which come from the CI
+run of commit 9e47774 at tt, ss_cold and ff_hot. "Extracted" means the core's
+extracted layout with the bias and comparator as schematics; "model" means the
+real-number model with its parameters from block runs of the same corner. The gain
+comes from the ``pulse`` bench of that run. At ss_hot the shaper's DC loop is open
+and the channel does not count (Limitations), so several rows are given for the
+other four corners and for ss_hot apart.
 
 .. list-table::
    :header-rows: 1
@@ -107,30 +112,30 @@ bench of that run.
      - figure
      - where
      - source
-   * - ENC at 80 fF, 1 nA
+   * - ENC at 80 fF, 1 nA, from the woken state
      - 250 e rms or less
-     - 172.9 to 185.1 e
-     - worst at ff_hot
+     - 164.8 to 211.1 e
+     - worst at ss_hot
      - extracted
    * - peaking time, 1 fC
      - 70 to 130 ns
-     - 97.2 to 114 ns
-     - worst at ss_cold
+     - 97.2 to 123.2 ns
+     - worst at ff_cold
      - extracted
    * - peaking time of the core alone
      - 70 to 130 ns
-     - 92.0 ns at the worst corner
+     - met at every corner
      - 
      - extracted
    * - gain at ``shp``, 1 fC
      - 60 to 100 mV/fC (budget)
-     - 70.5 to 86.9 mV/fC
-     - ss_cold, ff_hot
+     - 69.5 to 86.9 mV/fC; 51.1 mV/fC at ss_hot
+     - ff_cold, ss_cold
      - extracted
    * - linearity, 0.4 to 4 fC, 0 and 1 nA
      - 3% or less
-     - 0.46 to 1.62%
-     - worst at tt, 1 nA
+     - 0.46 to 1.62%; 120 and 3,032% at ss_hot, not met
+     - tt, 1 nA
      - extracted
    * - undershoot after the peak, 1 and 4 fC
      - 5% or less
@@ -144,13 +149,13 @@ bench of that run.
      - extracted
    * - rising edges of ``hit`` from one pulse of 0.4 to 4 fC, 0.2 fC threshold
      - exactly 1
-     - 1
-     - every corner, 0 and 1 nA
+     - 1 at four corners; one pulse gives none at ss_hot, not met
+     - 0 and 1 nA
      - extracted
    * - hits from ten 1 fC pulses 0.5 us apart, 0.5 fC threshold
      - 10
-     - 10
-     - every corner, 0 and 1 nA
+     - 10 at four corners; 0 at ss_hot, not met
+     - 0 and 1 nA
      - extracted
    * - height lost in that train
      - 5% or less
@@ -159,17 +164,22 @@ bench of that run.
      - extracted
    * - baseline at 1 nA against 0 nA
      - 3 mV or less
-     - 17.2 to 20.8 mV, not met
-     - ff_hot
+     - 17.2 to 43.1 mV, not met
+     - ss_hot
+     - extracted
+   * - baseline from 4 us to 1 ms after a wake-up
+     - 3 mV or less
+     - 0.02 to 21.3 mV, not met
+     - ff_cold, 1 nA
      - extracted
    * - wake-up, long and 2 us sleep, 0 and 1 nA
      - 4 us or less
-     - 2.37 to 3.92 us
-     - ss_cold, 1 nA
+     - 2.37 to 3.92 us at tt, ss_cold and ff_hot; 4.19 us at ff_cold and no count at ss_hot, not met
+     - ff_cold, 1 nA
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 2.14 to 3.54%, not met
+     - 2.03 to 3.54%, not met
      - tt, 0 nA
      - extracted
    * - awake power
@@ -189,17 +199,17 @@ bench of that run.
      - extracted
    * - counting errors, whole channel with the sequencer
      - none
-     - 0
-     - every corner, 0 and 80 fF
+     - 0 at four corners; 3 at ss_hot, not met
+     - 0 and 80 fF
      - extracted
    * - phase margin, preamplifier, 0 and 80 fF
      - 60 deg or more
-     - 81.0 deg
-     - ss_cold, 0 fF
+     - 80.9 deg
+     - ff_cold, 0 fF
      - extracted
    * - phase margin, shaper
      - 60 deg or more
-     - 97.0 deg
+     - 97.0 deg; no unity-gain crossing at ss_hot, not met
      - tt
      - extracted
    * - reference start-up, after any sleep
@@ -310,11 +320,16 @@ across Cf opened by timers in the core, the held gates' bypasses are cut, and
 ``ready`` rises about 2.7 us after ``en`` at tt (``make model-params`` at 39ab187,
 wake-up transient, extracted core). During the wake-up the shaper's trim and
 reference are sampled and then held. The comparator holds ``hit`` low
-until ``ready``, so at the nominal draw a wake-up fires no hit (every corner, 0 and
-1 nA); over mismatch samples it can (Limitations). The first charge that arrives
-after the wake-up is 2.14 to 3.54% over the settled gain of the woken channel, and a
-1 fC pulse crosses the 0.5 fC threshold 2.37 to 3.92 us after ``en`` (CI run at ca8fc99, extracted core;
-3% is the row, open in Limitations). The figure below shows ``shp`` after ``en`` at the three corners with 1
+until ``ready``, so at the nominal draw a wake-up fires no hit at tt, ss_cold,
+ff_cold and ff_hot, 0 and 1 nA; at ss_hot and over mismatch samples it does
+(Limitations). The first charge that arrives after the wake-up is 2.03 to 3.54%
+over the settled gain of the woken channel, and a 1 fC pulse crosses the 0.5 fC
+threshold 2.37 to 3.92 us after ``en`` at tt, ss_cold and ff_hot and 4.12 to
+4.19 us at ff_cold (signoff run at 5a3d44f, extracted core; 3% and 4 us are the
+rows, open in Limitations). Once woken the baseline keeps moving for the whole
+exposure, by up to 21.3 mV from 4 us to 1 ms after ``en`` (ff_cold, 1 nA; 3.1 to
+3.2 mV at tt; same run), so the exposure over which it stays within 3 mV of its
+level 4 us after ``en`` is not stated for this core. The figure below shows ``shp`` after ``en`` at three corners with 1
 nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
 fC pulse 3.7 us after ``en``.
 
@@ -408,7 +423,18 @@ Limitations
 
 The following are not met or not built, and are listed in ``signoff/pending``:
 
-- The ``shp`` baseline of a pixel with 1 nA of leakage sits 17 to 21 mV from that
+- At ss_hot (ss, 1.7 V, 70 C, passives low) the shaper's output sits at 0.29 V,
+  under its level shift's follower, so its DC loop is open: the gain is 51 mV/fC
+  and not linear, no 1 fC pulse fires the comparator after a wake-up, ``hit``
+  fires once during the wake-up, and the whole channel miscounts. At ss, 1.7 V,
+  70 C with passives high the loop closes at a baseline near 0.6 V, but slowly:
+  the wake-up takes 5.0 and 5.5 us at 0 and 1 nA, the 1 fC peaking time is 132 ns
+  and the ENC 261 e (``make crossings``). At ff_cold the wake-up takes 4.19 us.
+- The baseline drifts during an exposure: from 4 us to 1 ms after ``en`` it moves
+  by up to 21.3 mV at ff_cold, 11.5 mV at ff_hot and 3.2 mV at tt, because the
+  shaper's trim gate, held on its capacitor after the wake-up, leaks through its
+  off switch.
+- The ``shp`` baseline of a pixel with 1 nA of leakage sits 17 to 43 mV from that
   of a pixel with none, because the shaper's input follows ``pre``'s level and the
   level shift multiplies its shift by three; a global threshold sees it as a
   leakage-dependent offset.
