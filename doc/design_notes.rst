@@ -945,3 +945,83 @@ Baseline against leakage: about 18 mV at 1 nA
 Bias output no longer used
    The new shaper takes no reference from the bias, so ``ref_shp`` left the
    core's ports; the bias still drives it onto the column's wire.
+
+Five corners and a whole exposure
+---------------------------------
+
+Figures here come from ``signoff run signoff/channel.toml`` at commit 5a3d44f and
+from single benches with ``signoff sim`` of ``crossings/channel.toml``, all on the
+extracted core of 1a68aca with the bias and comparator as schematics, unless an
+entry names the schematic.
+
+Baseline drifting over the exposure
+   No bench watched the baseline after the wake-up for longer than 8 us. The
+   ``drift`` bench wakes the channel from sleep with no charge and the comparator
+   held off, and compares ``shp`` averaged over 0.5 us ending 4 us after ``en``
+   with its average at the end of a 1 ms exposure: 15.8 and 21.3 mV at ff_cold (0
+   and 1 nA), 8.9 and 11.5 mV at ff_hot, 12.0 and 5.5 mV at ss_hot, 3.1 and 3.2 mV
+   at tt and 0.02 and 0.56 mV at ss_cold (project row ``baseline_drift``, 3 mV).
+   Cause: the trim gate ``tg`` is sampled during the wake-up and held on a 7 x 7 um
+   MIM, and the off sample switch and its dummy leak into it; the models' own
+   junction and subthreshold currents do this, so a lower gmin does not remove
+   it. The held level also depends on what came before the wake-up. Any level
+   held on a capacitor inside the shaper's loop does the same at the hot and fast
+   corners, so the fix is a shaper with no held level, below.
+
+Slow devices at 70 C
+   CI now runs five corners. At ss_hot (ss, 1.7 V, 70 C, passives low) the
+   shaper's output sits at 0.29 V and the level shift's follower output ``y`` at
+   44 mV, so the follower's sink is out of saturation and the DC loop is open:
+   linearity error 120 and 3,032%, no hit after the wake-up, 0 of 10 in the
+   train, no unity-gain crossing of the loop. With passives high at the same
+   devices, supply and temperature (``ss_hot_rc_high`` of ``make crossings``) the
+   loop closes at 0.6 V but slowly: wake-up 5.0 and 5.5 us at 0 and 1 nA,
+   peaking 132.4 ns, ENC 260.7 e from the woken state. Cause: ``shp`` sits a
+   follower's threshold over ``y``, and the level shift's lift current and the
+   follower's threshold both fall with temperature, so ``shp`` falls by about
+   0.2 V from 0 to 70 C at ss (0.78 to 0.80 V at ss_cold). The ``noise`` bench now
+   starts from the woken state, with the held gates tied through 1 GH to the
+   levels a wake-up leaves, since the solver's own operating point is not one the
+   channel reaches (248 e there against 261 e woken at that crossing).
+
+Fourth shaper, first attempt: an operating point on its devices
+   A shaper with no sampled or held level in its loop was drawn up on the
+   schematic with estimated wire loads (70 fF on ``shp``, 50 fF on ``g``, 60 fF on
+   the feedback's return node). The copy of the feedback stays. The pair is an
+   ``nfet_01v8`` pair of 16 um2 a side whose reference ``ref`` comes from ``in``
+   through an ``l=20`` low-threshold filter with its gate on its source, bypassed
+   while ``release`` is low; a second switch on ``release`` joins ``g`` to ``pre``
+   while the fast reset is closed. The feedback is two reset-type segments on a
+   filtered copy of the reset gate, behind a divider of one third whose top is a
+   follower and diode copy of ``shp`` and whose foot a follower and diode copy of
+   ``in`` lifted by about 0.1 V, so ``shp`` sits about 0.2 V under ``in`` (0.87 V
+   at ss_hot, 1.30 V at ff_hot) and the divider carries no current at the
+   operating point. Its DC loop closes at all five corners and at
+   ``ss_hot_rc_high``: peaking 89 to 127 ns, gain 60 to 82 mV/fC, ENC 180 to
+   203 e (222 e at ``ss_hot_rc_high``), one pulse one count and ten of ten in the
+   train, phase margin 78 deg or more, wake-up from a long sleep 2.3 to 3.7 us.
+   It was not taken, because it misses rows that the landed circuit meets and
+   leaves the others open:
+
+   - the foot's lift follows the ratio of the pixel's own p-type source and
+     n-type sink currents, so over ten mismatch samples at tt ``shp`` spreads
+     37.6 mV sigma while ``g`` - ``ref`` spreads 0.9 mV; the ``trim`` bench gives
+     3,590 e sigma untrimmed, every sample switches, three of ten outside the
+     trim's range;
+   - linearity 11.8 to 12.7% at ff_hot, where the 4 fC pulse reaches 1.6 V and the
+     mirror's output side leaves saturation;
+   - ``ref`` is caught about 11 mV under ``in`` at the cut, while the pair's tail
+     still settles and draws gate charge, so the woken baseline sits 68 mV under
+     the operating point and walks back through the filter: 0.9 mV from 4 us to
+     1 ms at tt, 8.9 mV at ff_hot; after a 2 us sleep the first pulse is 24 to 27%
+     off at ss_cold and no hit follows at ss_hot;
+   - undershoot 4.9 to 6.6% at ss_hot, since the foot's follower on ``in`` passes
+     the pulse into the feedback.
+
+   On the way, a lift by a current through poly turned each percent of that
+   current's mismatch into about 8 mV at ``shp``; shifts from followers alone
+   either put ``shp`` above ``g`` or varied by 0.6 V over the corners against a
+   window of about 0.1 V; three feedback segments behind a divider of one half
+   undershot by 18 to 28% from the segments' channel; segments on ``fbgate``
+   compressed the 4 fC pulse by 4.3%. ``layout/core.py`` drew this shaper with
+   DRC and LVS clean (23,257 um2), with the pair's two sides alternating.
