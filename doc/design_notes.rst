@@ -1023,5 +1023,6 @@ Fourth shaper, first attempt: an operating point on its devices
    either put ``shp`` above ``g`` or varied by 0.6 V over the corners against a
    window of about 0.1 V; three feedback segments behind a divider of one half
    undershot by 18 to 28% from the segments' channel; segments on ``fbgate``
-   compressed the 4 fC pulse by 4.3%. ``layout/core.py`` drew this shaper with
-   DRC and LVS clean (23,257 um2), with the pair's two sides alternating.
+   compressed the 4 fC pulse by 4.3%. ``layout/core.py``, with its shaper rows
+   picking the new devices and the low-threshold n-type device added to its
+   generators, drew this shaper with DRC and LVS clean (23,257 um2).
