@@ -4,7 +4,9 @@ Crossings
 Each block's shortest benches are run outside CI by ``make crossings``
 (``crossings/channel.toml``, which adds corners to the configuration of CI). Each
 table gives the worst figure of each bench over its ``at`` cases. The slow and
-cold crossing is CI's own ss_cold corner.
+cold crossing is CI's own ss_cold corner. The first two tables are of the first and
+second drawings of the core; the last is of the third, which the project holds
+now.
 
 On the schematic
 ----------------
@@ -154,3 +156,94 @@ the slow cold transistors. At ff_hot_rc_high the ramps are slow against fast
 transistors and the wake-up takes 4.63 us. This is open in ``signoff/pending``
 (crossing-wake).
 
+
+On the third drawing
+--------------------
+
+The third run was on the extracted core of the third drawing, with the circuits
+and layout of 1a68aca and the bias block and comparator on the schematic (``make
+crossings`` at commit 5a3d44f's benches). ss_hot_rc_high is ss at 1.7 V and 70 C
+with resistors and capacitors high; CI's ss_hot has them low. The wake-up over
+mismatch is the ``wake_up_samples`` row, six samples with 1 nA, whose threshold is
+set from each sample's own woken baseline and gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_hot_rc_high
+   * - start-up, us (limit 1)
+     - 0.27
+     - 0.31
+     - 0.32
+     - 0.35
+   * - peaking, ns (limit 70 to 130)
+     - 101.4
+     - 94.0
+     - 126.0
+     - 132.4, missed
+   * - ENC from the woken state, e (limit 250)
+     - 176.7
+     - 175.8
+     - 195.9
+     - 260.7, missed
+   * - undershoot, % (limit 5)
+     - 2.25
+     - 2.77
+     - 0.30
+     - 0.21
+   * - overshoot, % (limit 2)
+     - 0.73
+     - 0.67
+     - 0.001
+     - 0
+   * - preamplifier phase margin, deg (limit 60)
+     - 84.7
+     - 82.5
+     - 82.8
+     - 82.7
+   * - shaper phase margin, deg (limit 60)
+     - 102.3
+     - 108.3
+     - 108.5
+     - 121.0
+   * - wake-up, us (limit 4)
+     - 2.47
+     - 3.02
+     - 3.95
+     - 5.51, missed
+   * - hits before the charge (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - post-wake gain error, % (limit 3)
+     - 2.40
+     - 1.41
+     - 1.21
+     - 1.24
+   * - baseline from 4 us to 1 ms, mV (limit 3)
+     - 22.3, missed
+     - 4.66, missed
+     - 2.96
+     - 33.6, missed
+   * - sleep current, nA (limit 200, judged at ff_hot)
+     - 23.2
+     - 0.29
+     - 31.4
+     - 0.91
+   * - wake-up over six mismatch samples, us (limit 4)
+     - two samples never count, missed
+     - two samples never count, missed
+     - 3.37 to 5.35, five of six over 4 us, missed
+     - two samples never count, missed
+
+At ss_hot_rc_high the shaper's DC loop closes at a baseline near 0.6 V, but it is
+slow there: the peaking time, the wake-up and the ENC miss (design notes, slow
+devices at 70 C). At every crossing two of six mismatch samples wake with the
+shaper's baseline near ground and never count, except at ff_hot_rc_high, where
+every sample counts but five of six take longer than 4 us. The held trim gate's
+leakage moves the baseline over a 1 ms exposure at three of the four crossings.

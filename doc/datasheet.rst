@@ -457,9 +457,9 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   same way: two wake with ``shp`` at 0.11 and 0.12 V and a gain of 13 mV/fC, no
   charge fires the comparator, and ``hit`` fires once during the wake-up; a
   third fires ``hit`` once during the wake-up and then counts. The nominal draw
-  there wakes in 3.02 us (same run). The other crossings of ``doc/crossings.rst``
-  are figures of the first and second drawings of the core and are not rerun on
-  this one.
+  there wakes in 3.02 us (same run). At every crossing of ``doc/crossings.rst``
+  (``make crossings`` on this core) two of six samples never count, except at ff,
+  1.9 V, 70 C with passives high, where five of six take 4.3 to 5.35 us.
 - The drawn core is 18,377 um2 against a goal of 5,000 um2.
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.

@@ -102,8 +102,9 @@ core's area. `signoff/pending`, which CI prints, lists every item not met or not
 built. Over mismatch the channel fails: two of six samples at tt with 1 nA wake
 with `shp` near 0.2 V and never count, and fire `hit` once during the wake-up, and
 at ss, 1.7 V, 0 C with resistors and capacitors low two samples fail the same way
-(`wake_up_samples` in `crossings/channel.toml`). The crossings of
-`doc/crossings.rst` are figures of the first and second drawings of the core.
+(`wake_up_samples` in `crossings/channel.toml`). `make crossings` on this core
+(`doc/crossings.rst`) adds a drift of the baseline over 1 ms of 4.7 to 33.6 mV at
+three of its four crossings.
 
 The CI run at ca8fc99, at three corners, took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
