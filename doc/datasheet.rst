@@ -259,8 +259,9 @@ of twelve Cf units with two strings of the reset's segments), so the pulse retur
 to its baseline with 3.5% undershoot or less and 0.8% overshoot or less at 1 and
 4 fC, one pulse of 0.4 to 4 fC gives one rising edge of ``hit`` at a threshold
 0.2 fC over the baseline, and ten 1 fC pulses 0.5 us apart all count, none more
-than 1.24% below the first (CI run at 9e47774, extracted core). The gain is 70.5
-to 86.9 mV/fC and linear within 1.62% from 0.4 to 4 fC. The figures below are of
+than 1.24% below the first, at every corner but ss_hot (signoff run at 5a3d44f,
+extracted core). The gain is 69.5 to 86.9 mV/fC and linear within 1.62% from 0.4
+to 4 fC there; at ss_hot the loop is open (Limitations). The figures below are of
 the second drawing (bipolar pulse, undershoot 20 to 36%) and are kept until they
 are made again.
 
