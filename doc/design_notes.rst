@@ -964,9 +964,16 @@ Baseline drifting over the exposure
    Cause: the trim gate ``tg`` is sampled during the wake-up and held on a 7 x 7 um
    MIM, and the off sample switch and its dummy leak into it; the models' own
    junction and subthreshold currents do this, so a lower gmin does not remove
-   it. The held level also depends on what came before the wake-up. Any level
-   held on a capacitor inside the shaper's loop does the same at the hot and fast
-   corners, so the fix is a shaper with no held level, below.
+   it. The held level also depends on what came before the wake-up. At ff_cold,
+   the worst corner, the held gates themselves move little from 4 us to 1 ms
+   (``tg`` +0.4 mV, ``ref`` 0.03 mV, the filtered gates of both stages 0.05 to
+   0.9 mV; scratch copy of the ``drift`` bench saving them, 1 nA), while the reset
+   gate ``fbgate`` falls 2.0 mV, the cascode gate ``vcas`` 3.4 mV, and ``shpx``
+   rises 6.8 mV and ``y`` 17.1 mV: the copy carries the same current while the
+   feedback's share changes, so small moves of the slow bias nodes, each
+   multiplied by the loop's DC gain, add up. Any level held or filtered inside
+   the shaper's loop does the same, so the fix is a shaper whose operating point
+   stands on its devices, below.
 
 Slow devices at 70 C
    CI now runs five corners. At ss_hot (ss, 1.7 V, 70 C, passives low) the
