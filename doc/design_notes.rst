@@ -969,9 +969,10 @@ Baseline drifting over the exposure
    (``tg`` +0.4 mV, ``ref`` 0.03 mV, the filtered gates of both stages 0.05 to
    0.9 mV; scratch copy of the ``drift`` bench saving them, 1 nA), while the reset
    gate ``fbgate`` falls 2.0 mV, the cascode gate ``vcas`` 3.4 mV, and ``shpx``
-   rises 6.8 mV and ``y`` 17.1 mV: the copy carries the same current while the
-   feedback's share changes, so small moves of the slow bias nodes, each
-   multiplied by the loop's DC gain, add up. Any level held or filtered inside
+   rises 6.8 mV and ``y`` 17.1 mV. The drop across the copy stays near 4.5 mV
+   while that across the feedback segments falls from 11.1 to 3.9 mV, so the
+   slow moves of the bias nodes behind their filters, each multiplied by the
+   loop's DC gain, add up. Any level held or filtered inside
    the shaper's loop does the same, so the fix is a shaper whose operating point
    stands on its devices, below.
 
