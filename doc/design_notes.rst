@@ -1034,3 +1034,43 @@ Fourth shaper, first attempt: an operating point on its devices
    compressed the 4 fC pulse by 4.3%. ``layout/core.py``, with its shaper rows
    picking the new devices and the low-threshold n-type device added to its
    generators, drew this shaper with DRC and LVS clean (23,257 um2).
+
+Fourth shaper, second attempt: a lift from two thresholds at one current
+   The same shaper with each level shift built as a low-threshold follower and a
+   regular-threshold diode on one source, their currents made equal by a local
+   p-type mirror, so each lift is a difference of two thresholds at one current,
+   about 0.12 V (0.108 to 0.133 V over the corners), and depends on no ratio of
+   bias currents; ``shp`` sits about 0.38 V under ``in`` (scratch runs of the
+   schematic with estimated wire loads). Against the first attempt: linearity
+   0.2 to 2.5% at every corner (0.36% at ff_hot, 0 nA), undershoot 4.2% at ss_hot,
+   and over ten mismatch samples at tt the ``trim`` bench gives 1,306 e sigma
+   untrimmed, every sample inside the trim's range and 97.6 e after trim, with
+   ``trim_code_reach`` still missed (-6.2 to 32.5 codes). Short sinks on the
+   level shift let its filtered gate settle before the release, so at tt ``ref``
+   is caught 1.5 mV low instead of 13 and the woken baseline lands on the
+   operating point; they were widened again when the peaking reached 141 ns at
+   ff_cold. Peaking 89.8 to 125.6 ns, gain 62 to 84 mV/fC, phase margin 74 deg
+   or more, DC loop closed at the five corners and at ss, 1.7 V, 70 C with
+   passives high. It was not taken either:
+
+   - ``shp`` follows ``in`` one for one whatever the divider's ratio, since both
+     ends of the divider are copies and the loop holds the feedback node at
+     ``in``; ``in`` spreads 11.1 mV sigma between samples (the preamplifier's
+     input device and sink), about 1,000 e on its own. Meeting 500 e needs a foot
+     that amplifies ``in`` by about 1.5 against a fixed level, or a preamplifier
+     whose ``in`` spreads less;
+   - ENC 218 e at ss_hot and 208 e at ff_hot, over the 200 e budget (the foot's
+     follower and its sinks give 12% of the output noise power at ss_hot);
+   - at ss_hot the release comes while ``pre`` is 100 mV off ``in``, so ``ref`` is
+     caught 11 mV low, the woken baseline sits 55 mV under the operating point
+     and drifts 11.2 mV over 1 ms; at ff_hot it drifts -4.5 mV as the filtered
+     gates relax, and at the other corners the woken baseline sits 10 to 12 mV
+     off the operating point;
+   - the ``wakeup``, ``shape``, ``single_count`` and ``rate`` benches were not run
+     on its final sizing.
+
+   A regular-threshold switch joining ``g`` to ``pre``, so that ``g`` is freed
+   before ``ref``, made ss_hot worse (``ref`` 12.7 mV low) and was dropped. The
+   landed circuit stays the third drawing; the next step is the foot's gain on
+   ``in`` and a release timed from ``pre`` reaching ``in`` rather than from the
+   ramp.
