@@ -97,7 +97,7 @@ The figures are the worst over the five corners tt (1.8 V, 27 C), ss_cold (ss,
 row's detector capacitance and leakage. They come from ``signoff run
 signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 5a3d44f
 (circuits and layout of 1a68aca), except the model rows, which come from the CI
-run of commit 9e47774 at tt, ss_cold and ff_hot. "Extracted" means the core's
+run of commit e58d5ff (same circuits). "Extracted" means the core's
 extracted layout with the bias and comparator as schematics; "model" means the
 real-number model with its parameters from block runs of the same corner. The gain
 comes from the ``pulse`` bench of that run. At ss_hot the shaper's DC loop is open
@@ -219,13 +219,13 @@ other four corners and for ss_hot apart.
      - schematic (bias)
    * - model peak at 1 fC against the transistors
      - 5% or less
-     - 0.28 to 0.64%
+     - 0.28 to 0.64%; no value at ss_hot, not met
      - worst at tt
      - model and extracted
    * - model wake-up
      - 4 us or less
-     - 2.32 to 3.77 us
-     - worst at ss_cold
+     - 2.32 to 4.07 us, not met; no value at ss_hot
+     - worst at ff_cold
      - model
    * - core area
      - 5000 um2 (goal)

@@ -42,7 +42,7 @@ signoff/core.toml` at commit 5a3d44f (circuits and layout of 1a68aca), at the fi
 corners of the specification's ranges: tt; ss at 1.7 V at 0 C (ss_cold, passives
 high) and 70 C (ss_hot, passives low); ff at 1.9 V at 0 C (ff_cold, passives high)
 and 70 C (ff_hot, passives low). The model rows, which that run did not reach, name
-the CI run at 9e47774 (three corners, same circuits). Both configurations end
+the CI run at e58d5ff (same circuits, same corners). Both configurations end
 `SIGNOFF OPEN`, with every failing item in `signoff/pending`. The core
 (preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
 holds it simulates its extracted netlist with wiring capacitance. The bias block and
@@ -77,8 +77,8 @@ where it occurred.
 | shaper phase margin | 60 deg or more | 97.0 deg at four corners; no unity-gain crossing at ss_hot, missed | ss_hot | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
 | drawn core area (goal) | 5000 um2 or less | 18377 um2, missed | | layout |
-| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64), CI run at 9e47774 | tt | model and extracted core |
-| model's wake-up (own row) | 4 us or less | 3.77 us (2.32 to 3.77), CI run at 9e47774 | ss_cold | model |
+| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64), CI run at e58d5ff; no value at ss_hot, missed | tt | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 4.07 us (2.32 to 4.07), CI run at e58d5ff, missed; no value at ss_hot | ff_cold | model |
 | sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | first run after a reset held from time zero (own row) | 0 errors | 0 | | Icarus Verilog |
@@ -206,7 +206,7 @@ Four planted faults are `[[fault]]` entries. `tests/faults/startup_sense_node.pa
 moves the sleep discharge of the start-up sense node onto the wrong node of the
 bias, which `bias_startup` catches. `tests/faults/wake_timer_cap.patch` draws the
 wake timer's capacitor at twice its area, so `ready` and with it the model's
-wake-up come late, which `model_wake_up` catches. `tests/faults/body_contact.patch`
+wake-up come late, which `model_wake_up` catches at the corners where it is met without the fault; while that row fails at ff_cold and ss_hot the fault stands in `signoff/pending`. `tests/faults/body_contact.patch`
 leaves out the contact from each guard ring to its body pin in `layout/core.py`,
 which LVS catches. `tests/faults/sequencer_hit_clear.patch` clears the sequencer's
 hit flag from `busy` instead of `strobe`, which the sequencer bench catches.
