@@ -89,7 +89,7 @@ where it occurred.
 The third drawing of the core cancels the preamplifier's decay with an exact copy of
 its feedback, so one pulse counts once and a 2 Mcps train keeps its height at every
 corner where the shaper's DC loop closes. The core passes DRC in KLayout and Magic
-and matches its schematic in LVS, and all four planted faults are caught. At ss_hot
+and matches its schematic in LVS. Three of the four planted faults are caught; the wake timer's cannot be judged while `model_wake_up` fails at ff_cold and ss_hot. At ss_hot
 the shaper's output sits at 0.29 V, under its level shift's follower, so its DC
 loop is open and the channel does not count; at ss, 1.7 V, 70 C with passives high
 (`make crossings`) it counts but wakes in 5.0 to 5.5 us, peaks at 132 ns and gives
