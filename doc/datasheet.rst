@@ -399,10 +399,13 @@ these, but anything else that watches ``hit`` during the low phase does.
 The sequencer's self-checking bench around the model (``tests/cases/sequencer_model_tb.sv``)
 covers charges above, near and below the threshold, a chattering comparator,
 N of 0 and 255, saturation, the shift-out and a start during a run, with no
-failure; the reset test with every input unknown leaves no output unknown. The
-stock OpenROAD flow on sky130hd (``flow/sequencer/run.py``, 20 MHz) routes it with
-no DRC or antenna violation; with a 5% derate the worst setup slack is 36.8 ns
-(ss, 100 C, 1.6 V Liberty) and the worst hold slack 0.118 ns (ff, -40 C, 1.95 V).
+failure; the reset test with every input unknown leaves no output unknown, and
+after a reset held low from time zero the first run counts every strobe. The flag
+is cleared by the ``strobe`` register, which the reset clears, so it is clear while
+``rst_n`` is low. The stock OpenROAD flow on sky130hd (``flow/sequencer/run.py``,
+20 MHz) routes it with no DRC or antenna violation; with a 5% derate the worst
+setup slack is 36.7 ns (ss, 100 C, 1.6 V Liberty) and the worst hold slack
+0.138 ns (ff, -40 C, 1.95 V) (``flow`` bench in the CI run at e4f93c9).
 
 Model
 -----
