@@ -1,6 +1,6 @@
 baseline over a 1 ms exposure after a wake-up from sleep, no charge
 .param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.8
-.param awake=0 enable_at=0.5u
+.param enable_at=0.5u
 .csparam enable_at={enable_at} exposure=1m
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice

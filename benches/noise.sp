@@ -45,7 +45,6 @@ vpin_xpre_repgate src_xpre_repgate 0 {h_xpre_repgate}
 .control
 set num_threads=1
 save v(xp.xch.shp) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
-set failed = 0
 
 * held gates at their own sleep levels
 alterparam awake = 0
