@@ -1074,3 +1074,11 @@ Fourth shaper, second attempt: a lift from two thresholds at one current
    landed circuit stays the third drawing; the next step is the foot's gain on
    ``in`` and a release timed from ``pre`` reaching ``in`` rather than from the
    ramp.
+
+Model bench at ss_hot
+   The ``model`` bench fits the comparator's switching levels through a threshold
+   servo on the transistors. At ss_hot, where the shaper's DC loop is open, the
+   servo does not settle at code 0 and the bench gives no value, so
+   ``model_agreement`` and ``model_wake_up`` are open there, and the wake timer's
+   planted fault cannot be judged while ``model_wake_up`` also misses at ff_cold
+   (4.07 us, following the transistors' 4.19 us; CI run at e4f93c9).
