@@ -434,6 +434,12 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   70 C with passives high the loop closes at a baseline near 0.6 V, but slowly:
   the wake-up takes 5.0 and 5.5 us at 0 and 1 nA, the 1 fC peaking time is 132 ns
   and the ENC 261 e (``make crossings``). At ff_cold the wake-up takes 4.19 us.
+- A photon during the wake-up can set the baseline for the whole exposure: the
+  shaper samples its reference and trim during the wake-up and holds them, and a
+  2 fC pulse in the last 0.9 us before the sample is cut moves the held baseline
+  by 27 to 457 mV (design review, part six, DC7, scratch runs on the extracted
+  core of 1a68aca). Under a beam the channel must therefore be woken with the
+  beam off.
 - The baseline drifts during an exposure: from 4 us to 1 ms after ``en`` it moves
   by up to 21.3 mV at ff_cold, 11.5 mV at ff_hot and 3.2 mV at tt, because the
   shaper's trim gate, held on its capacitor after the wake-up, leaks through its
