@@ -1,5 +1,5 @@
 settled awake shaper baseline against detector leakage and supply
-.param vdd=1.8 vddd=1.8 cdet=80f vinj_lo=0.4 vth=1.6
+.param cdet=80f vinj_lo=0.4 vth=1.6
 .param supply_low=1.7 supply_high=1.9
 .include $ROOT/circuits/channel.spice
 

@@ -1,5 +1,5 @@
 whole channel with the test-mode sequencer, bursts above and below threshold from sleep
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=4u code=16 vth=1.6
+.param cdet=80f ileak=0 qin=1f tq=4u code=16 vth=1.6
 .csparam supply_volts={vddd}
 .param cinj_nominal=5f q_above=2f q_below=0.1f vinj_lo=0.4
 .param vinj_hi={vinj_lo + q_above / cinj_nominal}

@@ -1,5 +1,5 @@
 peaking and gain of the core alone with its own bias
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u
+.param cdet=80f ileak=0 qin=1f tq=1u
 .csparam charge={qin} arrival={tq}
 .include $ROOT/circuits/bias.spice
 .include $ROOT/benches/detector.spice

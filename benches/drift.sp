@@ -1,5 +1,5 @@
 baseline over a 1 ms exposure after a wake-up from sleep, no charge
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.8
+.param cdet=80f ileak=0 qin=1f tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.8
 .param enable_at=0.5u
 .csparam enable_at={enable_at} exposure=1m
 .include $ROOT/circuits/channel.spice
@@ -15,13 +15,17 @@ xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(xp.xch.xcore.in) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.g) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
 
 * held gates at their own sleep levels, as in the wakeup bench
 op
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  let level = v(xp.xch.xcore.$node)
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  let level = v(xp.xch.xcore.xshp.$node)
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  let level = v(xp.xch.xcore.xpre.$node)
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 reset

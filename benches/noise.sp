@@ -1,5 +1,5 @@
 noise at the shaper output referred to the input in electrons, from the woken state
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=1n qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param cdet=80f ileak=1n qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
 .param awake=1 enable_at=0.5u pin_ohms=1e15
 .csparam charge={qin} arrival={tq} leakage={ileak} enable_at={enable_at}
 .include $ROOT/circuits/channel.spice
@@ -17,41 +17,39 @@ xp vdd 0 ens vth hit pixel
 * junctions put it, so each is tied through 1 GH to the level that a wake-up leaves: a short
 * at DC and open over the whole noise band; the series resistor opens the tie for the
 * transients
-lpin_xshp_tg xp.xch.xcore.xshp_tg pin_xshp_tg 1G
-rpin_xshp_tg pin_xshp_tg src_xshp_tg {pin_ohms}
-vpin_xshp_tg src_xshp_tg 0 {h_xshp_tg}
-lpin_xshp_ref xp.xch.xcore.xshp_ref pin_xshp_ref 1G
+lpin_xshp_ref xp.xch.xcore.xshp.ref pin_xshp_ref 1G
 rpin_xshp_ref pin_xshp_ref src_xshp_ref {pin_ohms}
 vpin_xshp_ref src_xshp_ref 0 {h_xshp_ref}
-lpin_xshp_mg xp.xch.xcore.xshp_mg pin_xshp_mg 1G
-rpin_xshp_mg pin_xshp_mg src_xshp_mg {pin_ohms}
-vpin_xshp_mg src_xshp_mg 0 {h_xshp_mg}
-lpin_xshp_lssgate xp.xch.xcore.xshp_lssgate pin_xshp_lssgate 1G
-rpin_xshp_lssgate pin_xshp_lssgate src_xshp_lssgate {pin_ohms}
-vpin_xshp_lssgate src_xshp_lssgate 0 {h_xshp_lssgate}
-lpin_xshp_fngate xp.xch.xcore.xshp_fngate pin_xshp_fngate 1G
+lpin_xshp_fngate xp.xch.xcore.xshp.fngate pin_xshp_fngate 1G
 rpin_xshp_fngate pin_xshp_fngate src_xshp_fngate {pin_ohms}
 vpin_xshp_fngate src_xshp_fngate 0 {h_xshp_fngate}
-lpin_xpre_sinkgate xp.xch.xcore.xpre_sinkgate pin_xpre_sinkgate 1G
+lpin_xshp_fbf xp.xch.xcore.xshp.fbf pin_xshp_fbf 1G
+rpin_xshp_fbf pin_xshp_fbf src_xshp_fbf {pin_ohms}
+vpin_xshp_fbf src_xshp_fbf 0 {h_xshp_fbf}
+lpin_xpre_sinkgate xp.xch.xcore.xpre.sinkgate pin_xpre_sinkgate 1G
 rpin_xpre_sinkgate pin_xpre_sinkgate src_xpre_sinkgate {pin_ohms}
 vpin_xpre_sinkgate src_xpre_sinkgate 0 {h_xpre_sinkgate}
-lpin_xpre_loadgate xp.xch.xcore.xpre_loadgate pin_xpre_loadgate 1G
+lpin_xpre_loadgate xp.xch.xcore.xpre.loadgate pin_xpre_loadgate 1G
 rpin_xpre_loadgate pin_xpre_loadgate src_xpre_loadgate {pin_ohms}
 vpin_xpre_loadgate src_xpre_loadgate 0 {h_xpre_loadgate}
-lpin_xpre_repgate xp.xch.xcore.xpre_repgate pin_xpre_repgate 1G
+lpin_xpre_repgate xp.xch.xcore.xpre.repgate pin_xpre_repgate 1G
 rpin_xpre_repgate pin_xpre_repgate src_xpre_repgate {pin_ohms}
 vpin_xpre_repgate src_xpre_repgate 0 {h_xpre_repgate}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
 
 * held gates at their own sleep levels
 alterparam awake = 0
 op
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  let level = v(xp.xch.xcore.$node)
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  let level = v(xp.xch.xcore.xshp.$node)
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  let level = v(xp.xch.xcore.xpre.$node)
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 
@@ -59,9 +57,13 @@ destroy all
 alterparam tq = 1
 reset
 tran 1n 8u
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  meas tran level find v(xp.xch.xcore.$node) at=7.9u
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  meas tran level find v(xp.xch.xcore.xshp.$node) at=7.9u
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  meas tran level find v(xp.xch.xcore.xpre.$node) at=7.9u
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 

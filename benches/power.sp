@@ -1,5 +1,5 @@
 supply power of the awake channel, each block on its own supply sense
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
 .csparam supply_volts={vdd}
 .include $ROOT/benches/detector.spice
 

@@ -1,5 +1,5 @@
 preamp loop gain by two current injections
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0
+.param cdet=80f ileak=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vddd}

@@ -1,5 +1,5 @@
 ten 1 fC pulses 0.5 us apart, threshold at the 0.5 fC level, hits and pulse heights over the train
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 vinj_lo=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=0 tq=1 vinj_lo=0.4 vth=1.6
 .param train_at=7u spacing=0.5u
 .csparam supply_volts={vddd} train_at={train_at} spacing={spacing}
 .include $ROOT/circuits/channel.spice

@@ -1,5 +1,5 @@
 shaper loop gain by two current injections at the gate and the output
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0
+.param cdet=80f ileak=0
 
 vdd vdd 0 {vdd}
 ven ens 0 {vddd}

@@ -1,5 +1,5 @@
 one rising edge of hit for each single pulse of 0.4, 1, 2 and 4 fC, threshold 0.2 fC above the baseline
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 vinj_lo=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=0 tq=1 vinj_lo=0.4 vth=1.6
 .param first_at=7u spacing=6u
 .csparam supply_volts={vddd} first_at={first_at} spacing={spacing}
 .include $ROOT/circuits/channel.spice

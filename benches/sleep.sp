@@ -1,5 +1,5 @@
 supply current of the channel with enable low
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=0 tq=1 code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
 .include $ROOT/benches/pixel.spice

@@ -1,5 +1,5 @@
 bias start-up from zero current: enable edge, supply ramp and re-enables after short sleeps
-.param vdd=1.8 vddd=1.8 cdet=0 ileak=0 qin=0 wake_at=31u
+.param cdet=0 ileak=0 qin=0 wake_at=31u
 
 * enable edge, supply steady
 vdde vdde 0 {vdd}

@@ -39,23 +39,31 @@ bvth vth 0 v = v(vth_set) + servo * (v(hit) - {{vddd / 2}})
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
 
 * the sample's levels: the held gates forced at their own sleep levels, then a wake-up from
 * sleep, whose held levels start every awake run below
 alterparam awake = 0
 op
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  let level = v(xp.xch.xcore.$node)
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  let level = v(xp.xch.xcore.xshp.$node)
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  let level = v(xp.xch.xcore.xpre.$node)
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 alterparam tq = 1
 reset
 tran 2n 8u
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  meas tran level find v(xp.xch.xcore.$node) at=7.9u
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  meas tran level find v(xp.xch.xcore.xshp.$node) at=7.9u
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  meas tran level find v(xp.xch.xcore.xpre.$node) at=7.9u
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 

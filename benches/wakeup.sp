@@ -1,5 +1,5 @@
 wake-up from sleep until a 1 fC pulse fires the comparator at the 0.5 fC level
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
 .param awake=1 enable_at=0.5u sleep_at=1 sleep_for=2u charge_period=1
 .csparam charge={qin} enable_at={enable_at} supply_volts={vddd} short_sleep_at=2.3u short_sleep_for=2u
 .include $ROOT/circuits/channel.spice
@@ -19,7 +19,7 @@ xp vdd 0 ens vth hit pixel charge_period={charge_period}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp_tg) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_mg) v(xp.xch.xcore.xshp_lssgate) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
 set charge = $&charge
 set enable_at = $&enable_at
 set failed = 0
@@ -28,9 +28,13 @@ set failed = 0
 * sleep state (benches/held.spice)
 alterparam awake = 0
 op
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  let level = v(xp.xch.xcore.$node)
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  let level = v(xp.xch.xcore.xshp.$node)
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  let level = v(xp.xch.xcore.xpre.$node)
+  alterparam h_xpre_$node = $&level
 end
 destroy all
 
@@ -55,9 +59,13 @@ if ready_at le $enable_at
   let ready_at = 8u
 end
 * the levels this wake-up leaves on the held gates start every awake run below
-foreach node xshp_tg xshp_ref xshp_mg xshp_lssgate xshp_fngate xpre_sinkgate xpre_loadgate xpre_repgate
-  meas tran level find v(xp.xch.xcore.$node) at=7.9u
-  alterparam h_$node = $&level
+foreach node ref fngate fbf
+  meas tran level find v(xp.xch.xcore.xshp.$node) at=7.9u
+  alterparam h_xshp_$node = $&level
+end
+foreach node sinkgate loadgate repgate
+  meas tran level find v(xp.xch.xcore.xpre.$node) at=7.9u
+  alterparam h_xpre_$node = $&level
 end
 let long_tq = max(settled, ready_at)
 let long_delay = long_tq - $enable_at

@@ -21,6 +21,7 @@ LAYERS = {
 }
 
 NMOS = "sky130_fd_pr__nfet_01v8"
+NMOS_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8"
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -165,7 +166,7 @@ SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release
              "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
-         "preamp.inlevel", "shaper.fngate", "shaper.lssgate", "shaper.mg", "shaper.tg", "shaper.ref",
+         "preamp.inlevel", "shaper.fngate", "shaper.fbf", "shaper.ref",
          "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
@@ -198,7 +199,7 @@ def well(device):
         return "mim"
     if device.model == RES:
         return "res"
-    return ("n", device.nets["b"]) if device.model == NMOS else ("p", device.nets["b"])
+    return ("n", device.nets["b"]) if device.model in (NMOS, NMOS_LVT) else ("p", device.nets["b"])
 
 
 def segments(row):
@@ -777,7 +778,7 @@ def netlist_devices(path, block):
                 devices.append(mim(name, float(params["w"]), float(params["l"]), *nets))
             elif model == RES:
                 devices.append(Device(name, RES, 0.35, float(params["l"]), r0=nets[0], r1=nets[1], b=nets[2]))
-            elif model in (NMOS, PMOS, PMOS_LVT):
+            elif model in (NMOS, NMOS_LVT, PMOS, PMOS_LVT):
                 devices.append(mos(name, model, float(params["w"]), float(params["l"]), *nets))
             else:
                 sys.exit(f"{path}: no drawing for {model}")
@@ -819,6 +820,16 @@ def pick(devices, names):
     return chosen
 
 
+def pick_series(devices, prefix):
+    """Takes prefix1, prefix2 and so on out of a list, as many as the netlist has."""
+    names = []
+    while any(device.name == f"{prefix}{len(names) + 1}" for device in devices):
+        names.append(f"{prefix}{len(names) + 1}")
+    if not names:
+        sys.exit(f"no device {prefix}1")
+    return pick(devices, names)
+
+
 def core_rows():
     """The signal path first and close together, then the poly of the level shift, bias, timers
     and the large capacitors.
@@ -839,12 +850,11 @@ def core_rows():
                      + pick(preamp, [f"xcf{index}" for index in range(1, 7)] + ["xin1", "xin2", "xreset"])
                      + segments_array
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
-    pair = pick(shaper, [f"xm{side}{index}" for index in range(1, 7) for side in (1, 2)])
+    pair = [device for pair in zip(pick_series(shaper, "xm1"), pick_series(shaper, "xm2")) for device in pair]
     shaper_signal = (pair
-                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2"]
-                            + [f"xf{index}" for index in range(1, 3)]
-                            + ["xcl", "xcc", "xrt", "xtrim", "xsg", "xsref", "xsrefd", "xstg", "xstgd"]
-                            + [f"xmo{index}" for index in range(1, 6)] + [f"xmd{index}" for index in range(1, 5)]))
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2", "xcc"])
+                     + pick_series(shaper, "xf") + pick(shaper, ["xrefr", "xrefby"])
+                     + pick_series(shaper, "xmo") + pick_series(shaper, "xmd") + pick_series(shaper, "xtail"))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
     # the signal rows
     held = [device for device in preamp + shaper if device.model == MIM and device.w >= 4]
