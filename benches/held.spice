@@ -8,8 +8,8 @@
 * The defaults are only the starting guess of that first wake-up run, which overwrites them.
 .param h_xshp_ref=1.28 h_xshp_fngate=0.64 h_xshp_fbf=0.5
 + h_xpre_sinkgate=0.83 h_xpre_loadgate=0.70 h_xpre_repgate=0.64
-.ic v(xp.xch.xcore.xshp.ref)={h_xshp_ref}
-+ v(xp.xch.xcore.xshp.fngate)={h_xshp_fngate}
-+ v(xp.xch.xcore.xshp.fbf)={h_xshp_fbf}
-+ v(xp.xch.xcore.xpre.sinkgate)={h_xpre_sinkgate} v(xp.xch.xcore.xpre.loadgate)={h_xpre_loadgate}
-+ v(xp.xch.xcore.xpre.repgate)={h_xpre_repgate}
+.ic v(xp.xch.xcore.xshp_ref)={h_xshp_ref}
++ v(xp.xch.xcore.xshp_fngate)={h_xshp_fngate}
++ v(xp.xch.xcore.xshp_fbf)={h_xshp_fbf}
++ v(xp.xch.xcore.xpre_sinkgate)={h_xpre_sinkgate} v(xp.xch.xcore.xpre_loadgate)={h_xpre_loadgate}
++ v(xp.xch.xcore.xpre_repgate)={h_xpre_repgate}

@@ -17,38 +17,38 @@ xp vdd 0 ens vth hit pixel
 * junctions put it, so each is tied through 1 GH to the level that a wake-up leaves: a short
 * at DC and open over the whole noise band; the series resistor opens the tie for the
 * transients
-lpin_xshp_ref xp.xch.xcore.xshp.ref pin_xshp_ref 1G
+lpin_xshp_ref xp.xch.xcore.xshp_ref pin_xshp_ref 1G
 rpin_xshp_ref pin_xshp_ref src_xshp_ref {pin_ohms}
 vpin_xshp_ref src_xshp_ref 0 {h_xshp_ref}
-lpin_xshp_fngate xp.xch.xcore.xshp.fngate pin_xshp_fngate 1G
+lpin_xshp_fngate xp.xch.xcore.xshp_fngate pin_xshp_fngate 1G
 rpin_xshp_fngate pin_xshp_fngate src_xshp_fngate {pin_ohms}
 vpin_xshp_fngate src_xshp_fngate 0 {h_xshp_fngate}
-lpin_xshp_fbf xp.xch.xcore.xshp.fbf pin_xshp_fbf 1G
+lpin_xshp_fbf xp.xch.xcore.xshp_fbf pin_xshp_fbf 1G
 rpin_xshp_fbf pin_xshp_fbf src_xshp_fbf {pin_ohms}
 vpin_xshp_fbf src_xshp_fbf 0 {h_xshp_fbf}
-lpin_xpre_sinkgate xp.xch.xcore.xpre.sinkgate pin_xpre_sinkgate 1G
+lpin_xpre_sinkgate xp.xch.xcore.xpre_sinkgate pin_xpre_sinkgate 1G
 rpin_xpre_sinkgate pin_xpre_sinkgate src_xpre_sinkgate {pin_ohms}
 vpin_xpre_sinkgate src_xpre_sinkgate 0 {h_xpre_sinkgate}
-lpin_xpre_loadgate xp.xch.xcore.xpre.loadgate pin_xpre_loadgate 1G
+lpin_xpre_loadgate xp.xch.xcore.xpre_loadgate pin_xpre_loadgate 1G
 rpin_xpre_loadgate pin_xpre_loadgate src_xpre_loadgate {pin_ohms}
 vpin_xpre_loadgate src_xpre_loadgate 0 {h_xpre_loadgate}
-lpin_xpre_repgate xp.xch.xcore.xpre.repgate pin_xpre_repgate 1G
+lpin_xpre_repgate xp.xch.xcore.xpre_repgate pin_xpre_repgate 1G
 rpin_xpre_repgate pin_xpre_repgate src_xpre_repgate {pin_ohms}
 vpin_xpre_repgate src_xpre_repgate 0 {h_xpre_repgate}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
+save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
 * held gates at their own sleep levels
 alterparam awake = 0
 op
 foreach node ref fngate fbf
-  let level = v(xp.xch.xcore.xshp.$node)
+  let level = v(xp.xch.xcore.xshp_$node)
   alterparam h_xshp_$node = $&level
 end
 foreach node sinkgate loadgate repgate
-  let level = v(xp.xch.xcore.xpre.$node)
+  let level = v(xp.xch.xcore.xpre_$node)
   alterparam h_xpre_$node = $&level
 end
 destroy all
@@ -58,11 +58,11 @@ alterparam tq = 1
 reset
 tran 1n 8u
 foreach node ref fngate fbf
-  meas tran level find v(xp.xch.xcore.xshp.$node) at=7.9u
+  meas tran level find v(xp.xch.xcore.xshp_$node) at=7.9u
   alterparam h_xshp_$node = $&level
 end
 foreach node sinkgate loadgate repgate
-  meas tran level find v(xp.xch.xcore.xpre.$node) at=7.9u
+  meas tran level find v(xp.xch.xcore.xpre_$node) at=7.9u
   alterparam h_xpre_$node = $&level
 end
 destroy all

@@ -25,12 +25,12 @@ xinput vdd shp tail 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 cwire shp 0 5f
 
 * injections, switched on one at a time
-ig 0 xc.xshp.g dc 0 ac 0
+ig 0 xc.xshp_g dc 0 ac 0
 is 0 shp dc 0 ac 0
 
 .control
 set num_threads=1
-save v(xc.xshp.g) v(shp)
+save v(xc.xshp_g) v(shp)
 op
 echo "baseline_v = $&v(shp)"
 
@@ -41,9 +41,9 @@ alter is acmag=1
 ac dec 50 1k 10g
 
 * two-port admittances from the four node voltages
-let v1a = ac1.v(xc.xshp.g)
+let v1a = ac1.v(xc.xshp_g)
 let v2a = ac1.v(shp)
-let v1b = v(xc.xshp.g)
+let v1b = v(xc.xshp_g)
 let v2b = v(shp)
 let det = v1a*v2b - v1b*v2a
 let y11 = v2b/det

@@ -19,7 +19,7 @@ xp vdd 0 ens vth hit pixel charge_period={charge_period}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp.ref) v(xp.xch.xcore.xshp.fngate) v(xp.xch.xcore.xshp.fbf) v(xp.xch.xcore.xpre.sinkgate) v(xp.xch.xcore.xpre.loadgate) v(xp.xch.xcore.xpre.repgate)
+save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 set charge = $&charge
 set enable_at = $&enable_at
 set failed = 0
@@ -29,11 +29,11 @@ set failed = 0
 alterparam awake = 0
 op
 foreach node ref fngate fbf
-  let level = v(xp.xch.xcore.xshp.$node)
+  let level = v(xp.xch.xcore.xshp_$node)
   alterparam h_xshp_$node = $&level
 end
 foreach node sinkgate loadgate repgate
-  let level = v(xp.xch.xcore.xpre.$node)
+  let level = v(xp.xch.xcore.xpre_$node)
   alterparam h_xpre_$node = $&level
 end
 destroy all
@@ -60,11 +60,11 @@ if ready_at le $enable_at
 end
 * the levels this wake-up leaves on the held gates start every awake run below
 foreach node ref fngate fbf
-  meas tran level find v(xp.xch.xcore.xshp.$node) at=7.9u
+  meas tran level find v(xp.xch.xcore.xshp_$node) at=7.9u
   alterparam h_xshp_$node = $&level
 end
 foreach node sinkgate loadgate repgate
-  meas tran level find v(xp.xch.xcore.xpre.$node) at=7.9u
+  meas tran level find v(xp.xch.xcore.xpre_$node) at=7.9u
   alterparam h_xpre_$node = $&level
 end
 let long_tq = max(settled, ready_at)

@@ -85,11 +85,6 @@ xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire load
-cwshp shp vss 70f
-cwg g vss 50f
-cwfb ret vss 60f
-
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse

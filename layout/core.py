@@ -168,6 +168,9 @@ SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
          "preamp.inlevel", "shaper.fngate", "shaper.fbf", "shaper.ref",
          "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre"}
+# the shaper's output and its copies swing with the pulse, and a few fF from them into in or pre
+# close a second loop around both stages, so they keep as far from the quiet nets as switching ones
+SWINGING = {"shp", "shaper.y", "shaper.yd", "shaper.ya", "shaper.ret", "shaper.md"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
 APART_TRACK = 1.2     # a switching span and a quiet one keep this much apart, across lines too
@@ -353,7 +356,7 @@ def metal_extent(layout, cell):
 
 
 def kind(net):
-    return "switching" if net in SWITCHING else "quiet" if net in QUIET else None
+    return "switching" if net in SWITCHING | SWINGING else "quiet" if net in QUIET else None
 
 
 def apart(net, other):
