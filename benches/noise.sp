@@ -20,9 +20,6 @@ xp vdd 0 ens vth hit pixel
 lpin_xshp_ref xp.xch.xcore.xshp_ref pin_xshp_ref 1G
 rpin_xshp_ref pin_xshp_ref src_xshp_ref {pin_ohms}
 vpin_xshp_ref src_xshp_ref 0 {h_xshp_ref}
-lpin_xshp_fngate xp.xch.xcore.xshp_fngate pin_xshp_fngate 1G
-rpin_xshp_fngate pin_xshp_fngate src_xshp_fngate {pin_ohms}
-vpin_xshp_fngate src_xshp_fngate 0 {h_xshp_fngate}
 lpin_xshp_fbf xp.xch.xcore.xshp_fbf pin_xshp_fbf 1G
 rpin_xshp_fbf pin_xshp_fbf src_xshp_fbf {pin_ohms}
 vpin_xshp_fbf src_xshp_fbf 0 {h_xshp_fbf}
@@ -38,12 +35,12 @@ vpin_xpre_repgate src_xpre_repgate 0 {h_xpre_repgate}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
 * held gates at their own sleep levels
 alterparam awake = 0
 op
-foreach node ref fngate fbf
+foreach node ref fbf
   let level = v(xp.xch.xcore.xshp_$node)
   alterparam h_xshp_$node = $&level
 end
@@ -57,7 +54,7 @@ destroy all
 alterparam tq = 1
 reset
 tran 1n 8u
-foreach node ref fngate fbf
+foreach node ref fbf
   meas tran level find v(xp.xch.xcore.xshp_$node) at=7.9u
   alterparam h_xshp_$node = $&level
 end

@@ -39,13 +39,13 @@ bvth vth 0 v = v(vth_set) + servo * (v(hit) - {{vddd / 2}})
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
 * the sample's levels: the held gates forced at their own sleep levels, then a wake-up from
 * sleep, whose held levels start every awake run below
 alterparam awake = 0
 op
-foreach node ref fngate fbf
+foreach node ref fbf
   let level = v(xp.xch.xcore.xshp_$node)
   alterparam h_xshp_$node = $&level
 end
@@ -57,7 +57,7 @@ destroy all
 alterparam tq = 1
 reset
 tran 2n 8u
-foreach node ref fngate fbf
+foreach node ref fbf
   meas tran level find v(xp.xch.xcore.xshp_$node) at=7.9u
   alterparam h_xshp_$node = $&level
 end

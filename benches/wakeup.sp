@@ -19,7 +19,7 @@ xp vdd 0 ens vth hit pixel charge_period={charge_period}
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fngate) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(hit) v(xp.xch.ready) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 set charge = $&charge
 set enable_at = $&enable_at
 set failed = 0
@@ -28,7 +28,7 @@ set failed = 0
 * sleep state (benches/held.spice)
 alterparam awake = 0
 op
-foreach node ref fngate fbf
+foreach node ref fbf
   let level = v(xp.xch.xcore.xshp_$node)
   alterparam h_xshp_$node = $&level
 end
@@ -59,7 +59,7 @@ if ready_at le $enable_at
   let ready_at = 8u
 end
 * the levels this wake-up leaves on the held gates start every awake run below
-foreach node ref fngate fbf
+foreach node ref fbf
   meas tran level find v(xp.xch.xcore.xshp_$node) at=7.9u
   alterparam h_xshp_$node = $&level
 end

@@ -104,15 +104,15 @@ xfbfbyd fbf timerb fbf fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 
 * clears the pair's tail at ss and the 4 fC swing at ff
 * each lift is a low-threshold follower and a regular diode on one source, their currents made
 * equal by a local mirror, so it is a difference of two thresholds and follows no bias ratio
-* the sinks are short: their current splits evenly whatever its value, and the less gate hangs on
-* fngate, the sooner it settles, which it must do before the release holds ref
+* the sinks, like the pair's tail, take fngate
 * copy of shp
 xfol1 yd shp ya vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xyd1 y y ya vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xym1 yd yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xym2 yd yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyo1 y yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyo2 y yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short, so the copy's output keeps its saturation with a 4 fC pulse on shp at 1.9 V
+xym1 yd yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xym2 yd yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xyo1 y yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xyo2 y yd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xyk1 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xyk2 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xyk3 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -178,11 +178,13 @@ xll10 ll9 ll10 vss sky130_fd_pr__res_high_po_0p35 l=25
 xll11 ll10 ll11 vss sky130_fd_pr__res_high_po_0p35 l=25
 xll12 ll11 foot vss sky130_fd_pr__res_high_po_0p35 l=25
 
-* load gate filter
-xfgr fngate vss ib_fb ib_fb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfgby fngate cut ib_fb ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfgbyd fngate timerb fngate ib_fb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfgcap fngate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* sink gate filter
+* about 0.3 us with the gates it feeds, always joined to the diode: it keeps the diode's noise out
+* of the tail and the lifts over the pulse's band and has settled long before the first count; a
+* gate held behind a cut bypass relaxed over milliseconds instead and moved the lifts with it
+xfgr1 ib_fb fgr1 vss sky130_fd_pr__res_high_po_0p35 l=25
+xfgr2 fgr1 fgr2 vss sky130_fd_pr__res_high_po_0p35 l=25
+xfgr3 fgr2 fngate vss sky130_fd_pr__res_high_po_0p35 l=25
 
 * filter timer
 xtimer timer ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -166,7 +166,7 @@ SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release
              "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
-         "preamp.inlevel", "shaper.fngate", "shaper.fbf", "shaper.ref",
+         "preamp.inlevel", "shaper.fbf", "shaper.ref",
          "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre"}
 # the shaper's output and its copies swing with the pulse, and a few fF from them into in or pre
 # close a second loop around both stages, so they keep as far from the quiet nets as switching ones
