@@ -85,6 +85,10 @@ xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* output load
+* sets the amplifier's rise against the wiring, so the peaking time follows a drawn part
+xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
@@ -100,7 +104,7 @@ xfbfbyd fbf timerb fbf fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 
 
 * level shift
 * the divider's midpoint returns the feedback at the level of g: its top is a copy of shp and its
-* foot a copy of in, each lifted by the same 0.12 V, so shp sits three lifts under in, which
+* foot a copy of ref, each lifted by the same 0.12 V, so shp sits three lifts under ref, which
 * clears the pair's tail at ss and the 4 fC swing at ff
 * each lift is a low-threshold follower and a regular diode on one source, their currents made
 * equal by a local mirror, so it is a difference of two thresholds and follows no bias ratio
@@ -119,11 +123,10 @@ xyk3 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.
 xyk4 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * foot
-* taken from in rather than ref, because a follower on ref draws its gate charge from the held
-* node while its sink settles after the cut; the few millivolts of pulse on in reach the feedback
-* at a tenth of the output's share
-xfa1 fd in fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfa2 fd in fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* taken from ref, not in: on in its gates added to the detector's capacitance and it carried in's
+* noise into the feedback, 250 e at ff_hot against 195 e from ref
+xfa1 fd ref fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfa2 fd ref fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfb1 foot foot fa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfb2 foot foot fa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfm1 fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
