@@ -12,8 +12,9 @@ xdshp2 ib_shp ib_shp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pole-zero network
-* twice the preamplifier's feedback, unit for unit, so it carries the same decaying current
-* as the reset line and cancels the decay, distributed line included
+* twice the preamplifier's reset line, unit for unit, so it carries the same decaying current and
+* cancels the decay, distributed line included; C1 is two units over twice Cf, since with twelve
+* the drawn core left a slow lobe of a tenth of the peak 0.4 us after it
 xc1a pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1b pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1c pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -26,6 +27,8 @@ xc1i pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1j pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1k pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1l pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1m pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1n pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpza1 pre fbgate pza1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza2 pza1 fbgate pza2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza3 pza2 fbgate pza3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,6 +79,8 @@ xtail19 tl fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xtail20 tl fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror
+* on its own diode; with its output gate held behind a filter, the tail current's slow settling
+* after the wake-up unbalanced the pair and moved shp by 8 mV for each mV on the tail's gate
 xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -92,7 +97,7 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the segments' gate sits behind a filter with nothing else on it, so during a pulse it follows
@@ -124,7 +129,7 @@ xyk4 ya fngate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.
 
 * foot
 * taken from ref, not in: on in its gates added to the detector's capacitance and it carried in's
-* noise into the feedback, 250 e at ff_hot against 195 e from ref
+* noise into the feedback
 xfa1 fd ref fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfa2 fd ref fa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfb1 foot foot fa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,5 +1,5 @@
 peak amplitude against charge for the datasheet
-.param vdd=1.8 vddd=1.8 cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
+.param cdet=80f ileak=0 qin=1f tq=1u code=16 vinj_lo=0.4 vinj_hi=0.4 vth=1.6
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice
 .include $ROOT/benches/pixel.spice

@@ -855,7 +855,7 @@ def core_rows():
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
     pair = [device for pair in zip(pick_series(shaper, "xm1"), pick_series(shaper, "xm2")) for device in pair]
     shaper_signal = (pair
-                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2", "xcc", "xcl"])
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklmn"] + ["xc2", "xcc", "xcl"])
                      + pick_series(shaper, "xf") + pick(shaper, ["xrefr", "xrefby"])
                      + pick_series(shaper, "xmo") + pick_series(shaper, "xmd") + pick_series(shaper, "xtail"))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
