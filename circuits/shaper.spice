@@ -13,7 +13,7 @@ xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * pole-zero network
 * twice the preamplifier's reset line, unit for unit, so it carries the same decaying current and
-* cancels the decay, distributed line included; C1 is two units over twice Cf, since with twelve
+* cancels the decay, distributed line included; C1 is one unit over twice Cf, since with twelve
 * the drawn core left a slow lobe of a tenth of the peak 0.4 us after it
 xc1a pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1b pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -28,7 +28,6 @@ xc1j pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1k pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1l pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1m pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xc1n pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpza1 pre fbgate pza1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza2 pza1 fbgate pza2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza3 pza2 fbgate pza3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -97,7 +96,7 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the segments' gate sits behind a filter with nothing else on it, so during a pulse it follows

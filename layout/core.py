@@ -162,7 +162,7 @@ class Drawing:
 # them keep their lines and spines clear of the nets that switch after the wake-up.
 
 # nets that switch after en rises, and the held gates and lines that must not feel them
-SWITCHING = {"preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release",
+SWITCHING = {"preamp.releaseb", "preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release",
              "preamp.parkramp", "shaper.timer", "shaper.timerb", "shaper.cut",
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
@@ -855,7 +855,7 @@ def core_rows():
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
     pair = [device for pair in zip(pick_series(shaper, "xm1"), pick_series(shaper, "xm2")) for device in pair]
     shaper_signal = (pair
-                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklmn"] + ["xc2", "xcc", "xcl"])
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklm"] + ["xc2", "xcc", "xcl"])
                      + pick_series(shaper, "xf") + pick(shaper, ["xrefr", "xrefby"])
                      + pick_series(shaper, "xmo") + pick_series(shaper, "xmd") + pick_series(shaper, "xtail"))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
