@@ -132,11 +132,11 @@ vvth vth 0 {{vth}}
 .control
 set num_threads=1
 save v(xch.shp) v(xch.ready) v(xch.ib_pre)
-tran 1n 8u
+tran 1n 12u
 let enable_at = 0.5u
 meas tran park_v find v(xch.shp) at=0.45u
-meas tran final avg v(xch.shp) from=7.5u to=8u
-meas tran ib_final avg v(xch.ib_pre) from=7.5u to=8u
+meas tran final avg v(xch.shp) from=11.5u to=12u
+meas tran ib_final avg v(xch.ib_pre) from=11.5u to=12u
 let far = abs(v(xch.shp) - final) gt 30m
 let released = vecmax(far * time)
 let outside = abs(v(xch.shp) - final) gt 3m
@@ -301,10 +301,11 @@ def main():
     wake = read_figures(run_spice("wake", WAKE.format(**values)),
                         ["park_v", "ref_us", "release_us", "settle_us", "ready_us"])
 
-    # each wake-up time must have found its event inside the 7.5 us before the final average
-    if not 0 < wake["ref_us"] < wake["release_us"] < wake["settle_us"] < 7:
+    # each wake-up time must have found its event inside the 11.5 us before the final average,
+    # long enough that a late ready is measured rather than lost
+    if not 0 < wake["ref_us"] < wake["release_us"] < wake["settle_us"] < 11:
         sys.exit(f"wake-up times out of order or not found: {wake}")
-    if not 0 < wake["ready_us"] < 7:
+    if not 0 < wake["ready_us"] < 11:
         sys.exit(f"ready did not rise after en: {wake['ready_us']} us")
 
     transfer = read_columns(directory / "transfer.txt", 5)

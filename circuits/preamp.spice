@@ -124,12 +124,13 @@ xreset in release pre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0
 * release timer
 * releases about 0.8 us after en; the switches turn off on the slow part of the ramp, and the latch
 * then takes it to vdd at once, because its slow last volt coupled into in, pre and g until 4 us
-* after en at the cold corners
+* after en at the cold corners; the inverter trips high, so at ff, 70 C the latch comes only once
+* the switches are off and ref is not cut hard
 xtimer release ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtimercap release vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xtimeroff release enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreleaselatch release releaseb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreleaseinvp releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreleaseinvn releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreleaseinvp releaseb release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreleaseinvn releaseb release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends preamp
