@@ -5,8 +5,11 @@ Each block's shortest benches are run outside CI by ``make crossings``
 (``crossings/channel.toml``, which adds corners to the configuration of CI). Each
 table gives the worst figure of each bench over its ``at`` cases. The slow and
 cold crossing is CI's own ss_cold corner. The first two tables are of the first and
-second drawings of the core; the last is of the third, which the project holds
-now.
+second drawings of the core, the third of the third drawing, and the last of the
+fourth, which the project holds now. The runs before the fourth drawing set every
+corner's supply to 1.8 V through the benches' own parameter lines (design notes,
+benches ran every corner at 1.8 V), so the supplies in their headings were not
+applied.
 
 On the schematic
 ----------------
@@ -247,3 +250,91 @@ devices at 70 C). At every crossing two of six mismatch samples wake with the
 shaper's baseline near ground and never count, except at ff_hot_rc_high, where
 every sample counts but five of six take longer than 4 us. The held trim gate's
 leakage moves the baseline over a 1 ms exposure at three of the four crossings.
+
+On the fourth drawing
+---------------------
+
+The fourth run was on the extracted core of the fourth drawing, with the circuits
+and layout of 8c49501 and the bias block and comparator on the schematic (the
+commands of ``make crossings``, run six at a time). The supplies are those of the
+corners' names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_hot_rc_high
+   * - start-up, us (limit 1)
+     - 0.27
+     - 0.31
+     - 0.32
+     - 0.35
+   * - peaking, ns (limit 70 to 130)
+     - 97.6
+     - 85.4
+     - 119.6
+     - 109.2
+   * - ENC from the woken state, e (limit 250)
+     - 186.7
+     - 155.5
+     - 199.0
+     - 202.7
+   * - undershoot, % (limit 5)
+     - 1.10
+     - 4.60
+     - 0.71
+     - 0.86
+   * - overshoot, % (limit 2)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - preamplifier phase margin, deg (limit 60)
+     - 90.1
+     - 88.6
+     - 88.0
+     - 87.9
+   * - shaper phase margin, deg (limit 60)
+     - 79.9
+     - 72.4
+     - 80.3
+     - 75.5
+   * - wake-up, us (limit 4)
+     - 2.35
+     - 1.97
+     - 3.95
+     - 3.77
+   * - hits before the charge (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - post-wake gain error, % (limit 3)
+     - 1.70
+     - 5.56, missed
+     - 0.19
+     - 0.09
+   * - baseline from 4 us to 1 ms, mV (limit 3)
+     - 4.45, missed
+     - 8.72, missed
+     - 2.35
+     - 0.48
+   * - sleep current, nA (limit 200, judged at ff_hot)
+     - 20.5
+     - 0.30
+     - 28.7
+     - 0.93
+   * - wake-up over six mismatch samples, us (limit 4)
+     - 1.97 to 2.96
+     - 1.99 to 3.23
+     - 2.96 to 5.37, two over 4, missed
+     - 2.94 to 5.00, two over 4, missed
+
+At ss_hot_rc_high, where the third drawing was slow, every row is met on the
+nominal draw. The baseline still settles after 4 us at ff_hot_low and
+ss_cold_rc_low, whose cause is not analysed yet, and at ss_cold_rc_low the first pulse after a wake-up is 5.6% over the settled gain.
+Two of six mismatch samples take more than 4 us to wake at the two hot crossings
+with passives high. These are listed in ``signoff/pending``.

@@ -4,8 +4,8 @@ mitwake-pixelfront datasheet
 mitwake-pixelfront is the analog readout channel of one pixel of a hybrid
 photon-counting X-ray imaging chip, on the 1.8 V devices of SKY130. Holes from the
 detector bump are integrated by a P-cascode charge-sensitive preamplifier with a
-continuous PFET reset, shaped by a CR-RC shaper that peaks near 95 ns and cancels
-the preamplifier's decay with an exact copy of its feedback, so that a pulse returns
+continuous PFET reset, shaped by a CR-RC shaper that peaks near 100 ns and cancels
+the preamplifier's decay with a copy of its feedback, so that a pulse returns
 to its baseline without undershoot and a 2 Mcps train keeps its height, and
 compared with a global threshold by a continuous-time comparator with a 5-bit
 trim. The channel is power pulsed: with ``en`` low it draws leakage only, and it
@@ -15,8 +15,8 @@ let a production tester fire a known charge N times and read back the count.
 .. image:: core_layout.png
    :width: 40%
 
-The figure above is the drawn core (preamplifier, shaper and injector), 83.9 by
-219.0 um (``make layout`` at c68f641). The bias and the comparator are schematics.
+The figure above is the drawn core (preamplifier, shaper and injector), 84.5 by
+233.0 um (``make layout`` at 8c49501). The bias and the comparator are schematics.
 
 Pins
 ----
@@ -43,10 +43,10 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - the baseline of ``shp`` (0.80 to 1.29 V over the corners where the loop
-       closes and 0.29 V at ss_hot, ``pulse`` bench at 5a3d44f, solver's operating
-       point, extracted core) plus the static switching level
-       above it; the threshold in charge comes from a threshold scan
+     - the baseline of ``shp`` (0.71 to 1.12 V over the five corners, ``pulse``
+       bench of the signoff run at 8c49501, solver's operating point, extracted
+       core) plus the static switching level above it; the threshold in charge
+       comes from a threshold scan
      - global threshold; ``hit`` is high while ``shp`` exceeds it less the pixel's
        trimmed offset
    * - ``trim0`` to ``trim4``
@@ -95,14 +95,10 @@ The figures are the worst over the five corners tt (1.8 V, 27 C), ss_cold (ss,
 1.7 V, 0 C, passives high), ss_hot (ss, 1.7 V, 70 C, passives low), ff_cold (ff,
 1.9 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each
 row's detector capacitance and leakage. They come from ``signoff run
-signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 5a3d44f
-(circuits and layout of 1a68aca), except the model rows, which come from the CI
-run of commit e58d5ff (same circuits). "Extracted" means the core's
-extracted layout with the bias and comparator as schematics; "model" means the
-real-number model with its parameters from block runs of the same corner. The gain
-comes from the ``pulse`` bench of that run. At ss_hot the shaper's DC loop is open
-and the channel does not count (Limitations), so several rows are given for the
-other four corners and for ss_hot apart.
+signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 8c49501.
+"Extracted" means the core's extracted layout with the bias and comparator as
+schematics; "model" means the real-number model with its parameters from block runs
+of the same corner. The gain comes from the ``pulse`` bench of that run.
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +108,15 @@ other four corners and for ss_hot apart.
      - figure
      - where
      - source
+
    * - ENC at 80 fF, 1 nA, from the woken state
      - 250 e rms or less
-     - 164.8 to 211.1 e
+     - 167.5 to 188.2 e
      - worst at ss_hot
      - extracted
    * - peaking time, 1 fC
      - 70 to 130 ns
-     - 97.2 to 123.2 ns
+     - 85.8 to 116.8 ns
      - worst at ff_cold
      - extracted
    * - peaking time of the core alone
@@ -129,88 +126,98 @@ other four corners and for ss_hot apart.
      - extracted
    * - gain at ``shp``, 1 fC
      - 60 to 100 mV/fC (budget)
-     - 69.5 to 86.9 mV/fC; 51.1 mV/fC at ss_hot
-     - ff_cold, ss_cold
+     - 71.5 to 93.2 mV/fC
+     - ss_cold, ff_hot
      - extracted
    * - linearity, 0.4 to 4 fC, 0 and 1 nA
      - 3% or less
-     - 0.46 to 1.62%; 120 and 3,032% at ss_hot, not met
-     - tt, 1 nA
+     - 0.24 to 3.24%, not met at ff_hot with 1 nA
+     - ff_hot, 1 nA
      - extracted
    * - undershoot after the peak, 1 and 4 fC
      - 5% or less
-     - 3.51%
-     - tt, 4 fC
+     - 4.03%
+     - ss_hot, 4 fC
      - extracted
    * - overshoot after the return
      - 2% or less
-     - 0.82%
-     - ff_hot, 4 fC
+     - 0.003%
+     - ff_cold, 1 fC
      - extracted
    * - rising edges of ``hit`` from one pulse of 0.4 to 4 fC, 0.2 fC threshold
      - exactly 1
-     - 1 at four corners; one pulse gives none at ss_hot, not met
+     - 1
      - 0 and 1 nA
      - extracted
    * - hits from ten 1 fC pulses 0.5 us apart, 0.5 fC threshold
      - 10
-     - 10 at four corners; 0 at ss_hot, not met
+     - 10
      - 0 and 1 nA
      - extracted
    * - height lost in that train
      - 5% or less
-     - 1.24%
-     - tt
+     - 0.83%
+     - ss_cold
      - extracted
    * - baseline at 1 nA against 0 nA
      - 3 mV or less
-     - 17.2 to 43.1 mV, not met
-     - ss_hot
+     - 12.5 to 20.8 mV, not met
+     - ff_cold
      - extracted
    * - baseline from 4 us to 1 ms after a wake-up
      - 3 mV or less
-     - 0.02 to 21.3 mV, not met
-     - ff_cold, 1 nA
+     - 0.32 to 2.86 mV
+     - ff_hot, 0 nA
      - extracted
    * - wake-up, long and 2 us sleep, 0 and 1 nA
      - 4 us or less
-     - 2.37 to 3.92 us at tt, ss_cold and ff_hot; 4.19 us at ff_cold and no count at ss_hot, not met
-     - ff_cold, 1 nA
+     - 2.22 to 3.72 us
+     - ff_cold, 0 nA
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 2.03 to 3.54%, not met
-     - tt, 0 nA
+     - 0.20 to 1.62%
+     - ff_hot, 0 nA
      - extracted
    * - awake power
      - 100 uW or less
-     - 69.3 uW
+     - 72.4 uW
      - tt
      - extracted
    * - sleep current
      - 200 nA or less
-     - 31.4 nA
+     - 28.7 nA
      - ff_hot
      - extracted
-   * - threshold dispersion after trim, trim range
-     - 120 e rms, 0 codes to spare
-     - no value: from their woken state, 7 of 30 samples have no switching level within the trim's reach, not met
+   * - threshold dispersion after trim
+     - 120 e rms
+     - 107.5 e (1,361 e before trim)
+     - tt, 30 samples
+     - extracted
+   * - trim range, codes to spare at the worst sample
+     - 0 codes or more
+     - 1.73 codes
+     - tt, 30 samples
+     - extracted
+   * - ideal trim code, mean and three sigma
+     - -0.5 to 31.5
+     - -12.4 to 39.7, not met
      - tt, 30 samples
      - extracted
    * - counting errors, whole channel with the sequencer
      - none
-     - 0 at four corners; 3 at ss_hot, not met
+     - 0
      - 0 and 80 fF
      - extracted
    * - phase margin, preamplifier, 0 and 80 fF
      - 60 deg or more
-     - 80.9 deg
-     - ff_cold, 0 fF
+     - 86.5 deg
+     - ss_cold, 0 fF
      - extracted
    * - phase margin, shaper
      - 60 deg or more
-     - 97.0 deg; no unity-gain crossing at ss_hot, not met
-     - tt
+     - 73.8 deg
+     - ss_hot
      - extracted
    * - reference start-up, after any sleep
      - 1 us or less
@@ -219,17 +226,17 @@ other four corners and for ss_hot apart.
      - schematic (bias)
    * - model peak at 1 fC against the transistors
      - 5% or less
-     - 0.28 to 0.64%; no value at ss_hot, not met
-     - worst at tt
+     - 0.01 to 0.68%
+     - worst at ss_hot
      - model and extracted
    * - model wake-up
      - 4 us or less
-     - 2.32 to 4.07 us, not met; no value at ss_hot
+     - 2.18 to 3.66 us
      - worst at ff_cold
      - model
    * - core area
      - 5000 um2 (goal)
-     - 18,377 um2, not met
+     - 19,677 um2, not met
      - 
      - layout
 
@@ -254,16 +261,15 @@ and wake-up rows hold at 0 and 1 nA.
 Pulse shape and linearity
 -------------------------
 
-The shaper cancels the preamplifier's decay with an exact copy of its feedback (C1
-of twelve Cf units with two strings of the reset's segments), so the pulse returns
-to its baseline with 3.5% undershoot or less and 0.8% overshoot or less at 1 and
-4 fC, one pulse of 0.4 to 4 fC gives one rising edge of ``hit`` at a threshold
-0.2 fC over the baseline, and ten 1 fC pulses 0.5 us apart all count, none more
-than 1.24% below the first, at every corner but ss_hot (signoff run at 5a3d44f,
-extracted core). The gain is 69.5 to 86.9 mV/fC and linear within 1.62% from 0.4
-to 4 fC there; at ss_hot the loop is open (Limitations). The figures below are of
-the second drawing (bipolar pulse, undershoot 20 to 36%) and are kept until they
-are made again.
+The shaper cancels the preamplifier's decay with a copy of its feedback (C1 of
+thirteen Cf units with two strings of the reset's segments), so the pulse returns
+to its baseline with 4.0% undershoot or less and no overshoot at 1 and 4 fC, one
+pulse of 0.4 to 4 fC gives one rising edge of ``hit`` at a threshold 0.2 fC over
+the baseline, and ten 1 fC pulses 0.5 us apart all count, none more than 0.83%
+below the first, at every corner (signoff run at 8c49501, extracted core). The gain
+is 71.5 to 93.2 mV/fC and linear within 3% from 0.4 to 4 fC except at ff_hot with
+1 nA (3.24%). The figures below are of the second drawing (bipolar pulse,
+undershoot 20 to 36%) and are kept until they are made again.
 
 .. image:: curve_pulse.png
    :width: 60%
@@ -285,17 +291,17 @@ from a threshold scan on the transistors, not from this sum. The trim step is
 about -2.8 mV a code at tt (a higher code lowers the switching level; ``make
 model-params`` at 39ab187, extracted core).
 
-The baseline of ``shp`` follows the supply: it is 198 to 205 mV higher at 1.9 V
-than at 1.7 V (``baseline`` bench, CI run at 9e47774, extracted core), so ``vth``
-is best taken from the same supply. It also follows the temperature: at tt it is
-1014.7 mV at 0 C and 845.0 mV at 70 C, -2.42 mV per degree, about 13,000 e of
-threshold over the range (``pulse`` bench at the corners tt_0c and tt_70c of
-``crossings/channel.toml``, solver's operating point, extracted core at 1a68aca).
-``vth`` must therefore be set at the operating temperature. The trim over mismatch is not characterised for this
-core: from the woken state, 7 of 30 mismatch samples at tt have no switching level
-within the trim's reach, and the rest spread from -41,000 to +25,000 e before trim
-(CI run at ca8fc99, extracted core; Limitations). The s-curves below were
-made with the model of the second drawing of the core.
+The baseline of ``shp`` follows the corner: it is 0.71 V at ss_cold and 1.12 V at
+ff_hot (``pulse`` bench, signoff run at 8c49501, extracted core), because the
+shaper holds it a fixed number of threshold differences under ``in``, which sits
+an input device's gate voltage under ``vdd``. ``vth`` is therefore best taken from
+the same supply and temperature as the exposure. Over 30 mismatch samples at tt,
+each woken from sleep, the switching level spreads 1,361 e before trim and 107.5 e
+after it, every sample's code within the DAC with 1.73 codes to spare at the worst
+(``trim`` bench, same run). The ideal code's mean plus and minus three sigma
+reaches -12.4 to 39.7 codes, so the DAC's range does not cover the full expected
+spread (Limitations). The s-curves below were made with the model of the second
+drawing of the core.
 
 Threshold scans on the model through the sequencer (``make scurves``, model
 parameters from block runs at tt) give s-curves whose width matches the
@@ -316,23 +322,19 @@ With ``en`` low every branch is cut and ``pre`` is parked at ``vdd``; ``shp`` is
 not parked and sits wherever its cut branches leave it (0.19 V at ss_cold, 1.65 V
 at tt, model block runs).
 After ``en`` rises the reference settles within 1 us (0.38 us at worst from the
-start-up bench), the park of ``pre`` and ``shp`` is released and the fast reset
-across Cf opened by timers in the core, the held gates' bypasses are cut, and
-``ready`` rises about 2.7 us after ``en`` at tt (``make model-params`` at 39ab187,
-wake-up transient, extracted core). During the wake-up the shaper's trim and
-reference are sampled and then held. The comparator holds ``hit`` low
-until ``ready``, so at the nominal draw a wake-up fires no hit at tt, ss_cold,
-ff_cold and ff_hot, 0 and 1 nA; at ss_hot and over mismatch samples it does
-(Limitations). The first charge that arrives after the wake-up is 2.03 to 3.54%
-over the settled gain of the woken channel, and a 1 fC pulse crosses the 0.5 fC
-threshold 2.37 to 3.92 us after ``en`` at tt, ss_cold and ff_hot and 4.12 to
-4.19 us at ff_cold (signoff run at 5a3d44f, extracted core; 3% and 4 us are the
-rows, open in Limitations). Once woken the baseline keeps moving for the whole
-exposure, by up to 21.3 mV from 4 us to 1 ms after ``en`` (ff_cold, 1 nA; 3.1 to
-3.2 mV at tt; same run), so the exposure over which it stays within 3 mV of its
-level 4 us after ``en`` is not stated for this core. The figure below shows ``shp`` after ``en`` at three corners with 1
-nA leakage (``make curves``, extracted core, circuits of commit 5313132), with a 1
-fC pulse 3.7 us after ``en``.
+start-up bench), the park of ``pre`` is released and the fast reset across Cf is
+opened by timers in the core, and the filters of the preamplifier's bias gates are
+cut. While the fast reset is closed the shaper samples its reference from ``in``,
+and holds it for the exposure. The comparator holds ``hit`` low until ``ready``,
+and a wake-up fires no hit at any corner, 0 and 1 nA. The first charge that
+arrives after the wake-up is within 1.62% of the settled gain, and a 1 fC pulse
+crosses the 0.5 fC threshold 2.22 to 3.72 us after ``en`` (signoff run at 8c49501,
+extracted core). From 4 us after ``en`` to the end of an exposure of 1 ms the
+baseline stays within 2.86 mV of its level at 4 us at every corner, 0 and 1 nA
+(``drift`` bench, same run); exposures longer than 1 ms are not characterised. The
+figure below shows ``shp`` after ``en`` at three corners with 1 nA leakage (``make
+curves``, extracted core, circuits of commit 5313132, the second drawing), with a
+1 fC pulse 3.7 us after ``en``.
 
 .. image:: curve_wake.png
    :width: 60%
@@ -427,50 +429,29 @@ Limitations
 
 The following are not met or not built, and are listed in ``signoff/pending``:
 
-- At ss_hot (ss, 1.7 V, 70 C, passives low) the shaper's output sits at 0.29 V,
-  under its level shift's follower, so its DC loop is open: the gain is 51 mV/fC
-  and not linear, no 1 fC pulse fires the comparator after a wake-up, ``hit``
-  fires once during the wake-up, and the whole channel miscounts. At ss, 1.7 V,
-  70 C with passives high the loop closes at a baseline near 0.6 V, but slowly:
-  the wake-up takes 5.0 and 5.5 us at 0 and 1 nA, the 1 fC peaking time is 132 ns
-  and the ENC 261 e (``make crossings``). At ff_cold the wake-up takes 4.19 us.
+- The linearity at ff_hot with 1 nA is 3.24%: the 4 fC pulse reaches 1.51 V at
+  1.9 V, where the shaper's copy of ``shp`` nears the end of its mirror's
+  saturation.
 - A photon during the wake-up can set the baseline for the whole exposure: the
-  shaper samples its reference and trim during the wake-up and holds them, and a
-  2 fC pulse in the last 0.9 us before the sample is cut moves the held baseline
-  by 27 to 457 mV (design review, part six, DC7, scratch runs on the extracted
-  core of 1a68aca). Under a beam the channel must therefore be woken with the
-  beam off.
-- The baseline drifts during an exposure: from 4 us to 1 ms after ``en`` it moves
-  by up to 21.3 mV at ff_cold, 11.5 mV at ff_hot and 3.2 mV at tt, because the
-  shaper's trim gate, held on its capacitor after the wake-up, leaks through its
-  off switch.
-- The ``shp`` baseline of a pixel with 1 nA of leakage sits 17 to 43 mV from that
-  of a pixel with none, because the shaper's input follows ``pre``'s level and the
-  level shift multiplies its shift by three; a global threshold sees it as a
-  leakage-dependent offset.
-- The first pulse after a wake-up is up to 3.54% over the settled gain (tt, no
-  leakage), because the baseline is still rising by up to 3 mV when the charge
-  arrives. The shaper's trim is sampled during the wake-up and held; over 30
-  mismatch samples at tt its held levels leave the woken baseline anywhere over
-  several hundred millivolts, and 7 samples have no switching level within the
-  trim's reach, so the trim is not characterised over mismatch for this core.
-  The figures other than the wake-up and the trim come from benches that start
-  from the solver's operating point, whose baseline at tt sits 25 mV above the
-  woken one, with a 2% lower gain.
-- The channel fails over mismatch. Of six mismatch samples of the ``wakeup``
-  bench at tt with 1 nA, two wake with ``shp`` at 0.17 and 0.20 V and never
-  count, even at a 0.5 fC threshold set from their own baseline and gain, and
-  fire ``hit`` once during the wake-up; the other four count 3.27 to 3.87 us
-  after ``en`` (``wake_up_samples`` in ``crossings/channel.toml``, extracted core
-  at 1a68aca).
-- At ss, 1.7 V, 0 C with resistors and capacitors low the same samples fail the
-  same way: two wake with ``shp`` at 0.11 and 0.12 V and a gain of 13 mV/fC, no
-  charge fires the comparator, and ``hit`` fires once during the wake-up; a
-  third fires ``hit`` once during the wake-up and then counts. The nominal draw
-  there wakes in 3.02 us (same run). At every crossing of ``doc/crossings.rst``
-  (``make crossings`` on this core) two of six samples never count, except at ff,
-  1.9 V, 70 C with passives high, where five of six take 4.3 to 5.35 us.
-- The drawn core is 18,377 um2 against a goal of 5,000 um2.
+  shaper samples its reference from ``in`` during the wake-up and holds it, so a
+  charge that arrives while the sample closes moves the held baseline. Under a
+  beam the channel must therefore be woken with the beam off.
+- The ``shp`` baseline of a pixel with 1 nA of leakage sits 12.5 to 20.8 mV from
+  that of a pixel with none, because the leakage shifts ``pre`` and the pole-zero
+  copy carries that shift into the shaper's feedback; a global threshold sees it
+  as a leakage-dependent offset.
+- The ideal trim code's spread (-12.4 to 39.7 codes as mean and three sigma at tt)
+  is wider than the DAC, although each of the 30 samples has its code inside it.
+  Most of the untrimmed spread is that of ``in``, which ``shp`` follows.
+- The figures other than the wake-up, the drift, the noise and the trim come from
+  benches that start from the solver's operating point, not from a woken state.
+- Over mismatch and at the crossings of ``doc/crossings.rst`` (``make crossings``
+  on this core): at ff, 1.7 V, 70 C and at ss, 1.7 V, 0 C with passives low the
+  baseline moves 4.4 and 8.7 mV between 4 us and 1 ms after ``en``, and at the
+  latter the first pulse after a wake-up is 5.6% over the settled gain; of six
+  mismatch samples with 1 nA, two take 5.0 us to wake at ss, 1.7 V, 70 C with
+  passives high and two 5.37 us at ff, 1.9 V, 70 C with passives high.
+- The drawn core is 19,677 um2 against a goal of 5,000 um2.
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.
 - Only the model's peak at 1 fC is held to the transistors; its pulse shape

@@ -1082,3 +1082,117 @@ Model bench at ss_hot
    ``model_agreement`` and ``model_wake_up`` are open there, and the wake timer's
    planted fault cannot be judged while ``model_wake_up`` also misses at ff_cold
    (4.07 us, following the transistors' 4.19 us; CI run at e4f93c9).
+
+Fourth drawing of the core
+--------------------------
+
+The landed shaper is the fourth shaper above with the changes below. Figures come
+from single benches with ``signoff sim`` on the extracted core unless an entry
+names the schematic, and the closing figures from the signoff run named in the
+datasheet.
+
+Benches ran every corner at 1.8 V
+   Every plain deck began with ``.param vdd=1.8 vddd=1.8``, after the corner's own
+   ``vdd`` and ``vddd`` lines, and ngspice keeps the last definition of a
+   parameter, so the ss corners ran at 1.8 V instead of 1.7 V and the ff corners
+   at 1.8 V instead of 1.9 V. No figure of an earlier section at a corner other
+   than tt was taken at its stated supply. The decks now take both from the
+   corner. At a true 1.7 V the fourth shaper woke in 2.2 us at ss_hot (schematic).
+
+Mirror gate held behind a filter
+   With the mirror's output gate filtered and cut after the wake-up, the mirror
+   no longer followed the tail: a step of 1 mV on the tail's gate moved ``shp`` by
+   -8.1 mV at tt (DC sensitivity from a scratch deck), and the tail's gate relaxed
+   by 2.9 mV over 1 ms, so the baseline drifted 23 mV at tt and 38.7 mV at ss_hot
+   (``drift``, schematic). With the mirror on its own diode the sensitivity is
+   -0.32 mV/mV and the drift 0.5 to 1.9 mV.
+
+Sink gate cut from its diode
+   The tail and the level shift's sinks sat on a gate filtered from ``ib_fb`` and
+   cut after the wake-up. At ss_cold it was still 15 mV from its diode when cut
+   and relaxed over milliseconds: 18.1 mV of drift. On ``ib_fb`` directly the
+   drift met 3 mV, but ENC reached 250 e at ff_hot. The gate now sits behind
+   three poly pieces that are never cut, about 0.3 us with the gates they feed.
+
+The copy of shp coupled into in
+   The first drawing of this shaper ran the copy ``y`` past ``in`` (7 fF) and
+   ``shp`` past ``pre``. Since ``y`` swings with ``shp``, about eight times ``pre``
+   and inverted, those few fF act as a negative feedback capacitor larger than
+   Cf: phase margin 35 deg for the preamplifier and 22 deg for the shaper, gain
+   155 mV/fC and peaking 148 ns at tt, against 87 ns on the schematic. The layout
+   script now keeps ``shp``, ``y``, ``ret``, ``md`` and the copy's inner nodes
+   apart from the quiet nets as it does the switching ones: 92 and 77 deg.
+
+Shaper loop injected into a missing node
+   The ``shaper_loop`` bench injected at ``xc.xshp.g``, the schematic's name. On
+   the extracted core that node does not exist, so ngspice made a new node with
+   the source alone on it, and the figure came from that node. It now injects at
+   ``xc.xshp_g``. The shaper phase margins of earlier extracted runs (97 deg and
+   more) measured nothing.
+
+Linearity at ff_hot
+   With the mirror on its own diode the gain rose to about 100 mV/fC, and at
+   1.9 V, 70 C the 4 fC pulse took ``y`` to 1.65 V, where the copy's p-type
+   mirror at l=4 left saturation: 4.4 to 6.1%. At l=1 it keeps saturation; the
+   rest came with the wider C2 below.
+
+Foot follower on in
+   The foot's follower put 32 um2 of gate on ``in`` and carried ``in``'s noise into
+   the feedback: ENC 229 e at tt, 250.3 e at ff_hot and 258.6 e at ss, 1.7 V,
+   70 C with passives high. From ``ref`` it gives 178.6 and 197.9 e there. Twice
+   the tail current shortened the peaking to 48 to 62 ns, and long sinks
+   (w=6.4, l=4) left ``shp`` at 0.43 V 4 us after a wake-up at ss_cold; neither
+   was kept.
+
+Peaking time from the wiring
+   Without the estimated wire loads the schematic peaked at 58 ns and the
+   extracted core at 68 to 90 ns, so the peaking time followed the wiring. A
+   3.6 x 3.6 um MIM on ``shp`` now sets the amplifier's rise.
+
+Slow lobe after the peak
+   With C1 at twelve units (twice Cf) the drawn core's pulse came back from above
+   with a lobe of 6.3 mV, a tenth of the peak, 0.4 us after it, and the ``shape``
+   bench found no return to the baseline. The drawn wiring adds 7.7 fF across Cf
+   and 21.7 fF across C1, and the reset and its copies do not see the same
+   voltages, so twice Cf is not the balance. Fourteen units with C2 at 2.2 x 2.2 um
+   balanced it (undershoot 1.3 to 4.2% at the five corners) but moved the
+   wake-up: ``pre`` fell to 0.29 V while the park let go at ss_cold, and the
+   baseline 4 us after ``en`` sat 23.4 mV off its final level there and 10.9 mV at
+   ff_cold. Thirteen units with C2 at 2 x 2 um leave an undershoot of 0.1% at tt.
+
+Baseline still settling 4 us after en at the cold corners
+   The release ramp charges 9 x 9 um through a mirror of ``ib_cas``; at ff_cold it
+   reached vdd only 4 us after ``en``, long after its switches had turned off, and
+   its last volt coupled into ``in``, ``pre`` and ``g`` through their overlap
+   capacitance: ``pre`` fell 15 mV between 3 and 4 us and came back by 6 us, so
+   the baseline at 4 us sat 4.7 mV (ss_cold) to 30.7 mV (ff_cold, thirteen C1
+   units) from its level for the rest of the exposure, which then holds to
+   0.3 mV up to 1 ms. Attempts:
+
+   1. The ramp to the switches through two inverters, so that all open at once at
+      mid-supply: at ss_cold ``shp`` then sat at the rail 4 us after ``en`` (75 to
+      253 mV from its final level).
+   2. A release timer of 7.5 x 7.5 um, so that the ramp ends sooner: ``shp`` again
+      at the rail 4 us after ``en`` at ss_cold (650 mV off), since the release then
+      comes before the preamplifier has settled from the park.
+   3. A later cut of the feedback segments' filter (shaper timer 10 x 10 um): 24 mV
+      at ss_cold, rising over the exposure.
+   4. No switch from ``g`` to ``pre``: 15 mV at ff_cold and 19 mV at ss_cold.
+   5. The ramp latched to vdd by a p-type device once an inverter on it trips, as
+      the bypass timer does: the switches still turn off on its slow part, and the
+      rest comes at once. 1.4 mV at ff_cold and 2.9 mV at ss_cold (``drift``), the
+      wake-up 3.72 and 3.14 us, but 12.9 mV at ff_hot: there the latch's
+      inverter tripped before the switches had turned off, so ``ref`` was cut hard
+      5.4 mV under ``in`` and crept back over the exposure.
+   6. The same latch with an inverter that trips high (p-type w=1 l=0.5, n-type
+      l=8): 0.32 to 2.86 mV at the five corners, worst at ff_hot (signoff run at
+      8c49501). This is the landed circuit. A p-type device of w=2 gave 2.69 mV at
+      ff_hot and was not taken.
+
+Linearity at ff_hot after the last drawing
+   The signoff run with the first latch met the linearity at every corner (1.45%
+   at worst). With the inverter that trips high, and the layout's placement that
+   came with it, the 4 fC pulse at ff_hot with 1 nA is 1.6% under the 2 fC gain
+   and the row misses at 3.24%; no circuit in the signal path changed between the
+   two runs. It stands in ``signoff/pending``; a wider copy mirror, for more
+   headroom at 1.9 V, is the next step.

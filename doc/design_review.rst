@@ -358,11 +358,15 @@ Findings on the landed channel
      - At ss, 1.7 V, 70 C with passives high the shaper's output sits at 0.6 V and
        its loop slows: wake-up 5.0 to 5.5 us, peaking 132 ns, ENC 261 e.
      - high
-     - Open: a shaper whose operating point stands on its devices (design notes).
+     - An n-type pair on a reference sampled from ``in``, lifts of two thresholds, a
+       mirror on its own diode and a drawn load on ``shp``. The benches had set every
+       corner's supply to 1.8 V; they now take the corner's.
      - ``wakeup``, ``pulse``, ``noise`` at ``ss_hot_rc_high`` in ``make crossings``
    * - LF3
      - The held trim gate leaks through its off switch, so the woken baseline
        drifts up to 21 mV over a 1 ms exposure.
      - high
-     - Open: no held level in the signal path (design notes).
+     - No held level sets the shaper's currents: mirror on its own diode, sinks on
+       an RC filter that is never cut, release ramp latched to vdd once its
+       switches are off.
      - project row ``baseline_drift``

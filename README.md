@@ -23,8 +23,8 @@ test mode, which a SystemVerilog sequencer runs.
 | block | file | function |
 |---|---|---|
 | bias | `circuits/bias.spice` | beta-multiplier reference with start-up branch and enable, cascoded mirror outputs, a buffered reference `ref_shp` for a column (divider cut in sleep; the third core no longer takes it) and the wake timer that raises `ready` |
-| preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf of six units, continuous PFET reset of five segments, sleep park and fast reset |
-| shaper | `circuits/shaper.spice` | an exact copy of the preamplifier's feedback (C1 of twelve Cf units and two strings of reset segments) into a p-type input pair, C2 and reset segments as feedback through a level shift, a trim device sampled during the wake-up |
+| preamp | `circuits/preamp.spice` | P-cascode charge-sensitive amplifier, Cf of six units, continuous PFET reset of five segments, sleep park and fast reset with its release timer |
+| shaper | `circuits/shaper.spice` | a copy of the preamplifier's reset (C1 of thirteen Cf units and two strings of reset segments) into an n-type input pair whose reference is sampled from `in` during the wake-up, a mirror load, C2 and two reset segments as feedback through a divider between copies of `shp` and the reference, each lifted by two thresholds, and a drawn load on `shp` |
 | injector | `circuits/injector.spice` | Cinj switched between two levels by equal-area transmission gates |
 | core | `circuits/core.spice` | preamp, shaper and injector |
 | comparator | `circuits/comparator.spice` | two-stage comparator with output inverter, `hit` held low until `ready` |
@@ -38,47 +38,47 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from `signoff run signoff/channel.toml` and `signoff run
-signoff/core.toml` at commit 5a3d44f (circuits and layout of 1a68aca), at the five
-corners of the specification's ranges: tt; ss at 1.7 V at 0 C (ss_cold, passives
-high) and 70 C (ss_hot, passives low); ff at 1.9 V at 0 C (ff_cold, passives high)
-and 70 C (ff_hot, passives low). The model rows, which that run did not reach, name
-the CI run at e58d5ff (same circuits, same corners). Both configurations end
-`SIGNOFF OPEN`, with every failing item in `signoff/pending`. The core
-(preamplifier, shaper, injector) is drawn by `layout/core.py`, and every bench that
-holds it simulates its extracted netlist with wiring capacitance. The bias block and
-the comparator are still schematic with estimated wire loads. signoff's own row lines
-say "on the schematic" for the channel's rows, because not every cell of that
-configuration is drawn, but the run folders' netlists hold the extracted core. The
-worst value over the corners and the `at` conditions of each row is given, with
-where it occurred.
+signoff/core.toml` (`make signoff`) at commit 8c49501, at the five corners of the
+specification's ranges: tt; ss at 1.7 V at 0 C (ss_cold, passives high) and 70 C
+(ss_hot, passives low); ff at 1.9 V at 0 C (ff_cold, passives high) and 70 C
+(ff_hot, passives low). Both configurations end `SIGNOFF OPEN` with the pending rows
+below, every failing item in `signoff/pending`. The core (preamplifier, shaper,
+injector) is drawn by `layout/core.py`, and every bench that holds it simulates its
+extracted netlist with wiring capacitance. The bias block and the comparator are
+still schematic with estimated wire loads. signoff's own row lines say "on the
+schematic" for the channel's rows, because not every cell of that configuration is
+drawn, but the run folders' netlists hold the extracted core. The worst value over
+the corners and the `at` conditions of each row is given, with where it occurred.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA, from the woken state | 250 e or less | 211.1 e (164.8 to 211.1) | ss_hot | extracted core |
-| ENC, stretch | 150 e or less | 211.1 e, missed | ss_hot | extracted core |
-| peaking time, 1 fC | 70 to 130 ns | 97.2 to 123.2 ns | ff_cold | extracted core |
+| ENC at 80 fF, 1 nA, from the woken state | 250 e or less | 188.2 e (167.5 to 188.2) | ss_hot | extracted core |
+| ENC, stretch | 150 e or less | 188.2 e, missed | ss_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 85.8 to 116.8 ns | ff_cold | extracted core |
 | peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | met at every corner | | extracted core |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 0.46 to 1.62% at four corners; 120 and 3,032% at ss_hot, missed | ss_hot | extracted core |
-| undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 3.51% | tt, 4 fC, 0 nA | extracted core |
-| overshoot after the return (own row) | 2% or less | 0.82% | ff_hot, 4 fC, 1 nA | extracted core |
-| one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 at four corners; 1 at ss_hot, missed | ss_hot | extracted core |
-| ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 at four corners; 0 at ss_hot, missed | ss_hot | extracted core |
-| height lost in that train (own row) | 5% or less | 1.24% | tt, 0 nA | extracted core |
-| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 43.1 mV (17.2 to 43.1), missed | ss_hot | extracted core |
-| baseline from 4 us to 1 ms after a wake-up (own row) | 3 mV or less | 21.3 mV (0.02 to 21.3), missed | ff_cold, 1 nA | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 2.37 to 3.92 us at tt, ss_cold and ff_hot; 4.19 us at ff_cold and no count at ss_hot, missed | ff_cold, ss_hot | extracted core |
-| hits during wake-up (own row) | 0 | 0 at four corners; 1 at ss_hot, missed | ss_hot | extracted core |
-| post-wake gain error (own row) | 3% or less | 3.54% (2.03 to 3.54), missed; no value at ss_hot | tt, 0 nA | extracted core |
-| awake power | 100 uW or less | 69.3 uW | tt | extracted core |
-| sleep current | 200 nA or less | 31.4 nA | ff_hot | extracted core |
-| threshold dispersion after trim, trim range, ideal trim code | 120 e, 0 codes, -0.5 to 31.5 | not measured: from their woken state, 7 of 30 samples have no switching level within the trim's reach, missed | tt, 30 samples | extracted core |
-| whole channel counting, typical and every corner | 0 count errors | 0 at four corners; 3 at ss_hot, missed | ss_hot | extracted core |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 80.9 deg | ff_cold, 0 fF | extracted core |
-| shaper phase margin | 60 deg or more | 97.0 deg at four corners; no unity-gain crossing at ss_hot, missed | ss_hot | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 3.24% (0.24 to 3.24), missed | ff_hot, 1 nA | extracted core |
+| undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 4.03% | ss_hot, 4 fC, 1 nA | extracted core |
+| overshoot after the return (own row) | 2% or less | 0.003% | ff_cold, 1 fC, 1 nA | extracted core |
+| one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 | | extracted core |
+| ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | | extracted core |
+| height lost in that train (own row) | 5% or less | 0.83% | ss_cold, 1 nA | extracted core |
+| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (12.5 to 20.8), missed | ff_cold | extracted core |
+| baseline from 4 us to 1 ms after a wake-up (own row) | 3 mV or less | 2.86 mV (0.32 to 2.86) | ff_hot, 0 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.72 us (2.22 to 3.72) | ff_cold, 0 nA | extracted core |
+| hits during wake-up (own row) | 0 | 0 | | extracted core |
+| post-wake gain error (own row) | 3% or less | 1.62% (0.20 to 1.62) | ff_hot, 0 nA | extracted core |
+| awake power | 100 uW or less | 72.4 uW | tt | extracted core |
+| sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
+| threshold dispersion after trim, 30 samples | 120 e or less | 107.5 e (1,361 e before trim) | tt | extracted core |
+| trim range, codes to spare | 0 codes or more | 1.73 | tt, sample 30 | extracted core |
+| ideal trim code, mean and three sigma | -0.5 to 31.5 | -12.4 to 39.7, missed | tt | extracted core |
+| whole channel counting, typical and every corner | 0 count errors | 0 | | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 86.5 deg | ss_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 73.8 deg | ss_hot | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
-| drawn core area (goal) | 5000 um2 or less | 18377 um2, missed | | layout |
-| model's peak at 1 fC against the transistors | 5% or less | 0.64% (0.28 to 0.64), CI run at e58d5ff; no value at ss_hot, missed | tt | model and extracted core |
-| model's wake-up (own row) | 4 us or less | 4.07 us (2.32 to 4.07), CI run at e58d5ff, missed; no value at ss_hot | ff_cold | model |
+| drawn core area (goal) | 5000 um2 or less | 19677 um2, missed | | layout |
+| model's peak at 1 fC against the transistors | 5% or less | 0.68% (0.01 to 0.68) | ss_hot | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 3.66 us (2.18 to 3.66) | ff_cold | model |
 | sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | first run after a reset held from time zero (own row) | 0 errors | 0 | | Icarus Verilog |
@@ -86,25 +86,21 @@ where it occurred.
 | sequencer hold slack, 5% derate | 0 ns or more | 0.138 ns | fast Liberty | routed, sky130hd |
 | sequencer route violations | 0 | 0 | | routed, sky130hd |
 
-The third drawing of the core cancels the preamplifier's decay with an exact copy of
-its feedback, so one pulse counts once and a 2 Mcps train keeps its height at every
-corner where the shaper's DC loop closes. The core passes DRC in KLayout and Magic
-and matches its schematic in LVS. Three of the four planted faults are caught; the wake timer's cannot be judged while `model_wake_up` fails at ff_cold and ss_hot. At ss_hot
-the shaper's output sits at 0.29 V, under its level shift's follower, so its DC
-loop is open and the channel does not count; at ss, 1.7 V, 70 C with passives high
-(`make crossings`) it counts but wakes in 5.0 to 5.5 us, peaks at 132 ns and gives
-261 e. The shaper's trim, sampled during the wake-up and held on a capacitor, leaks
-through its off switch, so the baseline drifts by up to 21 mV over a 1 ms exposure.
-Open, with their causes and attempts in `doc/design_notes.rst`: these, the
-baseline's shift with leakage, the first pulse after a wake-up and the trim over
-mismatch, the benches that still start from the solver's operating point, and the
-core's area. `signoff/pending`, which CI prints, lists every item not met or not
-built. Over mismatch the channel fails: two of six samples at tt with 1 nA wake
-with `shp` near 0.2 V and never count, and fire `hit` once during the wake-up, and
-at ss, 1.7 V, 0 C with resistors and capacitors low two samples fail the same way
-(`wake_up_samples` in `crossings/channel.toml`). `make crossings` on this core
-(`doc/crossings.rst`) adds a drift of the baseline over 1 ms of 4.7 to 33.6 mV at
-three of its four crossings.
+The fourth drawing of the core holds no level in the shaper's currents: its n-type
+pair compares `g` with a reference sampled from `in` during the wake-up, its mirror
+sits on its own diode, and the feedback returns through a divider between copies of
+`shp` and of that reference, each lifted by the difference of two thresholds, so
+its operating point follows its devices at every corner. The baseline stays within
+2.9 mV of its level 4 us after `en` to the end of a 1 ms exposure at every corner,
+and the channel counts within 3.72 us. The core passes DRC in KLayout and Magic and
+matches its schematic in LVS, and the four planted faults are caught. Open, with
+their causes and attempts in `doc/design_notes.rst`: the linearity at ff_hot with
+1 nA (3.24%), the baseline's shift with leakage, the ideal trim code's spread, the
+benches that still start from the solver's operating point, and the core's area.
+`make crossings` on this core (`doc/crossings.rst`) meets every row at ss, 1.7 V,
+70 C with passives high, but misses the drift at two crossings, the post-wake gain
+at one and the wake-up of two of six mismatch samples at two others.
+`signoff/pending`, which CI prints, lists every item not met or not built.
 
 The CI run at ca8fc99, at three corners, took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
 each bench below is summed over its runs from the run folders' file times, with
@@ -206,7 +202,7 @@ Four planted faults are `[[fault]]` entries. `tests/faults/startup_sense_node.pa
 moves the sleep discharge of the start-up sense node onto the wrong node of the
 bias, which `bias_startup` catches. `tests/faults/wake_timer_cap.patch` draws the
 wake timer's capacitor at twice its area, so `ready` and with it the model's
-wake-up come late, which `model_wake_up` catches at the corners where it is met without the fault; while that row fails at ff_cold and ss_hot the fault stands in `signoff/pending`. `tests/faults/body_contact.patch`
+wake-up come late, which `model_wake_up` catches at every corner. `tests/faults/body_contact.patch`
 leaves out the contact from each guard ring to its body pin in `layout/core.py`,
 which LVS catches. `tests/faults/sequencer_hit_clear.patch` clears the sequencer's
 hit flag from `busy` instead of `strobe`, which the sequencer bench catches.
