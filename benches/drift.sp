@@ -15,7 +15,7 @@ xp vdd 0 ens vth hit pixel
 
 .control
 set num_threads=1
-save v(xp.xch.shp) v(xp.xch.xcore.in) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_g) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
+save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
 * held gates at their own sleep levels, as in the wakeup bench
 op

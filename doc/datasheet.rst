@@ -463,4 +463,5 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   term it also gives several edges on a slow crossing (design notes).
 - In one of six mismatch samples at tt ``ready`` rises while ``shp`` is still
   about 49 mV above its level, so a low threshold fires during the wake-up
-  (``model`` bench over six samples; design review, DC3).
+  (``model`` bench over six samples on an earlier drawing, not run again on this
+  one; design review, DC3).
