@@ -81,7 +81,7 @@ plots: venv
 
 # shortest benches at the crossings of process, supply, temperature and passives, outside CI
 CROSSING_CORNERS ?= ff_hot_low ss_cold_rc_low ff_hot_rc_high ss_hot_rc_high
-CROSSING_BENCHES ?= startup pulse noise shape preamp_loop shaper_loop wakeup drift sleep
+CROSSING_BENCHES ?= startup pulse noise shape linearity preamp_loop shaper_loop wakeup drift sleep
 crossings: rtl layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \

@@ -80,14 +80,16 @@ xtail20 tl fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * mirror
 * on its own diode; with its output gate held behind a filter, the tail current's slow settling
 * after the wake-up unbalanced the pair and moved shp by 8 mV for each mV on the tail's gate
-xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd4 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo1 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short and wide, the same area as 4/4: the 4 fC top at 1.7 V, fast and 70 C, keeps the output in
+* saturation, where at 4/4 it compressed the top by 2 %
+xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd4 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output load
 * sets the amplifier's rise against the wiring, so the peaking time follows a drawn part
@@ -96,15 +98,20 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* C2 with the drawn core's 2 fF from shp to g and the pair's overlap sets about 80 mV/fC at tt,
+* so the 4 fC top stays under 1.45 V at 1.9 V, fast and 70 C
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the segments' gate sits behind a filter with nothing else on it, so during a pulse it follows
-* their channel and they conduct as a resistor; on the reset gate itself the rising end opened
-* them and the gain fell 4 % from 1 to 4 fC
+* the segments' gate sits behind a filter, apart from the reset gate, whose stillness opened them
+* as the rising end lifted and took the gain 4 % down from 1 to 4 fC
 xfbfr fbf fbgate fbgate fbgate sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfbfby fbf cut fbgate fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfbfbyd fbf timerb fbf fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the gate is tied to the segments' midpoint by about ten times its own capacitance, so over
+* a pulse it rises by half the drop across them and their resistance holds with the amplitude;
+* with the gate still, the rising end opened them and the top of the range compressed by 3 %
+xcb fbf f1 sky130_fd_pr__cap_mim_m3_1 w=24 l=6
 
 * level shift
 * the divider's midpoint returns the feedback at the level of g: its top is a copy of shp and its

@@ -167,10 +167,14 @@ SWITCHING = {"preamp.releaseb", "preamp.bypassramp", "preamp.bypassb", "preamp.b
              "strobe", "injector.strobe_b", "injector.strobe_t", "injector.plate"}
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
          "preamp.inlevel", "shaper.fbf", "shaper.ref",
-         "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre"}
+         "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre",
+         # the shaper's summing node, its pole-zero line and the filtered sink gate: 0.2 fF from
+         # the strobe's line into g read as 0.2 fC at each strobe edge
+         "shaper.g", "shaper.fngate", "shaper.fgr1", "shaper.fgr2",
+         *(f"shaper.pz{side}{index}" for side in "ab" for index in range(1, 5))}
 # the shaper's output and its copies swing with the pulse, and a few fF from them into in or pre
 # close a second loop around both stages, so they keep as far from the quiet nets as switching ones
-SWINGING = {"shp", "shaper.y", "shaper.yd", "shaper.ya", "shaper.ret", "shaper.md"}
+SWINGING = {"shp", "shaper.y", "shaper.yd", "shaper.ya", "shaper.ret", "shaper.md", "shaper.f1"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
 APART_TRACK = 1.2     # a switching span and a quiet one keep this much apart, across lines too
@@ -486,6 +490,9 @@ def route(row_pins, heights, extents, x0):
         for net, part in items[channel]:
             net_items.setdefault(net, []).append(channel)
     drops = [(pin.x, channel_of(index, pin), pin.net) for index, pins in enumerate(row_pins) for pin in pins]
+    # each net's pins in each channel, as the x range its line must span
+    pin_span = {(channel, net): (min(sides["low"] + sides["high"]), max(sides["low"] + sides["high"]))
+                for channel, nets in channels.items() for net, sides in nets.items()}
     spines = {}
     taken = []        # (x, first channel, last channel, net)
     for net in sorted((net for net in net_items if len(net_items[net]) > 1), key=lambda net: (-len(net_items[net]), net)):
@@ -496,14 +503,61 @@ def route(row_pins, heights, extents, x0):
                    for x, channel, other in drops if first <= channel <= last]
         blocked += [(x, APART_SPINE if apart(net, other) else SPINE_PITCH)
                     for x, low, high, other in taken if low <= last and high >= first]
-        step = 0
-        while True:
-            candidate = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1), 3) if step else centre
-            if candidate > x0 and all(abs(candidate - x) >= space for x, space in blocked):
-                break
-            step += 1
+        # a spine crosses no line of a net it keeps apart from in the channels it passes through,
+        # and its own lines, drawn out to it, cross no such spine in the channels that one passes
+        crossed = [(left - APART_TRACK, right + APART_TRACK)
+                   for (channel, other), (left, right) in pin_span.items()
+                   if first < channel < last and apart(net, other)]
+        crossed += [(min(left, spines[other]) - APART_TRACK, max(right, spines[other]) + APART_TRACK)
+                    for (channel, other), (left, right) in pin_span.items()
+                    if first < channel < last and other in spines and apart(net, other)]
+        passing = [(x, low, high) for x, low, high, other in taken if apart(net, other)]
+
+        def clear(candidate, strict):
+            if not (candidate > x0 and all(abs(candidate - x) >= space for x, space in blocked)):
+                return False
+            return not strict or (
+                not any(left < candidate < right for left, right in crossed)
+                and not any(low < channel < high
+                            and min(pin_span[(channel, net)][0], candidate) - APART_TRACK < x
+                            < max(pin_span[(channel, net)][1], candidate) + APART_TRACK
+                            for channel in set(net_items[net]) for x, low, high in passing))
+
+        # within 40 um of its pins' centre if such a place exists, else nearest clear of drops
+        for strict, steps in ((True, 1600), (False, None)):
+            step = 0
+            while steps is None or step < steps:
+                candidate = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1), 3) if step else centre
+                if clear(candidate, strict):
+                    break
+                step += 1
+            else:
+                continue
+            break
         spines[net] = candidate
         taken.append((candidate, first, last, net))
+
+    # at a spine's end channel the spine runs from its net's line across the lines between it and
+    # the channel's edge: a net kept apart whose line spans the spine lies on the far side
+    for net, x in spines.items():
+        first, last = min(net_items[net]), max(net_items[net])
+        for channel, upward in ((first, True), (last, False)):
+            own = [item for item in items[channel] if item[0] == net]
+            for other_item in items[channel]:
+                other = other_item[0]
+                if other == net or not apart(net, other):
+                    continue
+                left, right = pin_span[(channel, other)]
+                if other in spines:
+                    left, right = min(left, spines[other]), max(right, spines[other])
+                if not left - APART_TRACK < x < right + APART_TRACK:
+                    continue
+                for item in own:
+                    lower, upper = (other_item, item) if upward else (item, other_item)
+                    if lower not in under[channel][upper] and upper not in under[channel][lower]:
+                        under[channel][upper][lower] = 1
+                        if find_cycle(under[channel]):
+                            del under[channel][upper][lower]
 
     # track lines of each channel
     line_of = {}
@@ -854,8 +908,9 @@ def core_rows():
                      + segments_array
                      + pick(preamp, ["xcas", "xsink", "xpark", "xload2"]))
     pair = [device for pair in zip(pick_series(shaper, "xm1"), pick_series(shaper, "xm2")) for device in pair]
-    shaper_signal = (pair
-                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklm"] + ["xc2", "xcc", "xcl"])
+    # g's bypass beside the pair, so that g ends in the signal rows and runs past no swinging net
+    shaper_signal = (pair + pick(shaper, ["xgby"])
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklm"] + ["xc2", "xcc", "xcb", "xcl"])
                      + pick_series(shaper, "xf") + pick(shaper, ["xrefr", "xrefby"])
                      + pick_series(shaper, "xmo") + pick_series(shaper, "xmd") + pick_series(shaper, "xtail"))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
