@@ -13,8 +13,8 @@ xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * pole-zero network
 * twice the preamplifier's reset line, unit for unit, so it carries the same decaying current and
-* cancels the decay, distributed line included; C1 is one unit over twice Cf, since with twelve
-* the drawn core left a slow lobe of a tenth of the peak 0.4 us after it
+* cancels the decay, distributed line included; C1 is twice Cf, with g routed clear of the
+* swinging nets (a thirteenth unit left an undershoot of 6 % at ss_hot)
 xc1a pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1b pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1c pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -27,7 +27,6 @@ xc1i pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1j pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1k pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1l pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xc1m pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpza1 pre fbgate pza1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza2 pza1 fbgate pza2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza3 pza2 fbgate pza3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,15 +102,12 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the segments' gate sits behind a filter, apart from the reset gate, whose stillness opened them
-* as the rising end lifted and took the gain 4 % down from 1 to 4 fC
+* the segments' gate sits behind a filter with nothing else on it, so during a pulse it follows
+* their channel and they conduct as a resistor; on the reset gate itself the rising end opened
+* them and the gain fell 4 % from 1 to 4 fC
 xfbfr fbf fbgate fbgate fbgate sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfbfby fbf cut fbgate fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfbfbyd fbf timerb fbf fbgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the gate is tied to the segments' midpoint by about ten times its own capacitance, so over
-* a pulse it rises by half the drop across them and their resistance holds with the amplitude;
-* with the gate still, the rising end opened them and the top of the range compressed by 3 %
-xcb fbf f1 sky130_fd_pr__cap_mim_m3_1 w=24 l=6
 
 * level shift
 * the divider's midpoint returns the feedback at the level of g: its top is a copy of shp and its

@@ -304,12 +304,13 @@ corners' names.
      - 75.5
    * - wake-up, us (limit 4)
      - 2.35
-     - 1.97
+     - 1.97 with a threshold from each wake-up's own baseline; not met with one
+       ``vth`` (below)
      - 3.95
      - 3.77
    * - hits before the charge (limit 0)
      - 0
-     - 0
+     - 0 at the bench's thresholds; one with 1 nA at one ``vth`` (below)
      - 0
      - 0
    * - post-wake gain error, % (limit 3)
@@ -337,4 +338,16 @@ At ss_hot_rc_high, where the third drawing was slow, every row is met on the
 nominal draw. The baseline still settles after 4 us at ff_hot_low and
 ss_cold_rc_low, whose cause is not analysed yet, and at ss_cold_rc_low the first pulse after a wake-up is 5.6% over the settled gain.
 Two of six mismatch samples take more than 4 us to wake at the two hot crossings
-with passives high. These are listed in ``signoff/pending``.
+with passives high.
+
+At ss_cold_rc_low the baseline after a wake-up depends on the sleep before it.
+After a long sleep the shaper samples its reference from ``in`` while ``in`` is
+still settling above its level; after a 2 us sleep from the awake state ``in`` has
+no distance left to settle, so the sample lands on its level and ``shp`` settles
+lower, and stays there for the exposure. The ``wakeup`` bench sets its threshold
+from each wake-up's own baseline and so met the row; a channel has one ``vth``, and
+with it set 0.5 fC over the baseline of a long-sleep wake-up a 1 fC charge after a
+2 us sleep does not fire, at 0 and 1 nA. With 1 nA ``hit`` also fires once during a
+long-sleep wake-up, before any charge, as ``ready`` rises while ``shp`` is still
+coming down. The wake-up is therefore not met at this crossing. These are listed
+in ``signoff/pending``.

@@ -1194,5 +1194,56 @@ Linearity at ff_hot after the last drawing
    at worst). With the inverter that trips high, and the layout's placement that
    came with it, the 4 fC pulse at ff_hot with 1 nA is 1.6% under the 2 fC gain
    and the row misses at 3.24%; no circuit in the signal path changed between the
-   two runs. It stands in ``signoff/pending``; a wider copy mirror, for more
-   headroom at 1.9 V, is the next step.
+   two runs. The fifth drawing below mends it at its cause.
+
+Fifth drawing of the core
+-------------------------
+
+The landed core is the fourth drawing with the changes below. Trials ran on the
+extracted netlist of the fourth drawing with one element added or resized (scratch
+decks of the ``linearity`` bench); the figures of the new drawing come from single
+benches with ``signoff sim`` on its extracted core.
+
+Linearity at fast devices and 70 C
+   At ff, 1.7 V, 70 C with passives low and 1 nA the fourth drawing missed by
+   4.62% (3.12% with no leakage), and at ff_hot by 3.24%; ``make crossings`` did
+   not run the linearity bench, so the first of these was never seen. It now
+   does. Each 0.4 fC added 38.3 to 38.7 mV up to 2 fC and less above, so the top
+   compressed and tilted the line. The trials at ff, 1.7 V, 70 C with 1 nA:
+
+   1. The copy mirror three times wider: 4.55%; the output mirror (w=12 l=4)
+      three times wider: 4.18%. Neither headroom alone explains it.
+   2. 1 pF from the feedback segments' gate to ground: 6.55%; to ``ret``: 4.20%.
+      The segments conduct more as the pulse lifts ``ret`` above their still gate,
+      so the feedback's resistance falls with the amplitude.
+   3. The gate tied to the segments' midpoint ``f1`` by 1 pF: 3.33% (100 fF
+      3.80%, 300 fF 3.49%). The gate then rises by half the drop across them.
+   4. With 300 fF to ``f1``, the output mirror at w=8 l=2 (the same area as 4/4,
+      half the saturation voltage): 1.37%, and 0.50% with no leakage. This is the
+      landed circuit.
+
+   Drawn with the new capacitor over the quiet rows, its top plate (the gate)
+   took 14 fF from ``g`` running under it: a feedback capacitor that swings, gain
+   68 mV/fC at tt against 82. It is now a row device, 24 x 6 um.
+
+The strobe's pedestal
+   The fourth drawing ran the strobe's buffered line past ``g`` (0.22 fF), so each
+   strobe edge put about 0.4 fC into the shaper's summing node: the new ``inject``
+   bench gave 15.8 mV at a strobe edge with equal levels and a 1 fC step read as
+   0.85 fC at tt. With ``g``, the sink gate's filter and the pole-zero line kept
+   apart from the switching nets in the routing channels, 0.07 fF remained where
+   the strobe's spine crossed the lines of ``g``, ``fbf``, ``fbgate`` and ``pre``
+   at the top of the core: 5.5 mV, and with these four removed from the extracted
+   netlist 0.26 mV. The layout script now places a spine clear of the lines of
+   nets it keeps apart from in the channels it passes, and orders a spine's own
+   line in its end channel so that it crosses none of them. ``g`` ran up the whole
+   core to its bypass in the switching rows, beside the spines of ``y`` and
+   ``shp``; the bypass now sits beside the pair, and ``g`` takes 2.2 fF from
+   ``shp`` where it took 4.2 fF, and none from ``y``.
+
+Gain after the rerouting
+   With less swinging wire on ``g`` the gain rose to 96.6 mV/fC at tt and the
+   4 fC top at ff, 1.7 V, 70 C to 452 mV: 4.84% again. C2 at 2.5 x 2.5 um brings
+   the gain to 80 mV/fC at tt and the linearity there to 1.20% with 1 nA (2.35 um:
+   84.8 mV/fC and 2.17%; 2.2 um: 89.7 mV/fC and 3.24%).
+

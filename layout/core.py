@@ -910,7 +910,7 @@ def core_rows():
     pair = [device for pair in zip(pick_series(shaper, "xm1"), pick_series(shaper, "xm2")) for device in pair]
     # g's bypass beside the pair, so that g ends in the signal rows and runs past no swinging net
     shaper_signal = (pair + pick(shaper, ["xgby"])
-                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijklm"] + ["xc2", "xcc", "xcb", "xcl"])
+                     + pick(shaper, [f"xc1{unit}" for unit in "abcdefghijkl"] + ["xc2", "xcc", "xcl"])
                      + pick_series(shaper, "xf") + pick(shaper, ["xrefr", "xrefby"])
                      + pick_series(shaper, "xmo") + pick_series(shaper, "xmd") + pick_series(shaper, "xtail"))
     # the hold capacitors and the preamplifier's compensation lie over the bias rows, away from
