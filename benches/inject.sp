@@ -4,7 +4,7 @@ test charge from the injector against a detector charge of the same size, and th
 * and falling with the two levels equal, which should leave shp still
 .param cdet=80f ileak=0 qin=0 tq=1u code=16 vth=1.6
 * the datasheet's Cinj at tt, from the model bench's fit of the extracted core
-.param cinj_recipe=6.6f
+.param cinj_recipe=6.4f
 .param vinj_lo=0.4 step_on=0 strobe_on=1
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/detector.spice

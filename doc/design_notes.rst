@@ -1200,36 +1200,42 @@ Fifth drawing of the core
 -------------------------
 
 The landed core is the fourth drawing with the changes below. Trials ran on the
-extracted netlist of the fourth drawing with one element added or resized (scratch
-decks of the ``linearity`` bench); the figures of the new drawing come from single
-benches with ``signoff sim`` on its extracted core.
+extracted netlist of a drawing with one element added, removed or resized (scratch
+copies of a bench's run folder); the closing figures come from the signoff run
+named in the datasheet.
 
 Linearity at fast devices and 70 C
    At ff, 1.7 V, 70 C with passives low and 1 nA the fourth drawing missed by
    4.62% (3.12% with no leakage), and at ff_hot by 3.24%; ``make crossings`` did
    not run the linearity bench, so the first of these was never seen. It now
    does. Each 0.4 fC added 38.3 to 38.7 mV up to 2 fC and less above, so the top
-   compressed and tilted the line. The trials at ff, 1.7 V, 70 C with 1 nA:
+   compressed and tilted the line: the two feedback segments conduct more as the
+   pulse lifts ``ret`` above their gate, and the output mirror nears the end of
+   its saturation at the top. Attempts, at ff, 1.7 V, 70 C with 1 nA:
 
    1. The copy mirror three times wider: 4.55%; the output mirror (w=12 l=4)
-      three times wider: 4.18%. Neither headroom alone explains it.
-   2. 1 pF from the feedback segments' gate to ground: 6.55%; to ``ret``: 4.20%.
-      The segments conduct more as the pulse lifts ``ret`` above their still gate,
-      so the feedback's resistance falls with the amplitude.
-   3. The gate tied to the segments' midpoint ``f1`` by 1 pF: 3.33% (100 fF
-      3.80%, 300 fF 3.49%). The gate then rises by half the drop across them.
-   4. With 300 fF to ``f1``, the output mirror at w=8 l=2 (the same area as 4/4,
-      half the saturation voltage): 1.37%, and 0.50% with no leakage. This is the
-      landed circuit.
-
-   Drawn with the new capacitor over the quiet rows, its top plate (the gate)
-   took 14 fF from ``g`` running under it: a feedback capacitor that swings, gain
-   68 mV/fC at tt against 82. It is now a row device, 24 x 6 um.
+      three times wider: 4.18%.
+   2. 1 pF from the segments' gate to ``ret``: 4.20%. The gate tied to the
+      segments' midpoint ``f1`` by 1 pF, so that it rises by half the drop across
+      them: 3.33% (300 fF 3.49%, 100 fF 3.80%).
+   3. With 300 fF to ``f1``, the output mirror at w=8 l=2 (the same area as 4/4,
+      half the saturation voltage): 1.37%, and 0.50% with no leakage. Drawn, the
+      capacitor over the quiet rows took 14 fF from ``g`` under its top plate, a
+      feedback capacitor that swings (68 mV/fC at tt against 82); as a row device
+      of 24 x 6 um, with C2 at 2.5 x 2.5 um, the linearity held at the five
+      corners (2.27% at worst), but after a long sleep at ss_cold the first pulse
+      was 14% small and did not fire: the capacitor carries the midpoint's
+      settling after the filter's cut onto the held gate. The undershoot reached
+      9.2% at ss_hot, and at tt the linearity was 2.26% against 1.25% without it.
+      Not kept.
+   4. The output mirror at w=8 l=2, C2 at 2.5 x 2.5 um and no capacitor on the
+      gate: 0.72% at ff_hot with 1 nA on the same drawing. This is the landed
+      circuit, with C1 at twelve units (below).
 
 The strobe's pedestal
    The fourth drawing ran the strobe's buffered line past ``g`` (0.22 fF), so each
    strobe edge put about 0.4 fC into the shaper's summing node: the new ``inject``
-   bench gave 15.8 mV at a strobe edge with equal levels and a 1 fC step read as
+   bench gave 15.8 mV at a strobe edge with equal levels, and a 1 fC step read as
    0.85 fC at tt. With ``g``, the sink gate's filter and the pole-zero line kept
    apart from the switching nets in the routing channels, 0.07 fF remained where
    the strobe's spine crossed the lines of ``g``, ``fbf``, ``fbgate`` and ``pre``
@@ -1238,12 +1244,14 @@ The strobe's pedestal
    nets it keeps apart from in the channels it passes, and orders a spine's own
    line in its end channel so that it crosses none of them. ``g`` ran up the whole
    core to its bypass in the switching rows, beside the spines of ``y`` and
-   ``shp``; the bypass now sits beside the pair, and ``g`` takes 2.2 fF from
-   ``shp`` where it took 4.2 fF, and none from ``y``.
+   ``shp``; the bypass now sits beside the pair, and ``g`` no longer runs beside
+   ``y``.
 
-Gain after the rerouting
+Gain and pole-zero balance after the rerouting
    With less swinging wire on ``g`` the gain rose to 96.6 mV/fC at tt and the
    4 fC top at ff, 1.7 V, 70 C to 452 mV: 4.84% again. C2 at 2.5 x 2.5 um brings
-   the gain to 80 mV/fC at tt and the linearity there to 1.20% with 1 nA (2.35 um:
-   84.8 mV/fC and 2.17%; 2.2 um: 89.7 mV/fC and 3.24%).
-
+   the gain to about 80 mV/fC at tt (2.35 um: 84.8 mV/fC; 2.2 um: 89.7 mV/fC). The
+   undershoot then reached 5.9% at ss_hot with 4 fC and 1 nA: with thirteen C1
+   units, and the drawn 16 to 24 fF from ``pre`` to ``g`` across them, the
+   pole-zero network overcompensates. Twelve units (twice Cf) gave 3.1% on the
+   same drawing (12.5 units 4.6%).

@@ -370,3 +370,21 @@ Findings on the landed channel
        an RC filter that is never cut, release ramp latched to vdd once its
        switches are off.
      - project row ``baseline_drift``
+   * - LF4
+     - Linearity 4.62% at ff, 1.7 V, 70 C with 1 nA: feedback segments and output
+       mirror compress the top.
+     - high
+     - Output mirror w=8 l=2; C2 2.5 um; C1 twelve units.
+     - ``linearity``, also in ``make crossings``
+   * - LF5
+     - The strobe's line passed ``g``: 15.8 mV per edge, 1 fC injected read 0.85 fC.
+     - high
+     - Spines clear of apart nets' lines; ``g`` kept quiet.
+     - project rows ``inject_charge``, ``inject_pedestal``
+   * - LF6
+     - Docs claimed wake-up met at ss_cold_rc_low, and omitted late ``ready`` over
+       mismatch at tt.
+     - medium
+     - Both stated in the crossings, Limitations and pending.
+     - ``wake_up_samples`` in ``make crossings``
+
