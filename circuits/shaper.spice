@@ -98,7 +98,7 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
 * C2 with the drawn core's 2 fF from shp to g and the pair's overlap sets about 80 mV/fC at tt,
-* so the 4 fC top stays under 1.45 V at 1.9 V, fast and 70 C
+* so the 4 fC top stays 0.36 V or more under vdd with fast devices at 70 C
 xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -5,8 +5,8 @@ Each block's shortest benches are run outside CI by ``make crossings``
 (``crossings/channel.toml``, which adds corners to the configuration of CI). Each
 table gives the worst figure of each bench over its ``at`` cases. The slow and
 cold crossing is CI's own ss_cold corner. The first two tables are of the first and
-second drawings of the core, the third of the third drawing, and the last of the
-fourth, which the project holds now. The runs before the fourth drawing set every
+second drawings of the core, the third of the third drawing, the fourth of the
+fourth, and the last of the fifth, which the project holds now. The runs before the fourth drawing set every
 corner's supply to 1.8 V through the benches' own parameter lines (design notes,
 benches ran every corner at 1.8 V), so the supplies in their headings were not
 applied.
@@ -351,3 +351,110 @@ with it set 0.5 fC over the baseline of a long-sleep wake-up a 1 fC charge after
 long-sleep wake-up, before any charge, as ``ready`` rises while ``shp`` is still
 coming down. The wake-up is therefore not met at this crossing. These are listed
 in ``signoff/pending``.
+
+On the fifth drawing
+--------------------
+
+The fifth run was on the extracted core of the fifth drawing, with the circuits
+and layout of 24aed91 and the bias block and comparator on the schematic: the
+commands of ``make crossings``, which now include the ``linearity`` bench, run
+seven at a time, and the ``wakeup`` bench at tt with its six mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_hot_rc_high
+   * - start-up, us (limit 1)
+     - 0.27
+     - 0.31
+     - 0.32
+     - 0.35
+   * - peaking, ns (limit 70 to 130)
+     - 92.0
+     - 78.8
+     - 111.4
+     - 101.2
+   * - ENC from the woken state, e (limit 250)
+     - 171.7
+     - 144.2
+     - 190.0
+     - 194.5
+   * - linearity, 0 and 1 nA, % (limit 3)
+     - 2.27
+     - 0.85
+     - 0.95
+     - 0.11
+   * - undershoot, % (limit 5)
+     - 2.15
+     - 4.62
+     - 0.77
+     - 0.82
+   * - overshoot, % (limit 2)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - preamplifier phase margin, deg (limit 60)
+     - 89.0
+     - 87.2
+     - 87.2
+     - 86.4
+   * - shaper phase margin, deg (limit 60)
+     - 91.2
+     - 82.6
+     - 90.9
+     - 86.1
+   * - wake-up, us (limit 4)
+     - 2.22
+     - 1.96 with a threshold from each wake-up's own baseline; not judged with
+       one ``vth`` (below)
+     - 3.95
+     - 3.77
+   * - hits before the charge (limit 0)
+     - 0
+     - 0 at the bench's thresholds; not run with one ``vth`` (below)
+     - 0
+     - 0
+   * - post-wake gain error, % (limit 3)
+     - 1.06
+     - 0.59
+     - 0.17
+     - 0.12
+   * - baseline from 4 us to 1 ms, mV (limit 3)
+     - 4.10, missed
+     - 8.40, missed
+     - 1.80
+     - 0.85
+   * - sleep current, nA (limit 200, judged at ff_hot)
+     - 20.5
+     - 0.30
+     - 28.7
+     - 0.93
+   * - wake-up over six mismatch samples, us (limit 4)
+     - 1.71 to 2.95
+     - 2.06 to 3.52
+     - 2.94 to 5.37, two over 4, missed
+     - 2.92 to 4.99, two over 4, missed
+
+The linearity holds at every crossing. The baseline still settles after 4 us at
+ff_hot_low and ss_cold_rc_low, and two of six mismatch samples take more than
+4 us to wake at the two hot crossings with passives high.
+
+At ss_cold_rc_low the bench's long-sleep and 2 us-sleep wake-ups settle within
+1.2 mV of each other on the nominal draw, but two of the six mismatch samples with
+1 nA settle 20.7 and 24.2 mV higher after the 2 us sleep than after the long one:
+the baseline after a wake-up still depends on the sleep before it, by about a
+third of a femtocoulomb there. The case of the fourth drawing, one ``vth`` for
+both wake-ups and a hit during the wake-up, has no bench and was not run on this
+drawing, so the wake-up at this crossing is not claimed as met.
+
+At tt the six mismatch samples wake in 2.13 to 3.77 us, each set by ``ready``
+from the bias block's wake timer, which rises 2.07 to 3.68 us after ``en`` with a
+sigma of 0.6 us: over mismatch at tt the wake-up of some samples exceeds 4 us
+because ``ready`` comes late, though none of these six does. These are listed in
+``signoff/pending``.
+

@@ -6,7 +6,7 @@ photon-counting X-ray imaging chip, on the 1.8 V devices of SKY130. Holes from t
 detector bump are integrated by a P-cascode charge-sensitive preamplifier with a
 continuous PFET reset, shaped by a CR-RC shaper that peaks near 100 ns and cancels
 the preamplifier's decay with a copy of its feedback, so that a pulse returns
-to its baseline without undershoot and a 2 Mcps train keeps its height, and
+to its baseline with under 5% of undershoot and a 2 Mcps train keeps its height, and
 compared with a global threshold by a continuous-time comparator with a 5-bit
 trim. The channel is power pulsed: with ``en`` low it draws leakage only, and it
 counts again within 4 us of ``en``. A charge injector and a test-mode sequencer
@@ -16,7 +16,7 @@ let a production tester fire a known charge N times and read back the count.
    :width: 40%
 
 The figure above is the drawn core (preamplifier, shaper and injector), 84.5 by
-233.0 um (``make layout`` at 8c49501). The bias and the comparator are schematics.
+240.8 um (``make layout`` at 24aed91). The bias and the comparator are schematics.
 
 Pins
 ----
@@ -43,8 +43,8 @@ Pins
      - detector bump, holes (positive charge)
    * - ``vth``
      - input
-     - the baseline of ``shp`` (0.71 to 1.12 V over the five corners, ``pulse``
-       bench of the signoff run at 8c49501, solver's operating point, extracted
+     - the baseline of ``shp`` (0.72 to 1.13 V over the five corners, ``pulse``
+       bench of the signoff run at 24aed91, solver's operating point, extracted
        core) plus the static switching level above it; the threshold in charge
        comes from a threshold scan
      - global threshold; ``hit`` is high while ``shp`` exceeds it less the pixel's
@@ -60,8 +60,10 @@ Pins
        edge the opposite charge
    * - ``vinj_lo``, ``vinj_hi``
      - input
-     - 0.4 V and 0.4 V plus the charge over Cinj (6.6 fF at tt, fitted by
-       ``make model-params`` at 39ab187, extracted core)
+     - 0.4 V and 0.4 V plus the charge over Cinj (6.4 fF at tt, fitted by the
+       ``model`` bench of the signoff run at 24aed91, extracted core; a 1 fC step
+       by this recipe reads as 1.014 fC of detector charge and a strobe edge with
+       equal levels moves ``shp`` by 0.18 mV or less, ``inject`` bench)
      - injection levels from the tester
    * - ``hit``
      - output
@@ -95,7 +97,7 @@ The figures are the worst over the five corners tt (1.8 V, 27 C), ss_cold (ss,
 1.7 V, 0 C, passives high), ss_hot (ss, 1.7 V, 70 C, passives low), ff_cold (ff,
 1.9 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low) and over each
 row's detector capacitance and leakage. They come from ``signoff run
-signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 8c49501.
+signoff/channel.toml`` and ``signoff run signoff/core.toml`` at commit 24aed91.
 "Extracted" means the core's extracted layout with the bias and comparator as
 schematics; "model" means the real-number model with its parameters from block runs
 of the same corner. The gain comes from the ``pulse`` bench of that run.
@@ -111,13 +113,13 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
 
    * - ENC at 80 fF, 1 nA, from the woken state
      - 250 e rms or less
-     - 167.5 to 188.2 e
+     - 160.3 to 175.4 e
      - worst at ss_hot
      - extracted
    * - peaking time, 1 fC
      - 70 to 130 ns
-     - 85.8 to 116.8 ns
-     - worst at ff_cold
+     - 79.6 to 108.8 ns
+     - ss_hot, ff_cold
      - extracted
    * - peaking time of the core alone
      - 70 to 130 ns
@@ -126,23 +128,23 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
      - extracted
    * - gain at ``shp``, 1 fC
      - 60 to 100 mV/fC (budget)
-     - 71.5 to 93.2 mV/fC
+     - 65.1 to 92.6 mV/fC
      - ss_cold, ff_hot
      - extracted
    * - linearity, 0.4 to 4 fC, 0 and 1 nA
      - 3% or less
-     - 0.24 to 3.24%, not met at ff_hot with 1 nA
-     - ff_hot, 1 nA
+     - 0.09 to 1.44%
+     - ss_hot, 1 nA
      - extracted
    * - undershoot after the peak, 1 and 4 fC
      - 5% or less
-     - 4.03%
+     - 4.53%
      - ss_hot, 4 fC
      - extracted
    * - overshoot after the return
      - 2% or less
-     - 0.003%
-     - ff_cold, 1 fC
+     - 0%
+     - 
      - extracted
    * - rising edges of ``hit`` from one pulse of 0.4 to 4 fC, 0.2 fC threshold
      - exactly 1
@@ -156,28 +158,28 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
      - extracted
    * - height lost in that train
      - 5% or less
-     - 0.83%
-     - ss_cold
+     - 1.63%
+     - ff_hot
      - extracted
    * - baseline at 1 nA against 0 nA
      - 3 mV or less
-     - 12.5 to 20.8 mV, not met
+     - 12.1 to 19.9 mV, not met
      - ff_cold
      - extracted
    * - baseline from 4 us to 1 ms after a wake-up
      - 3 mV or less
-     - 0.32 to 2.86 mV
-     - ff_hot, 0 nA
+     - 0.39 to 2.43 mV
+     - ff_cold, 0 nA
      - extracted
    * - wake-up, long and 2 us sleep, 0 and 1 nA
      - 4 us or less
-     - 2.22 to 3.72 us
+     - 2.22 to 3.71 us
      - ff_cold, 0 nA
      - extracted
    * - first pulse after a wake-up against the settled gain
      - 3% or less
-     - 0.20 to 1.62%
-     - ff_hot, 0 nA
+     - 0.22 to 0.77%
+     - ss_cold, 1 nA
      - extracted
    * - awake power
      - 100 uW or less
@@ -186,22 +188,22 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
      - extracted
    * - sleep current
      - 200 nA or less
-     - 28.7 nA
+     - 28.8 nA
      - ff_hot
      - extracted
    * - threshold dispersion after trim
      - 120 e rms
-     - 107.5 e (1,361 e before trim)
+     - 166.2 e (1,358 e before trim), not met: one sample outside the DAC
      - tt, 30 samples
      - extracted
    * - trim range, codes to spare at the worst sample
      - 0 codes or more
-     - 1.73 codes
-     - tt, 30 samples
+     - -2.93 codes, not met
+     - tt, sample 18 of 30
      - extracted
    * - ideal trim code, mean and three sigma
      - -0.5 to 31.5
-     - -12.4 to 39.7, not met
+     - -11.0 to 39.7, not met
      - tt, 30 samples
      - extracted
    * - counting errors, whole channel with the sequencer
@@ -211,12 +213,12 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
      - extracted
    * - phase margin, preamplifier, 0 and 80 fF
      - 60 deg or more
-     - 86.5 deg
+     - 84.8 deg
      - ss_cold, 0 fF
      - extracted
    * - phase margin, shaper
      - 60 deg or more
-     - 73.8 deg
+     - 84.6 deg
      - ss_hot
      - extracted
    * - reference start-up, after any sleep
@@ -226,17 +228,17 @@ of the same corner. The gain comes from the ``pulse`` bench of that run.
      - schematic (bias)
    * - model peak at 1 fC against the transistors
      - 5% or less
-     - 0.01 to 0.68%
-     - worst at ss_hot
+     - 0.12 to 0.36%
+     - worst at tt
      - model and extracted
    * - model wake-up
      - 4 us or less
-     - 2.18 to 3.66 us
+     - 2.18 to 3.65 us
      - worst at ff_cold
      - model
    * - core area
      - 5000 um2 (goal)
-     - 19,677 um2, not met
+     - 20,356 um2, not met
      - 
      - layout
 
@@ -262,13 +264,14 @@ Pulse shape and linearity
 -------------------------
 
 The shaper cancels the preamplifier's decay with a copy of its feedback (C1 of
-thirteen Cf units with two strings of the reset's segments), so the pulse returns
-to its baseline with 4.0% undershoot or less and no overshoot at 1 and 4 fC, one
+twelve Cf units with two strings of the reset's segments), so the pulse returns
+to its baseline with 4.53% undershoot or less and no overshoot at 1 and 4 fC, one
 pulse of 0.4 to 4 fC gives one rising edge of ``hit`` at a threshold 0.2 fC over
-the baseline, and ten 1 fC pulses 0.5 us apart all count, none more than 0.83%
-below the first, at every corner (signoff run at 8c49501, extracted core). The gain
-is 71.5 to 93.2 mV/fC and linear within 3% from 0.4 to 4 fC except at ff_hot with
-1 nA (3.24%). The figures below are of the second drawing (bipolar pulse,
+the baseline, and ten 1 fC pulses 0.5 us apart all count, none more than 1.63%
+below the first, at every corner (signoff run at 24aed91, extracted core). The gain
+is 65.1 to 92.6 mV/fC and linear within 1.44% from 0.4 to 4 fC at the five corners
+with 0 and 1 nA, and within 2.27% at ff, 1.7 V, 70 C with passives low (``make
+crossings``, same circuits). The figures below are of the second drawing (bipolar pulse,
 undershoot 20 to 36%) and are kept until they are made again.
 
 .. image:: curve_pulse.png
@@ -291,16 +294,17 @@ from a threshold scan on the transistors, not from this sum. The trim step is
 about -2.8 mV a code at tt (a higher code lowers the switching level; ``make
 model-params`` at 39ab187, extracted core).
 
-The baseline of ``shp`` follows the corner: it is 0.71 V at ss_cold and 1.12 V at
-ff_hot (``pulse`` bench, signoff run at 8c49501, extracted core), because the
+The baseline of ``shp`` follows the corner: it is 0.72 V at ss_cold and 1.13 V at
+ff_hot (``pulse`` bench, signoff run at 24aed91, extracted core), because the
 shaper holds it a fixed number of threshold differences under ``in``, which sits
 an input device's gate voltage under ``vdd``. ``vth`` is therefore best taken from
 the same supply and temperature as the exposure. Over 30 mismatch samples at tt,
-each woken from sleep, the switching level spreads 1,361 e before trim and 107.5 e
-after it, every sample's code within the DAC with 1.73 codes to spare at the worst
-(``trim`` bench, same run). The ideal code's mean plus and minus three sigma
-reaches -12.4 to 39.7 codes, so the DAC's range does not cover the full expected
-spread (Limitations). The s-curves below were made with the model of the second
+each woken from sleep, the switching level spreads 1,358 e before trim and 166.2 e
+after it (``trim`` bench, same run): one sample, 3.1 sigma under the mean before
+trim, needs a code 2.9 codes below the DAC and stays untrimmed by that much; the
+other 29 are within it. The ideal code's mean plus and minus three sigma reaches
+-11.0 to 39.7 codes, so the DAC's range does not cover the expected spread
+(Limitations). The s-curves below were made with the model of the second
 drawing of the core.
 
 Threshold scans on the model through the sequencer (``make scurves``, model
@@ -326,11 +330,12 @@ start-up bench), the park of ``pre`` is released and the fast reset across Cf is
 opened by timers in the core, and the filters of the preamplifier's bias gates are
 cut. While the fast reset is closed the shaper samples its reference from ``in``,
 and holds it for the exposure. The comparator holds ``hit`` low until ``ready``,
-and a wake-up fires no hit at any corner, 0 and 1 nA. The first charge that
-arrives after the wake-up is within 1.62% of the settled gain, and a 1 fC pulse
-crosses the 0.5 fC threshold 2.22 to 3.72 us after ``en`` (signoff run at 8c49501,
+and a wake-up fires no hit at the five corners, 0 and 1 nA (at one crossing it
+does: Limitations). The first charge that
+arrives after the wake-up is within 0.77% of the settled gain, and a 1 fC pulse
+crosses the 0.5 fC threshold 2.22 to 3.71 us after ``en`` (signoff run at 24aed91,
 extracted core). From 4 us after ``en`` to the end of an exposure of 1 ms the
-baseline stays within 2.86 mV of its level at 4 us at every corner, 0 and 1 nA
+baseline stays within 2.43 mV of its level at 4 us at every corner, 0 and 1 nA
 (``drift`` bench, same run); exposures longer than 1 ms are not characterised. The
 figure below shows ``shp`` after ``en`` at three corners with 1 nA leakage (``make
 curves``, extracted core, circuits of commit 5313132, the second drawing), with a
@@ -429,29 +434,40 @@ Limitations
 
 The following are not met or not built, and are listed in ``signoff/pending``:
 
-- The linearity at ff_hot with 1 nA is 3.24%: the 4 fC pulse reaches 1.51 V at
-  1.9 V, where the shaper's copy of ``shp`` nears the end of its mirror's
-  saturation.
 - A photon during the wake-up can set the baseline for the whole exposure: the
   shaper samples its reference from ``in`` during the wake-up and holds it, so a
   charge that arrives while the sample closes moves the held baseline. Under a
   beam the channel must therefore be woken with the beam off.
-- The ``shp`` baseline of a pixel with 1 nA of leakage sits 12.5 to 20.8 mV from
+- The ``shp`` baseline of a pixel with 1 nA of leakage sits 12.1 to 19.9 mV from
   that of a pixel with none, because the leakage shifts ``pre`` and the pole-zero
   copy carries that shift into the shaper's feedback; a global threshold sees it
   as a leakage-dependent offset.
-- The ideal trim code's spread (-12.4 to 39.7 codes as mean and three sigma at tt)
-  is wider than the DAC, although each of the 30 samples has its code inside it.
-  Most of the untrimmed spread is that of ``in``, which ``shp`` follows.
+- The ideal trim code's spread (-11.0 to 39.7 codes as mean and three sigma at tt)
+  is wider than the DAC: one of the 30 samples needs a code 2.9 codes below it,
+  which takes the dispersion after trim to 166.2 e against 120 e. Most of the
+  untrimmed spread is that of ``in``, which ``shp`` follows.
 - The figures other than the wake-up, the drift, the noise and the trim come from
   benches that start from the solver's operating point, not from a woken state.
 - Over mismatch and at the crossings of ``doc/crossings.rst`` (``make crossings``
   on this core): at ff, 1.7 V, 70 C and at ss, 1.7 V, 0 C with passives low the
-  baseline moves 4.4 and 8.7 mV between 4 us and 1 ms after ``en``, and at the
-  latter the first pulse after a wake-up is 5.6% over the settled gain; of six
-  mismatch samples with 1 nA, two take 5.0 us to wake at ss, 1.7 V, 70 C with
+  baseline moves 4.1 and 8.4 mV between 4 us and 1 ms after ``en``; of six
+  mismatch samples with 1 nA, two take 4.99 us to wake at ss, 1.7 V, 70 C with
   passives high and two 5.37 us at ff, 1.9 V, 70 C with passives high.
-- The drawn core is 19,677 um2 against a goal of 5,000 um2.
+- At ss, 1.7 V, 0 C with passives low the baseline after a wake-up depends on
+  the sleep before it: the shaper samples its reference from ``in`` while ``in``
+  settles, and how far ``in`` has to settle depends on how long the channel
+  slept. On the fourth drawing a channel with one ``vth``, set 0.5 fC over the
+  baseline of a long-sleep wake-up, did not count a 1 fC pulse after a 2 us
+  sleep, and with 1 nA ``hit`` fired once during a long-sleep wake-up as
+  ``ready`` rose while ``shp`` was still coming down. On this drawing two of six
+  mismatch samples settle 20.7 and 24.2 mV higher after a 2 us sleep than after a
+  long one (``make crossings``); the one-``vth`` case was not run again, and the
+  wake-up there is not claimed as met.
+- Over mismatch at tt the wake-up of some samples exceeds 4 us, because
+  ``ready``, from the bias block's wake timer, comes late: over six samples it
+  rises 2.07 to 3.68 us after ``en`` with a sigma of 0.6 us, and each sample's
+  wake-up follows it (2.13 to 3.77 us, ``make crossings`` on this core).
+- The drawn core is 20,356 um2 against a goal of 5,000 um2.
 - Supply rejection is not characterised: the input device's source is on
   ``vdd``, so ripple enters as (Cdet + Cf) / Cf at ``in``.
 - Only the model's peak at 1 fC is held to the transistors; its pulse shape
@@ -461,7 +477,3 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   0.5 us apart at a 0.5 fC threshold it fires on nine of ten at tt, while the
   transistors fire once, although the pulses agree within 3 mV; with its noise
   term it also gives several edges on a slow crossing (design notes).
-- In one of six mismatch samples at tt ``ready`` rises while ``shp`` is still
-  about 49 mV above its level, so a low threshold fires during the wake-up
-  (``model`` bench over six samples on an earlier drawing, not run again on this
-  one; design review, DC3).

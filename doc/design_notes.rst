@@ -1230,7 +1230,9 @@ Linearity at fast devices and 70 C
       Not kept.
    4. The output mirror at w=8 l=2, C2 at 2.5 x 2.5 um and no capacitor on the
       gate: 0.72% at ff_hot with 1 nA on the same drawing. This is the landed
-      circuit, with C1 at twelve units (below).
+      circuit, with C1 at twelve units (below): 1.44% at worst over the five
+      corners (signoff run at 24aed91) and 2.27% at ff, 1.7 V, 70 C with 1 nA
+      (``make crossings``, same circuits).
 
 The strobe's pedestal
    The fourth drawing ran the strobe's buffered line past ``g`` (0.22 fF), so each
@@ -1255,3 +1257,15 @@ Gain and pole-zero balance after the rerouting
    units, and the drawn 16 to 24 fF from ``pre`` to ``g`` across them, the
    pole-zero network overcompensates. Twelve units (twice Cf) gave 3.1% on the
    same drawing (12.5 units 4.6%).
+
+Trim after the redraw
+   In the signoff run at 24aed91 one of the 30 mismatch samples at tt (sample 18)
+   sits 3.1 sigma under the mean of the untrimmed threshold (-727 e against 1,468
+   to 5,876 e for the others) and needs a code 2.9 codes below the DAC, so the
+   dispersion after trim is 166.2 e (120 e) and the trim range misses. The
+   untrimmed threshold's mean and sigma are those of the fourth drawing (sigma
+   1,358 against 1,361 e, ideal code -11.0 to 39.7 against -12.4 to 39.7 codes),
+   so this is the spread of ``trim_code_reach``, listed since the third drawing,
+   met by another set of draws over the new extracted netlist; the fourth
+   drawing's 30 samples had all fallen inside the DAC.
+

@@ -38,7 +38,7 @@ The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst).
 ## Results
 
 Every figure below comes from `signoff run signoff/channel.toml` and `signoff run
-signoff/core.toml` (`make signoff`) at commit 8c49501, at the five corners of the
+signoff/core.toml` (`make signoff`) at commit 24aed91, at the five corners of the
 specification's ranges: tt; ss at 1.7 V at 0 C (ss_cold, passives high) and 70 C
 (ss_hot, passives low); ff at 1.9 V at 0 C (ff_cold, passives high) and 70 C
 (ff_hot, passives low). Both configurations end `SIGNOFF OPEN` with the pending rows
@@ -52,33 +52,35 @@ the corners and the `at` conditions of each row is given, with where it occurred
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| ENC at 80 fF, 1 nA, from the woken state | 250 e or less | 188.2 e (167.5 to 188.2) | ss_hot | extracted core |
-| ENC, stretch | 150 e or less | 188.2 e, missed | ss_hot | extracted core |
-| peaking time, 1 fC | 70 to 130 ns | 85.8 to 116.8 ns | ff_cold | extracted core |
+| ENC at 80 fF, 1 nA, from the woken state | 250 e or less | 175.4 e (160.3 to 175.4) | ss_hot | extracted core |
+| ENC, stretch | 150 e or less | 175.4 e, missed | ss_hot | extracted core |
+| peaking time, 1 fC | 70 to 130 ns | 79.6 to 108.8 ns | ss_hot, ff_cold | extracted core |
 | peaking time of the core alone (`signoff/core.toml`) | 70 to 130 ns | met at every corner | | extracted core |
-| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 3.24% (0.24 to 3.24), missed | ff_hot, 1 nA | extracted core |
-| undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 4.03% | ss_hot, 4 fC, 1 nA | extracted core |
-| overshoot after the return (own row) | 2% or less | 0.003% | ff_cold, 1 fC, 1 nA | extracted core |
+| linearity, 0.4 to 4 fC, 0 and 1 nA | 3% or less | 1.44% (0.09 to 1.44) | ss_hot, 1 nA | extracted core |
+| undershoot after the peak, 1 and 4 fC, 0 and 1 nA (own row) | 5% or less | 4.53% | ss_hot, 4 fC, 1 nA | extracted core |
+| overshoot after the return (own row) | 2% or less | 0% | | extracted core |
 | one pulse of 0.4 to 4 fC, one count (own row) | 0 off | 0 | | extracted core |
 | ten 1 fC pulses 0.5 us apart, hits (own row) | 10 | 10 | | extracted core |
-| height lost in that train (own row) | 5% or less | 0.83% | ss_cold, 1 nA | extracted core |
-| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 20.8 mV (12.5 to 20.8), missed | ff_cold | extracted core |
-| baseline from 4 us to 1 ms after a wake-up (own row) | 3 mV or less | 2.86 mV (0.32 to 2.86) | ff_hot, 0 nA | extracted core |
-| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.72 us (2.22 to 3.72) | ff_cold, 0 nA | extracted core |
+| height lost in that train (own row) | 5% or less | 1.63% | ff_hot, 1 nA | extracted core |
+| baseline at 1 nA against 0 nA (own row) | 3 mV or less | 19.9 mV (12.1 to 19.9), missed | ff_cold | extracted core |
+| baseline from 4 us to 1 ms after a wake-up (own row) | 3 mV or less | 2.43 mV (0.39 to 2.43) | ff_cold, 0 nA | extracted core |
+| wake-up, long and 2 us sleep, 0 and 1 nA | 4 us or less | 3.71 us (2.22 to 3.71) | ff_cold, 0 nA | extracted core |
 | hits during wake-up (own row) | 0 | 0 | | extracted core |
-| post-wake gain error (own row) | 3% or less | 1.62% (0.20 to 1.62) | ff_hot, 0 nA | extracted core |
+| post-wake gain error (own row) | 3% or less | 0.77% (0.22 to 0.77) | ss_cold, 1 nA | extracted core |
 | awake power | 100 uW or less | 72.4 uW | tt | extracted core |
-| sleep current | 200 nA or less | 28.7 nA | ff_hot | extracted core |
-| threshold dispersion after trim, 30 samples | 120 e or less | 107.5 e (1,361 e before trim) | tt | extracted core |
-| trim range, codes to spare | 0 codes or more | 1.73 | tt, sample 30 | extracted core |
-| ideal trim code, mean and three sigma | -0.5 to 31.5 | -12.4 to 39.7, missed | tt | extracted core |
+| sleep current | 200 nA or less | 28.8 nA | ff_hot | extracted core |
+| threshold dispersion after trim, 30 samples | 120 e or less | 166.2 e (1,358 e before trim), missed: one sample outside the DAC | tt | extracted core |
+| trim range, codes to spare | 0 codes or more | -2.93, missed | tt, sample 18 | extracted core |
+| ideal trim code, mean and three sigma | -0.5 to 31.5 | -11.0 to 39.7, missed | tt | extracted core |
 | whole channel counting, typical and every corner | 0 count errors | 0 | | extracted core |
-| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 86.5 deg | ss_cold, 0 fF | extracted core |
-| shaper phase margin | 60 deg or more | 73.8 deg | ss_hot | extracted core |
+| 1 fC injected by the datasheet's recipe, against a 1 fC detector charge (own row) | 0.98 to 1.02 fC | 1.014 fC (`inject` at af6b270, Cinj 6.4 fF) | tt, 1 nA | extracted core |
+| `shp` after a strobe edge with equal levels (own row) | 1 mV or less | 0.18 mV | ff_cold, 1 nA | extracted core |
+| preamplifier phase margin, 0 and 80 fF | 60 deg or more | 84.8 deg | ss_cold, 0 fF | extracted core |
+| shaper phase margin | 60 deg or more | 84.6 deg | ss_hot | extracted core |
 | bias start-up, enable edge, supply ramp, re-enables after 0.2 to 30 us | 1 us or less | 0.38 us | ss_cold | schematic (bias) |
-| drawn core area (goal) | 5000 um2 or less | 19677 um2, missed | | layout |
-| model's peak at 1 fC against the transistors | 5% or less | 0.68% (0.01 to 0.68) | ss_hot | model and extracted core |
-| model's wake-up (own row) | 4 us or less | 3.66 us (2.18 to 3.66) | ff_cold | model |
+| drawn core area (goal) | 5000 um2 or less | 20356 um2, missed | | layout |
+| model's peak at 1 fC against the transistors | 5% or less | 0.36% (0.12 to 0.36) | tt | model and extracted core |
+| model's wake-up (own row) | 4 us or less | 3.65 us (2.18 to 3.65) | ff_cold | model |
 | sequencer bench around the model | 0 failures | 0 | | Icarus Verilog |
 | sequencer outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | first run after a reset held from time zero (own row) | 0 errors | 0 | | Icarus Verilog |
@@ -86,20 +88,26 @@ the corners and the `at` conditions of each row is given, with where it occurred
 | sequencer hold slack, 5% derate | 0 ns or more | 0.138 ns | fast Liberty | routed, sky130hd |
 | sequencer route violations | 0 | 0 | | routed, sky130hd |
 
-The fourth drawing of the core holds no level in the shaper's currents: its n-type
+The fifth drawing of the core holds no level in the shaper's currents: its n-type
 pair compares `g` with a reference sampled from `in` during the wake-up, its mirror
 sits on its own diode, and the feedback returns through a divider between copies of
 `shp` and of that reference, each lifted by the difference of two thresholds, so
-its operating point follows its devices at every corner. The baseline stays within
-2.9 mV of its level 4 us after `en` to the end of a 1 ms exposure at every corner,
-and the channel counts within 3.72 us. The core passes DRC in KLayout and Magic and
-matches its schematic in LVS, and the four planted faults are caught. Open, with
-their causes and attempts in `doc/design_notes.rst`: the linearity at ff_hot with
-1 nA (3.24%), the baseline's shift with leakage, the ideal trim code's spread, the
-benches that still start from the solver's operating point, and the core's area.
-`make crossings` on this core (`doc/crossings.rst`) meets every row at ss, 1.7 V,
-70 C with passives high, but misses the drift at two crossings, the post-wake gain
-at one and the wake-up of two of six mismatch samples at two others.
+its operating point follows its devices at every corner. Its output mirror is short
+and wide and its C2 sets about 80 mV/fC at tt, so the linearity holds within 1.44%
+at the five corners and 2.27% at ff, 1.7 V, 70 C. Its routing keeps `g` clear of
+the strobe and of the swinging nets: a strobe edge alone moves `shp` by 0.18 mV or
+less, and a 1 fC test charge reads as 1.014 fC of detector charge at tt. The
+baseline stays within 2.43 mV of its level 4 us after `en` to the end of a 1 ms
+exposure at every corner, and the channel counts within 3.71 us. The core passes
+DRC in KLayout and Magic and matches its schematic in LVS, and the four planted
+faults are caught. Open, with their causes and attempts in `doc/design_notes.rst`:
+the baseline's shift with leakage, the ideal trim code's spread (one of 30 samples
+now falls outside the DAC, so the dispersion after trim and the trim range miss),
+the benches that still start from the solver's operating point, and the core's
+area. `make crossings` on this core (`doc/crossings.rst`) meets the linearity at
+every crossing, but misses the drift at two crossings and the wake-up of two of six
+mismatch samples at two others; at ss, 1.7 V, 0 C with passives low the baseline
+after a wake-up depends on the sleep before it.
 `signoff/pending`, which CI prints, lists every item not met or not built.
 
 The CI run at ca8fc99, at three corners, took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
@@ -188,6 +196,7 @@ is 80 fF, a 5 ns current pulse of holes and a leakage of up to 1 nA that carries
 | `startup` | bias_startup | reference current within 2% of its final value, worst of an enable edge, a 1 us supply ramp counted from the ramp's end (from its start printed as `from_ramp_start_us`) and re-enables after sleeps of 0.2, 1, 3, 10 and 30 us from the awake state |
 | `core_pulse` | core_peaking (`signoff/core.toml`) | peaking and gain of a 1 fC pulse at the output of the extracted core alone, with its comparator load |
 | `shape` | undershoot, overshoot | over 5.5 us after a 1 or 4 fC pulse at 0 and 1 nA, the lowest point below the baseline and the highest above it once `shp` has come back, in percent of the peak |
+| `inject` | inject_charge, inject_pedestal | a 1 fC detector charge; the strobe up and down with the two injection levels equal (its pedestal); a step of the levels of 1 fC over the datasheet's Cinj, injected by the strobe's rising edge, over the detector charge's peak |
 | `model` | model_agreement, model_wake_up | fits the model's parameters to an `.ac` run of the channel (preamplifier and shaper transfer, injector), a wake-up transient from sleep, a `.noise` run and the comparator's switching levels at codes 0, 16 and 31; runs the model in Icarus Verilog and compares its peak at 1 fC with a transient of the transistors (both through `pixelfront.pulse`); the model's wake-up as in `wakeup` |
 | `logic` | sequencer_bench, sequencer_reset, sequencer_reset_count | the self-checking bench of the sequencer around the model in Icarus Verilog (`tests/cases/sequencer_model_tb.sv`), the reset test with every input unknown (`tests/cases/sequencer_reset_tb.sv`), and the count of the first run after a reset held low from time zero (`tests/cases/sequencer_reset_count_tb.sv`) |
 | `flow` | sequencer_setup, sequencer_hold, sequencer_route | the sequencer through the stock OpenROAD flow on sky130hd (`flow/sequencer/run.py`) at the slow and fast Liberty corners, then timed with a 5% derate |
