@@ -13,8 +13,8 @@ xdfb ib_fb ib_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 
 * pole-zero network
 * twice the preamplifier's reset line, unit for unit, so it carries the same decaying current and
-* cancels the decay, distributed line included; C1 is one unit over twice Cf, since with twelve
-* the drawn core left a slow lobe of a tenth of the peak 0.4 us after it
+* cancels the decay, distributed line included; C1 is twice Cf, with g routed clear of the
+* swinging nets (a thirteenth unit left an undershoot of 6 % at ss_hot)
 xc1a pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1b pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1c pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
@@ -27,7 +27,6 @@ xc1i pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1j pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1k pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xc1l pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xc1m pre g sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xpza1 pre fbgate pza1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza2 pza1 fbgate pza2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpza3 pza2 fbgate pza3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -80,14 +79,16 @@ xtail20 tl fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * mirror
 * on its own diode; with its output gate held behind a filter, the tail current's slow settling
 * after the wake-up unbalanced the pair and moved shp by 8 mV for each mV on the tail's gate
-xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmd4 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo1 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short and wide, the same area as 4/4: the 4 fC top at 1.7 V, fast and 70 C, keeps the output in
+* saturation, where at 4/4 it compressed the top by 2 %
+xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd4 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo2 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo3 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo4 shp md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output load
 * sets the amplifier's rise against the wiring, so the peaking time follows a drawn part
@@ -96,7 +97,9 @@ xcl shp vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 * feedback
 * two segments behind a divider of one third, so the feedback's resistance is three times theirs
 * and its channel, a distributed line, stays short against the pulse
-xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* C2 with the drawn core's 2 fF from shp to g and the pair's overlap sets about 80 mV/fC at tt,
+* so the 4 fC top stays 0.36 V or more under vdd with fast devices at 70 C
+xc2 shp g sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xf1 ret fbf f1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xf2 f1 fbf g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the segments' gate sits behind a filter with nothing else on it, so during a pulse it follows
