@@ -79,8 +79,8 @@ xtail20 tl fngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * mirror
 * on its own diode; with its output gate held behind a filter, the tail current's slow settling
 * after the wake-up unbalanced the pair and moved shp by 8 mV for each mV on the tail's gate
-* short and wide, the same area as 4/4: the 4 fC top at 1.7 V, fast and 70 C, keeps the output in
-* saturation, where at 4/4 it compressed the top by 2 %
+* short and wide, the same area as 4/4 with half its saturation voltage, so the output keeps its
+* saturation at the 4 fC top with fast devices at 1.7 V and 70 C
 xmd1 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd2 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd3 md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

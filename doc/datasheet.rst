@@ -60,10 +60,12 @@ Pins
        edge the opposite charge
    * - ``vinj_lo``, ``vinj_hi``
      - input
-     - 0.4 V and 0.4 V plus the charge over Cinj (6.4 fF at tt, fitted by the
-       ``model`` bench of the signoff run at 24aed91, extracted core; a 1 fC step
-       by this recipe reads as 1.014 fC of detector charge and a strobe edge with
-       equal levels moves ``shp`` by 0.18 mV or less, ``inject`` bench)
+     - 0.4 V and 0.4 V plus the charge over Cinj (6.4 fF at tt and 5.1 to 7.9 fF
+       over the five corners with the MIM's spread, fitted by the ``model`` bench
+       of the signoff run at 24aed91, extracted core). At tt a 1 fC step by this
+       recipe reads as 1.014 fC of detector charge, and at every corner a strobe
+       edge with equal levels moves ``shp`` by 0.18 mV or less (``inject`` bench,
+       CI run at 789143f, extracted core)
      - injection levels from the tester
    * - ``hit``
      - output

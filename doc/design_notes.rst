@@ -1265,7 +1265,8 @@ Trim after the redraw
    dispersion after trim is 166.2 e (120 e) and the trim range misses. The
    untrimmed threshold's mean and sigma are those of the fourth drawing (sigma
    1,358 against 1,361 e, ideal code -11.0 to 39.7 against -12.4 to 39.7 codes),
-   so this is the spread of ``trim_code_reach``, listed since the third drawing,
-   met by another set of draws over the new extracted netlist; the fourth
-   drawing's 30 samples had all fallen inside the DAC.
+   and in the run on the cut with the capacitor on the feedback gate every sample
+   lay inside the DAC, as the fourth drawing's had: the samples are other draws of
+   the spread of ``trim_code_reach``, listed since the third drawing. Why the draws
+   differ between drawings was not traced.
 

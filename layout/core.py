@@ -159,7 +159,8 @@ class Drawing:
 # lines, packed left edge first, with a net whose pin from below comes near another's pin from
 # above kept on a lower line; m2 drops meet the lines through a via. A net with lines in more
 # than one channel gets an m2 spine that joins them. The held gates and the lines that set
-# them keep their lines and spines clear of the nets that switch after the wake-up.
+# them keep their lines and spines clear of the nets that switch after the wake-up, and a spine
+# crosses no line of a net it is kept apart from.
 
 # nets that switch after en rises, and the held gates and lines that must not feel them
 SWITCHING = {"preamp.releaseb", "preamp.bypassramp", "preamp.bypassb", "preamp.bypasscut", "release",
@@ -168,12 +169,13 @@ SWITCHING = {"preamp.releaseb", "preamp.bypassramp", "preamp.bypassb", "preamp.b
 QUIET = {"preamp.sinkgate", "preamp.loadgate", "preamp.repgate", "fbgate", "preamp.vcas",
          "preamp.inlevel", "shaper.fbf", "shaper.ref",
          "ib_fb", "ib_cas", "ib_pre", "ib_shp", "in", "pre",
-         # the shaper's summing node, its pole-zero line and the filtered sink gate: 0.2 fF from
-         # the strobe's line into g read as 0.2 fC at each strobe edge
+         # the shaper's summing node, its pole-zero line and the filtered sink gate: 0.22 fF from
+         # the strobe's line into g put about 0.4 fC into it at each strobe edge
          "shaper.g", "shaper.fngate", "shaper.fgr1", "shaper.fgr2",
          *(f"shaper.pz{side}{index}" for side in "ab" for index in range(1, 5))}
-# the shaper's output and its copies swing with the pulse, and a few fF from them into in or pre
-# close a second loop around both stages, so they keep as far from the quiet nets as switching ones
+# the shaper's output, its copies and the feedback's midpoint swing with the pulse, and a few fF
+# from them into in or pre close a second loop around both stages, so they keep as far from the
+# quiet nets as switching ones
 SWINGING = {"shp", "shaper.y", "shaper.yd", "shaper.ya", "shaper.ret", "shaper.md", "shaper.f1"}
 TRACK_CLEAR = 0.305   # from the metal of a row to a track's centre: 0.14 spacing and half a via pad
 TRACK_SPAN_GAP = 0.3  # between the ends of two spans on one track line
@@ -505,12 +507,9 @@ def route(row_pins, heights, extents, x0):
                     for x, low, high, other in taken if low <= last and high >= first]
         # a spine crosses no line of a net it keeps apart from in the channels it passes through,
         # and its own lines, drawn out to it, cross no such spine in the channels that one passes
-        crossed = [(left - APART_TRACK, right + APART_TRACK)
+        crossed = [(min(left, spines.get(other, left)) - APART_TRACK, max(right, spines.get(other, right)) + APART_TRACK)
                    for (channel, other), (left, right) in pin_span.items()
                    if first < channel < last and apart(net, other)]
-        crossed += [(min(left, spines[other]) - APART_TRACK, max(right, spines[other]) + APART_TRACK)
-                    for (channel, other), (left, right) in pin_span.items()
-                    if first < channel < last and other in spines and apart(net, other)]
         passing = [(x, low, high) for x, low, high, other in taken if apart(net, other)]
 
         def clear(candidate, strict):

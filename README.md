@@ -73,7 +73,7 @@ the corners and the `at` conditions of each row is given, with where it occurred
 | trim range, codes to spare | 0 codes or more | -2.93, missed | tt, sample 18 | extracted core |
 | ideal trim code, mean and three sigma | -0.5 to 31.5 | -11.0 to 39.7, missed | tt | extracted core |
 | whole channel counting, typical and every corner | 0 count errors | 0 | | extracted core |
-| 1 fC injected by the datasheet's recipe, against a 1 fC detector charge (own row) | 0.98 to 1.02 fC | 1.014 fC (`inject` at af6b270, Cinj 6.4 fF) | tt, 1 nA | extracted core |
+| 1 fC injected by the datasheet's recipe, against a 1 fC detector charge (own row) | 0.98 to 1.02 fC | 1.014 fC (CI run at 789143f, Cinj 6.4 fF) | tt, 1 nA | extracted core |
 | `shp` after a strobe edge with equal levels (own row) | 1 mV or less | 0.18 mV | ff_cold, 1 nA | extracted core |
 | preamplifier phase margin, 0 and 80 fF | 60 deg or more | 84.8 deg | ss_cold, 0 fF | extracted core |
 | shaper phase margin | 60 deg or more | 84.6 deg | ss_hot | extracted core |
