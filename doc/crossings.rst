@@ -410,13 +410,14 @@ seven at a time, and the ``wakeup`` bench at tt with its six mismatch samples.
      - 86.1
    * - wake-up, us (limit 4)
      - 2.22
-     - 1.96 with a threshold from each wake-up's own baseline; not judged with
-       one ``vth`` (below)
+     - fails: the baseline after a 2 us sleep sits lower than after a long
+       sleep, so with one ``vth`` set 0.5 fC over the long-sleep baseline a 1 fC
+       pulse after a 2 us sleep is not counted, at 0 and 1 nA (below)
      - 3.95
      - 3.77
    * - hits before the charge (limit 0)
      - 0
-     - 0 at the bench's thresholds; not run with one ``vth`` (below)
+     - 0 at the bench's thresholds
      - 0
      - 0
    * - post-wake gain error, % (limit 3)
@@ -444,13 +445,11 @@ The linearity holds at every crossing. The baseline still settles after 4 us at
 ff_hot_low and ss_cold_rc_low, and two of six mismatch samples take more than
 4 us to wake at the two hot crossings with passives high.
 
-At ss_cold_rc_low the bench's long-sleep and 2 us-sleep wake-ups settle within
-1.2 mV of each other on the nominal draw, but two of the six mismatch samples with
-1 nA settle 20.7 and 24.2 mV higher after the 2 us sleep than after the long one:
-the baseline after a wake-up still depends on the sleep before it, by about a
-third of a femtocoulomb there. The case of the fourth drawing, one ``vth`` for
-both wake-ups and a hit during the wake-up, has no bench and was not run on this
-drawing, so the wake-up at this crossing is not claimed as met.
+At ss_cold_rc_low, on this drawing, the baseline after a 2 us sleep sits lower
+than after a long sleep, and stays there for the exposure. A channel with one
+``vth``, set 0.5 fC over the baseline of a long-sleep wake-up, therefore does not
+count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the wake-up at this
+crossing fails.
 
 At tt the six mismatch samples wake in 2.13 to 3.77 us, each set by ``ready``
 from the bias block's wake timer, which rises 2.07 to 3.68 us after ``en`` with a

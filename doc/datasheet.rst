@@ -461,10 +461,10 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   slept. On the fourth drawing a channel with one ``vth``, set 0.5 fC over the
   baseline of a long-sleep wake-up, did not count a 1 fC pulse after a 2 us
   sleep, and with 1 nA ``hit`` fired once during a long-sleep wake-up as
-  ``ready`` rose while ``shp`` was still coming down. On this drawing two of six
-  mismatch samples settle 20.7 and 24.2 mV higher after a 2 us sleep than after a
-  long one (``make crossings``); the one-``vth`` case was not run again, and the
-  wake-up there is not claimed as met.
+  ``ready`` rose while ``shp`` was still coming down. On this drawing too the
+  baseline after a 2 us sleep sits lower than after a long sleep, so a channel
+  with one ``vth`` set 0.5 fC over the baseline of a long-sleep wake-up does not
+  count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the wake-up there fails.
 - Over mismatch at tt the wake-up of some samples exceeds 4 us, because
   ``ready``, from the bias block's wake timer, comes late: over six samples it
   rises 2.07 to 3.68 us after ``en`` with a sigma of 0.6 us, and each sample's

@@ -387,4 +387,11 @@ Findings on the landed channel
      - medium
      - Both stated in the crossings, Limitations and pending.
      - ``wake_up_samples`` in ``make crossings``
+   * - LF7
+     - Docs said long- and 2 us-sleep baselines agree at ss_cold_rc_low; the
+       ``wakeup`` bench's first ``op`` follows ``alterparam awake = 0`` without a
+       ``reset``, so its long sleep starts awake.
+     - medium
+     - Docs state the wake-up there fails.
+     - pending row ``crossing-wake``
 

@@ -107,7 +107,7 @@ the benches that still start from the solver's operating point, and the core's
 area. `make crossings` on this core (`doc/crossings.rst`) meets the linearity at
 every crossing, but misses the drift at two crossings and the wake-up of two of six
 mismatch samples at two others; at ss, 1.7 V, 0 C with passives low the baseline
-after a wake-up depends on the sleep before it.
+after a wake-up depends on the sleep before it, and the wake-up there fails.
 `signoff/pending`, which CI prints, lists every item not met or not built.
 
 The CI run at ca8fc99, at three corners, took 14 min 39 s on 8 cores and 97 CPU minutes. The time of
