@@ -17,7 +17,7 @@ xp vdd 0 ens vth hit pixel
 set num_threads=1
 save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
-* held gates at their own sleep levels, as in the wakeup bench
+* held gates at their own sleep levels: en is low from time zero
 op
 foreach node ref fbf
   let level = v(xp.xch.xcore.xshp_$node)

@@ -37,7 +37,8 @@ vpin_xpre_repgate src_xpre_repgate 0 {h_xpre_repgate}
 set num_threads=1
 save v(xp.xch.shp) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
-* held gates at their own sleep levels
+* meant as the held gates' sleep levels; no reset follows the alterparam, so this op is the
+* awake one (signoff/pending, awake-start)
 alterparam awake = 0
 op
 foreach node ref fbf
@@ -50,7 +51,7 @@ foreach node sinkgate loadgate repgate
 end
 destroy all
 
-* wake-up from sleep, no charge, and the levels it leaves
+* wake-up, no charge, and the levels it leaves
 alterparam tq = 1
 reset
 tran 1n 8u

@@ -41,8 +41,9 @@ bvth vth 0 v = v(vth_set) + servo * (v(hit) - {{vddd / 2}})
 set num_threads=1
 save v(xp.xch.shp) v(vth) v(hit) v(xp.xch.xcore.xshp_ref) v(xp.xch.xcore.xshp_fbf) v(xp.xch.xcore.xpre_sinkgate) v(xp.xch.xcore.xpre_loadgate) v(xp.xch.xcore.xpre_repgate)
 
-* the sample's levels: the held gates forced at their own sleep levels, then a wake-up from
-* sleep, whose held levels start every awake run below
+* the sample's levels: meant as the held gates' sleep levels, but no reset follows the
+* alterparam, so this op is the awake one (signoff/pending, awake-start); then a wake-up,
+* whose held levels start every awake run below
 alterparam awake = 0
 op
 foreach node ref fbf

@@ -24,8 +24,8 @@ set charge = $&charge
 set enable_at = $&enable_at
 set failed = 0
 
-* the held gates forced at their own sleep levels, so the first run starts from the true
-* sleep state (benches/held.spice)
+* meant to force the held gates at their sleep levels; no reset follows the alterparam, so this
+* op is the awake one and the first run starts from its levels (signoff/pending, awake-start)
 alterparam awake = 0
 op
 foreach node ref fbf

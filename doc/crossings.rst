@@ -445,8 +445,10 @@ The linearity holds at every crossing. The baseline still settles after 4 us at
 ff_hot_low and ss_cold_rc_low, and two of six mismatch samples take more than
 4 us to wake at the two hot crossings with passives high.
 
-At ss_cold_rc_low, on this drawing, the baseline after a 2 us sleep sits lower
-than after a long sleep, and stays there for the exposure. A channel with one
+At ss_cold_rc_low, on this drawing, in a run of the whole channel from the
+sleep operating point (``en`` low from time zero; the extracted core of 24aed91,
+the bias block and comparator on the schematic), the baseline after a 2 us sleep
+sits lower than after a long sleep, and stays there for the exposure. A channel with one
 ``vth``, set 0.5 fC over the baseline of a long-sleep wake-up, therefore does not
 count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the wake-up at this
 crossing fails.

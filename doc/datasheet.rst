@@ -450,6 +450,9 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   untrimmed spread is that of ``in``, which ``shp`` follows.
 - The figures other than the wake-up, the drift, the noise and the trim come from
   benches that start from the solver's operating point, not from a woken state.
+  The wake-up, noise and trim benches take the operating point meant as the
+  sleep one before a ``reset`` applies ``alterparam awake = 0``, so their first
+  wake-up starts with the held gates at the awake levels, not from sleep.
 - Over mismatch and at the crossings of ``doc/crossings.rst`` (``make crossings``
   on this core): at ff, 1.7 V, 70 C and at ss, 1.7 V, 0 C with passives low the
   baseline moves 4.1 and 8.4 mV between 4 us and 1 ms after ``en``; of six
@@ -461,7 +464,8 @@ The following are not met or not built, and are listed in ``signoff/pending``:
   slept. On the fourth drawing a channel with one ``vth``, set 0.5 fC over the
   baseline of a long-sleep wake-up, did not count a 1 fC pulse after a 2 us
   sleep, and with 1 nA ``hit`` fired once during a long-sleep wake-up as
-  ``ready`` rose while ``shp`` was still coming down. On this drawing too the
+  ``ready`` rose while ``shp`` was still coming down. On this drawing too, in a
+  run of the whole channel from the sleep operating point (extracted core), the
   baseline after a 2 us sleep sits lower than after a long sleep, so a channel
   with one ``vth`` set 0.5 fC over the baseline of a long-sleep wake-up does not
   count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the wake-up there fails.

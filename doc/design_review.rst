@@ -390,8 +390,8 @@ Findings on the landed channel
    * - LF7
      - Docs said long- and 2 us-sleep baselines agree at ss_cold_rc_low; the
        ``wakeup`` bench's first ``op`` follows ``alterparam awake = 0`` without a
-       ``reset``, so its long sleep starts awake.
+       ``reset``, so its long sleep starts at awake levels.
      - medium
-     - Docs state the wake-up there fails.
+     - Docs say it fails.
      - pending row ``crossing-wake``
 

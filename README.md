@@ -103,8 +103,9 @@ DRC in KLayout and Magic and matches its schematic in LVS, and the four planted
 faults are caught. Open, with their causes and attempts in `doc/design_notes.rst`:
 the baseline's shift with leakage, the ideal trim code's spread (one of 30 samples
 now falls outside the DAC, so the dispersion after trim and the trim range miss),
-the benches that still start from the solver's operating point, and the core's
-area. `make crossings` on this core (`doc/crossings.rst`) meets the linearity at
+the benches that still start from the solver's operating point (and the wake-up,
+noise and trim benches, whose first wake-up starts at the awake levels of the held
+gates), and the core's area. `make crossings` on this core (`doc/crossings.rst`) meets the linearity at
 every crossing, but misses the drift at two crossings and the wake-up of two of six
 mismatch samples at two others; at ss, 1.7 V, 0 C with passives low the baseline
 after a wake-up depends on the sleep before it, and the wake-up there fails.
