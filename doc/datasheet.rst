@@ -461,14 +461,13 @@ The following are not met or not built, and are listed in ``signoff/pending``:
 - At ss, 1.7 V, 0 C with passives low the baseline after a wake-up depends on
   the sleep before it: the shaper samples its reference from ``in`` while ``in``
   settles, and how far ``in`` has to settle depends on how long the channel
-  slept. On the fourth drawing a channel with one ``vth``, set 0.5 fC over the
-  baseline of a long-sleep wake-up, did not count a 1 fC pulse after a 2 us
-  sleep, and with 1 nA ``hit`` fired once during a long-sleep wake-up as
-  ``ready`` rose while ``shp`` was still coming down. On this drawing too, in a
-  run of the whole channel from the sleep operating point (extracted core), the
-  baseline after a 2 us sleep sits lower than after a long sleep, so a channel
-  with one ``vth`` set 0.5 fC over the baseline of a long-sleep wake-up does not
-  count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the wake-up there fails.
+  slept. After a 2 us sleep the baseline sits lower than after a long sleep, so
+  a channel with one ``vth``, set 0.5 fC over the baseline of a long-sleep
+  wake-up, does not count a 1 fC pulse after a 2 us sleep, at 0 and 1 nA: the
+  wake-up there fails (on this drawing in a run of the whole channel from the
+  sleep operating point, extracted core; likewise on the fourth drawing, where
+  with 1 nA ``hit`` also fired once during a long-sleep wake-up as ``ready``
+  rose while ``shp`` was still coming down).
 - Over mismatch at tt the wake-up of some samples exceeds 4 us, because
   ``ready``, from the bias block's wake timer, comes late: over six samples it
   rises 2.07 to 3.68 us after ``en`` with a sigma of 0.6 us, and each sample's
